@@ -1,8 +1,7 @@
 * ------------------------------------------------------------------------------
 * fixture.inc : channel with detector, injection and ADC load
 * ------------------------------------------------------------------------------
-.include ../spice/csa.spice
-.include ../spice/pzc.spice
+.include ../spice/core.spice
 .include ../spice/sk.spice
 .include ../spice/channel.spice
 

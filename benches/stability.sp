@@ -1,48 +1,9 @@
 stability bench: each loop broken in place with the others closed
-.param il=50p tp1v=0 tp0v=0 cinj_side=2.6u
-.include ../spice/csa.spice
-.include ../spice/pzc.spice
+.param il=50p tp1v=0 tp0v=0
+.include ../spice/core.spice
 .include ../spice/sk.spice
+.include ../spice/channel.spice
 .include $ROOT/build/nodeset_open.inc
-
-* ==============================================================================
-* Channel with its four loops opened at the amplifier outputs
-* ==============================================================================
-* The wrappers repeat the product's hierarchy (xcsa.xcore, xpzc.xamp,
-* xsk1.xop), so the nodeset still applies.
-.subckt csa_open in out fb vref vgf vbp vcp vcn vdd vss
-Xcore  in   out  vref vbp  vcp  vcn  vdd  vss  csa_core
-Xfb    in   fb   vgf  csa_fb
-.ends csa_open
-
-.subckt pzc_open csa_out vref vgf out fb vbp vcp vcn vdd vss
-Xnet   csa_out vgf vg   fb   vss  pzc_net
-Xamp   vg   vref out  vbp  vcp  vcn  vdd  vss  pzc_amp
-.ends pzc_open
-
-.subckt sk_open in out drive tp1 tp0 vbn vdd vss c1w=1u c1l=1u c2w=1u c2l=1u
-Xnet   in   out  opin tp1  tp0  vdd  vss  sk_net c1w={c1w} c1l={c1l} c2w={c2w} c2l={c2l}
-Xop    opin out  drive vbn vdd  vss  opamp
-.ends sk_open
-
-.subckt channel_open in inj out tp1 tp0 vdd vss csa csafb pz pzfb sk1d sk1 sk2d sk2
-Xbias  vbp  vcp  vcn  vbn  vref vgf  vdd  vss  bias
-Xcsa   in   csa  csafb vref vgf vbp  vcp  vcn  vdd  vss  csa_open
-Xpzc   csa  vref vgf  pz   pzfb vbp  vcp  vcn  vdd  vss  pzc_open
-Xsk1   pz   sk1  sk1d tp1  tp0  vbn  vdd  vss  sk_open c1w=40.55u c1l=40.55u c2w=40.75u c2l=40.75u
-Xsk2   sk1  sk2  sk2d tp1  tp0  vbn  vdd  vss  sk_open c1w=49.40u c1l=49.40u c2w=29.90u c2l=29.90u
-Xbuf   sk2  out  vbn  vdd  vss  buffer
-XCinj  in   inj  cap_cmim w={cinj_side} l={cinj_side}
-XWin   in   vss  cparasitic c=40f
-XWinj  inj  vss  cparasitic c=5f
-XWcsa  csa  vss  cparasitic c=60f
-XWpz   pz   vss  cparasitic c=40f
-XWsk1  sk1  vss  cparasitic c=30f
-XWsk2  sk2  vss  cparasitic c=30f
-XWout  out  vss  cparasitic c=50f
-XWref  vref vss  cparasitic c=60f
-XWgf   vgf  vss  cparasitic c=150f
-.ends channel_open
 
 * ---- supply, pins, detector, injection source, ADC input ---------------------
 Vdd    vdd  0    {vdd}
@@ -50,7 +11,7 @@ Vtp1   tp1s 0    {tp1v*vdd}
 Rtp1   tp1s tp1  1k
 Vtp0   tp0s 0    {tp0v*vdd}
 Rtp0   tp0s tp0  1k
-Xchan  in   inj  out  tp1  tp0  vdd  0  csa  csafb  pz  pzfb  sk1d  sk1  sk2d  sk2  channel_open
+Xchan  in   inj  out  tp1  tp0  vdd  0  csa  csafb  pz  pzfb  sk1d  sk1  sk2d  sk2  channel_loops
 Cdet   in   0    3p
 Nleak  in   0    darkcurrent
 .model darkcurrent leakage il={il}

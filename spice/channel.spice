@@ -4,15 +4,19 @@
 .param cinj_side = 2.6u
 
 .subckt channel in inj out tp1 tp0 vdd vss
+Xloops in   inj  out  tp1  tp0  vdd  vss  csa  csa  pz   pz   sk1  sk1  sk2  sk2  channel_loops
+.ends channel
 
 * ==============================================================================
-* Blocks
+* Blocks, with each amplifier's output and feedback side as separate ports
 * ==============================================================================
+* Each pair (csa csafb, pz pzfb, sk1d sk1, sk2d sk2) is joined in the channel
+* above and opened by the stability bench.
+.subckt channel_loops in inj out tp1 tp0 vdd vss csa csafb pz pzfb sk1d sk1 sk2d sk2
 Xbias  vbp  vcp  vcn  vbn  vref vgf  vdd  vss  bias
-Xcsa   in   csa  vref vgf  vbp  vcp  vcn  vdd  vss  csa
-Xpzc   csa  vref vgf  pz   vbp  vcp  vcn  vdd  vss  pzc
-Xsk1   pz   sk1  tp1  tp0  vbn  vdd  vss  sk c1w=40.55u c1l=40.55u c2w=40.75u c2l=40.75u
-Xsk2   sk1  sk2  tp1  tp0  vbn  vdd  vss  sk c1w=49.40u c1l=49.40u c2w=29.90u c2l=29.90u
+Xcore  in   csa  csafb pz   pzfb vref vgf  vbp  vcp  vcn  vdd  vss  core
+Xsk1   pz   sk1  sk1d tp1  tp0  vbn  vdd  vss  sk c1w=40.55u c1l=40.55u c2w=40.75u c2l=40.75u
+Xsk2   sk1  sk2  sk2d tp1  tp0  vbn  vdd  vss  sk c1w=49.40u c1l=49.40u c2w=29.90u c2l=29.90u
 Xbuf   sk2  out  vbn  vdd  vss  buffer
 
 * ==============================================================================
@@ -33,4 +37,4 @@ XWsk2  sk2  vss  cparasitic c=30f
 XWout  out  vss  cparasitic c=50f
 XWref  vref vss  cparasitic c=60f
 XWgf   vgf  vss  cparasitic c=150f
-.ends channel
+.ends channel_loops

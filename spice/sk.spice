@@ -68,7 +68,9 @@ XC2    opin  vss   cap_cmim  w={c2w}  l={c2l}
 * ------------------------------------------------------------------------------
 * section
 * ------------------------------------------------------------------------------
-.subckt sk in out tp1 tp0 vbn vdd vss c1w=40.55u c1l=40.55u c2w=40.75u c2l=40.75u
+* drive is the op-amp output and out its feedback node; the level above joins
+* them, and the stability bench opens the loop there.
+.subckt sk in out drive tp1 tp0 vbn vdd vss c1w=40.55u c1l=40.55u c2w=40.75u c2l=40.75u
 xnet in out opin tp1 tp0 vdd vss sk_net c1w={c1w} c1l={c1l} c2w={c2w} c2l={c2l}
-xop opin out out vbn vdd vss opamp
+xop opin out drive vbn vdd vss opamp
 .ends sk

@@ -25,6 +25,7 @@ PDK = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 MODELS = PDK / "libs.tech" / "ngspice" / "models"
 WORK = ROOT / "build" / "nodeset"
 CHANNEL_PORTS = {"in", "out", "inj", "tp1", "tp0", "vdd"}
+LOOP_NETS = {"csa": "csafb", "pz": "pzfb", "sk1": "sk1d", "sk2": "sk2d"}
 
 HEADER = """* block operating point, typical corner
 .lib {models}/cornerMOShv.lib mos_tt
@@ -34,24 +35,33 @@ HEADER = """* block operating point, typical corner
 .param vdd={vdd} cinj_side=2.6u
 .options method=gear reltol=2e-4 itl1=500
 .include {root}/spice/bias.spice
-.include {root}/spice/csa.spice
-.include {root}/spice/pzc.spice
+.include {root}/spice/core.spice
 .include {root}/spice/opamp.spice
 .include {root}/spice/buffer.spice
 .include {root}/spice/sk.spice
 Vdd vdd 0 {vdd}
+
+* the core in two halves, each under the channel's instance name
+.subckt core_csa in csa vref vgf vbp vcp vcn vdd vss
+Xcsa   in   csa  vref vbp  vcp  vcn  vdd  vss  csa_core
+Xfb    in   csa  vgf  csa_fb
+.ends core_csa
+.subckt core_pzc csa pz vref vgf vbp vcp vcn vdd vss
+Xnet   csa  vgf  vg   pz   vss  pzc_net
+Xamp   vg   vref pz   vbp  vcp  vcn  vdd  vss  pzc_amp
+.ends core_pzc
 """
 SUPPLIES = (3.0, 3.6)
 
 # block name, instance line as in the channel, nets driven from earlier blocks
 BLOCKS = [
     ("bias", "Xbias vbp vcp vcn vbn vref vgf vdd 0 bias", []),
-    ("csa", "Xcsa in csa vref vgf vbp vcp vcn vdd 0 csa\nCdet in 0 3p\n"
+    ("csa", "Xcore in csa vref vgf vbp vcp vcn vdd 0 core_csa\nCdet in 0 3p\n"
             "Nleak in 0 darkcurrent\n.model darkcurrent leakage il=50p",
      ["vref", "vgf", "vbp", "vcp", "vcn"]),
-    ("pzc", "Xpzc csa vref vgf pz vbp vcp vcn vdd 0 pzc", ["csa", "vref", "vgf", "vbp", "vcp", "vcn"]),
-    ("sk1", "Xsk1 pz sk1 0 0 vbn vdd 0 sk c1w=40.55u c1l=40.55u c2w=40.75u c2l=40.75u", ["pz", "vbn"]),
-    ("sk2", "Xsk2 sk1 sk2 0 0 vbn vdd 0 sk c1w=49.40u c1l=49.40u c2w=29.90u c2l=29.90u", ["sk1", "vbn"]),
+    ("pzc", "Xcore csa pz vref vgf vbp vcp vcn vdd 0 core_pzc", ["csa", "vref", "vgf", "vbp", "vcp", "vcn"]),
+    ("sk1", "Xsk1 pz sk1 sk1 0 0 vbn vdd 0 sk c1w=40.55u c1l=40.55u c2w=40.75u c2l=40.75u", ["pz", "vbn"]),
+    ("sk2", "Xsk2 sk1 sk2 sk2 0 0 vbn vdd 0 sk c1w=49.40u c1l=49.40u c2w=29.90u c2l=29.90u", ["sk1", "vbn"]),
     ("buffer", "Xbuf sk2 out vbn vdd 0 buffer", ["sk2", "vbn"]),
 ]
 
@@ -77,7 +87,22 @@ def solve(name, instance, driven, levels, vdd):
 
 
 def channel_name(net):
-    return net if net in CHANNEL_PORTS else f"xchan.{net}"
+    """The net in the benches' Xchan, whose channel_loops instance is Xloops."""
+    if net in CHANNEL_PORTS:
+        return net
+    if net in LOOP_NETS:
+        return f"xchan.{net}"
+    return f"xchan.xloops.{net}"
+
+
+def opened_names(net):
+    """The net in the stability bench, which instantiates channel_loops as Xchan
+    and brings each loop's two sides out as top-level nets."""
+    if net in CHANNEL_PORTS:
+        return [net]
+    if net in LOOP_NETS:
+        return [net, LOOP_NETS[net]]
+    return [f"xchan.{net}"]
 
 
 def block_levels(vdd):
@@ -114,12 +139,7 @@ def main():
     write(ROOT / "build" / "nodeset.inc", "channel operating point, typical process, line in vdd",
           [f"v({channel_name(net)})={value}" for net, value in levels.items()])
 
-    # the stability bench brings each loop's two sides out as top-level nets
-    opened = {"csa": ["csa", "csafb"], "pz": ["pz", "pzfb"], "sk1": ["sk1", "sk1d"], "sk2": ["sk2", "sk2d"]}
-    entries = []
-    for net, value in levels.items():
-        names = opened.get(net, [channel_name(net)])
-        entries += [f"v({name})={value}" for name in names]
+    entries = [f"v({name})={value}" for net, value in levels.items() for name in opened_names(net)]
     write(ROOT / "build" / "nodeset_open.inc", "operating point of the stability bench's opened channel", entries)
     return 0
 
