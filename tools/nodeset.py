@@ -35,6 +35,7 @@ HEADER = """* block operating point, typical corner
 .param vdd={vdd} cinj_side=2.6u
 .options method=gear reltol=2e-4 itl1=500
 .include {root}/spice/bias.spice
+.include {root}/spice/filter.spice
 .include {root}/spice/core.spice
 .include {root}/spice/opamp.spice
 .include {root}/spice/buffer.spice
@@ -42,8 +43,8 @@ HEADER = """* block operating point, typical corner
 Vdd vdd 0 {vdd}
 
 * the core in two halves, each under the channel's instance name
-.subckt core_csa in csa vref vgf vbp vcp vcn vdd vss
-Xcsa   in   csa  vref vbp  vcp  vcn  vdd  vss  csa_core
+.subckt core_csa in csa vref vgf vbpf vcp vcnf vsnf vdd vss
+Xcsa   in   csa  vref vbpf vcp  vcnf vsnf vdd  vss  csa_core
 Xfb    in   csa  vgf  csa_fb
 .ends core_csa
 .subckt core_pzc csa pz vref vgf vbp vcp vcn vdd vss
@@ -56,9 +57,10 @@ SUPPLIES = (3.0, 3.6)
 # block name, instance line as in the channel, nets driven from earlier blocks
 BLOCKS = [
     ("bias", "Xbias vbp vcp vcn vbn vref vgf vdd 0 bias", []),
-    ("csa", "Xcore in csa vref vgf vbp vcp vcn vdd 0 core_csa\nCdet in 0 3p\n"
+    ("filter", "Xfilt vbp vcn vbpf vcnf vsnf vdd 0 filter", ["vbp", "vcn"]),
+    ("csa", "Xcore in csa vref vgf vbpf vcp vcnf vsnf vdd 0 core_csa\nCdet in 0 3p\n"
             "Nleak in 0 darkcurrent\n.model darkcurrent leakage il=50p",
-     ["vref", "vgf", "vbp", "vcp", "vcn"]),
+     ["vref", "vgf", "vbpf", "vcp", "vcnf", "vsnf"]),
     ("pzc", "Xcore csa pz vref vgf vbp vcp vcn vdd 0 core_pzc", ["csa", "vref", "vgf", "vbp", "vcp", "vcn"]),
     ("sk1", "Xsk1 pz sk1 sk1 0 0 vbn vdd 0 sk c1w=40.55u c1l=40.55u c2w=40.75u c2l=40.75u", ["pz", "vbn"]),
     ("sk2", "Xsk2 sk1 sk2 sk2 0 0 vbn vdd 0 sk c1w=49.40u c1l=49.40u c2w=29.90u c2l=29.90u", ["sk1", "vbn"]),

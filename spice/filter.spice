@@ -1,0 +1,46 @@
+* ------------------------------------------------------------------------------
+* filter.spice : quiet gate lines for the CSA tail, sinks and cascodes
+* ------------------------------------------------------------------------------
+
+* The CSA's tail and sink current noise reaches the floating input through the
+* input device's gate capacitance, so their gates are low-passed well below
+* the shaper's band. One filter serves a whole array.
+.subckt filter vbp vcn vbpf vcnf vsnf vdd vss
+
+* ---- sink gate, from a local 5 uA diode ----------------------------------------
+XMbl   nb    vbp   vdd   vdd   sg13_hv_pmos w=6u    l=2u             $ one unit, 5 uA
+XMnb   nb    nb    vss   vss   sg13_hv_nmos w=2u    l=3u
+
+* ---- tail gate ------------------------------------------------------------------
+XRbp1  vbp   bp1   vss  rppd w=0.5u l=960u
+XRbp2  bp1   bp2   vss  rppd w=0.5u l=960u
+XRbp3  bp2   bp3   vss  rppd w=0.5u l=960u
+XRbp4  bp3   bp4   vss  rppd w=0.5u l=960u
+XRbp5  bp4   bp5   vss  rppd w=0.5u l=960u
+XRbp6  bp5   bp6   vss  rppd w=0.5u l=960u
+XRbp7  bp6   bp7   vss  rppd w=0.5u l=960u
+XRbp8  bp7   vbpf  vss  rppd w=0.5u l=960u
+XCbp   vdd   vbpf  vdd   vdd   sg13_hv_pmos w=1600u l=4u ng=160   $ short fingers, no channel resistance in band
+
+* ---- NMOS cascode gate ------------------------------------------------------------
+XRcn1  vcn   cn1   vss  rppd w=0.5u l=960u
+XRcn2  cn1   cn2   vss  rppd w=0.5u l=960u
+XRcn3  cn2   cn3   vss  rppd w=0.5u l=960u
+XRcn4  cn3   cn4   vss  rppd w=0.5u l=960u
+XRcn5  cn4   cn5   vss  rppd w=0.5u l=960u
+XRcn6  cn5   cn6   vss  rppd w=0.5u l=960u
+XRcn7  cn6   cn7   vss  rppd w=0.5u l=960u
+XRcn8  cn7   vcnf  vss  rppd w=0.5u l=960u
+XCcn   vss   vcnf  vss   vss   sg13_hv_nmos w=1600u l=4u ng=160
+
+* ---- sink gate filter ---------------------------------------------------------------
+XRnb1  nb    nr1   vss  rppd w=0.5u l=960u
+XRnb2  nr1   nr2   vss  rppd w=0.5u l=960u
+XRnb3  nr2   nr3   vss  rppd w=0.5u l=960u
+XRnb4  nr3   nr4   vss  rppd w=0.5u l=960u
+XRnb5  nr4   nr5   vss  rppd w=0.5u l=960u
+XRnb6  nr5   nr6   vss  rppd w=0.5u l=960u
+XRnb7  nr6   nr7   vss  rppd w=0.5u l=960u
+XRnb8  nr7   vsnf  vss  rppd w=0.5u l=960u
+XCnb   vss   vsnf  vss   vss   sg13_hv_nmos w=1600u l=4u ng=160
+.ends filter
