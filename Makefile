@@ -2,14 +2,16 @@
 # Makefile : build, tests and sign-off of the telcharge channel
 # ------------------------------------------------------------------------------
 PYTHON  ?= python3
+PDK_ROOT ?= /opt/pdk
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build test signoff pulse rs-segments clean
+.PHONY: all build layout layout-png test signoff pulse rs-segments clean
 
 all: build test
 
 # ---- build ----------------------------------------------------------------
-build: build/osdi/leakage.osdi build/nodeset.inc
+build: build/osdi/leakage.osdi build/nodeset.inc layout
 
 build/osdi/leakage.osdi: veriloga/leakage.va
 	mkdir -p build/osdi
@@ -17,6 +19,13 @@ build/osdi/leakage.osdi: veriloga/leakage.va
 
 build/nodeset.inc build/nodeset_open.inc &: build/osdi/leakage.osdi tools/nodeset.py spice/*.spice benches/fixture.inc
 	$(PYTHON) tools/nodeset.py
+
+# ---- core layout ------------------------------------------------------------
+layout:
+	$(KLAYOUT) -zz -r tools/draw_core.py
+
+layout-png: layout
+	$(KLAYOUT) -zz -r tools/plot_layout.py
 
 # ---- tests ----------------------------------------------------------------
 test:
