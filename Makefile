@@ -17,7 +17,7 @@ build/osdi/leakage.osdi: veriloga/leakage.va
 	mkdir -p build/osdi
 	openvaf $< -o $@
 
-build/nodeset.inc build/nodeset_open.inc &: build/osdi/leakage.osdi tools/nodeset.py spice/*.spice benches/fixture.inc
+build/nodeset.inc build/nodeset_open.inc build/nodeset_core.inc &: build/osdi/leakage.osdi tools/nodeset.py spice/*.spice benches/fixture.inc
 	$(PYTHON) tools/nodeset.py
 
 # ---- core layout ------------------------------------------------------------

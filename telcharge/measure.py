@@ -206,6 +206,18 @@ def step_rise(t, v, t_edge):
     return first_crossing(t, s, 0.9 * top, t_edge) - first_crossing(t, s, 0.1 * top, t_edge)
 
 
+def step_height(t, v, t_edge):
+    """Largest rise of a step within 1 us of its edge, above the 5 us baseline before it."""
+    level, drift = baseline(t, v, t_edge, "csa")
+    require_span(t, t_edge, t_edge + RISE_SPAN, "the csa step")
+    after = (t > t_edge) & (t <= t_edge + RISE_SPAN)
+    top = float(np.max(v[after] - level))
+    if top <= 0:
+        raise MeasureError("csa: no positive step after the edge")
+    check_drift(drift, top, "csa")
+    return top
+
+
 def polarity_of(values):
     polarity = need(values, "polarity")
     if polarity not in (-1.0, 1.0):
@@ -261,6 +273,22 @@ def bench_undershoot(folder, arguments):
         "undershoot_pct": 100 * max(0.0, -float(np.min(after_peak))) / amplitude,
         "tail_pct": 100 * float(largest) / amplitude,
         "amplitude_mv": amplitude * 1e3,
+        "charge_fc": charge * 1e15,
+    }
+
+
+def bench_core_step(folder, arguments):
+    """CSA output step over the injected charge, for the core alone."""
+    values = read_values(folder / "values.txt")
+    cinj, t_edge, edge = (need(values, name) for name in ("cinj", "t_edge", "edge"))
+    wave = read_wave(folder / "wave.txt", ["csa", "qa", "qb"])
+    t = wave["time"]
+
+    charge = abs(injected_charge(t, wave["qa"], wave["qb"], cinj, t_edge, edge))
+    step = step_height(t, wave["csa"], t_edge)
+    return {
+        "csa_step_mv_fc": step * 1e3 / (charge * 1e15),
+        "csa_step_mv": step * 1e3,
         "charge_fc": charge * 1e15,
     }
 
@@ -503,6 +531,7 @@ def bench_modes(folder, arguments):
 
 
 BENCHES = {
+    "core_step": bench_core_step,
     "modes": bench_modes,
     "noise": bench_noise,
     "pulse": bench_pulse,

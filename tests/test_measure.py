@@ -638,3 +638,52 @@ def test_usage(tmp_path, run, monkeypatch):
     write_pulse(tmp_path)
     code, _, err = run("pulse")
     assert code != 0 and "SIGNOFF_DIR" in err
+
+
+# ------------------------------------------------------------------------------
+# Core step
+# ------------------------------------------------------------------------------
+def write_core_step(folder, gain, electrons=20000, sign=1.0, t_edge=10e-6, stop=12e-6):
+    """A CSA step of gain mV/fC with a 30 ns rise and a 35 us reset decay."""
+    t = time_grid(stop, step=5e-9, corners=[t_edge])
+    qa, qb = injection(t, [t_edge], [electrons])
+    height = gain * 1e-3 * electrons * E / 1e-15
+    x = np.clip(t - t_edge, 0, None)
+    csa = 0.9 + sign * height * (1 - np.exp(-x / 30e-9)) * np.exp(-x / 35e-6)
+    write_wave(folder, t, {"csa": csa, "qa": qa, "qb": qb})
+    write_values(folder, cinj=CINJ, t_edge=t_edge, edge=EDGE)
+    return height
+
+
+@pytest.mark.parametrize("gain, electrons", [(20.2, 20000), (10.0, 5000), (40.0, 40000)])
+def test_core_step_gain(tmp_path, run, gain, electrons):
+    height = write_core_step(tmp_path, gain, electrons)
+    code, figures, err = run("core_step")
+    assert code == 0, err
+    assert figures["csa_step_mv_fc"] == pytest.approx(gain, rel=0.01)
+    assert figures["csa_step_mv"] == pytest.approx(height * 1e3, rel=0.01)
+    assert figures["charge_fc"] == pytest.approx(electrons * E * 1e15, rel=1e-3)
+
+
+def test_core_step_falling_output_fails(tmp_path, run):
+    write_core_step(tmp_path, 20.2, sign=-1.0)
+    code, figures, err = run("core_step")
+    assert code == 1 and not figures
+    assert "no positive step" in err
+
+
+def test_core_step_missing_inputs_fail(tmp_path, run):
+    write_core_step(tmp_path, 20.2)
+    text = (tmp_path / "wave.txt").read_text().replace("csa ", "out ", 1)
+    (tmp_path / "wave.txt").write_text(text)
+    code, _, err = run("core_step")
+    assert code == 1 and "no signal csa" in err
+
+    write_core_step(tmp_path, 20.2)
+    (tmp_path / "values.txt").write_text("cinj = 1e-14\nt_edge = 10u?\nedge = 2e-8\n")
+    code, _, err = run("core_step")
+    assert code == 1 and "t_edge" in err
+
+    (tmp_path / "values.txt").unlink()
+    code, _, err = run("core_step")
+    assert code == 1 and "missing" in err

@@ -107,6 +107,19 @@ def opened_names(net):
     return [f"xchan.{net}"]
 
 
+def core_names(net):
+    """The net in the core step bench, which instantiates bias, filter and core at
+    the top. Nets inside the core other than vg are left out, because the
+    extracted core names them differently from the schematic."""
+    if net in ("in", "csa", "pz"):
+        return [net]
+    if "." not in net and net not in CHANNEL_PORTS and net not in LOOP_NETS and not net.startswith("sk"):
+        return [net]
+    if net.startswith(("xbias.", "xfilt.")) or net == "xcore.vg":
+        return [net]
+    return []
+
+
 def block_levels(vdd):
     levels = {}
     for name, instance, driven in BLOCKS:
@@ -143,6 +156,9 @@ def main():
 
     entries = [f"v({name})={value}" for net, value in levels.items() for name in opened_names(net)]
     write(ROOT / "build" / "nodeset_open.inc", "operating point of the stability bench's opened channel", entries)
+
+    entries = [f"v({name})={value}" for net, value in levels.items() for name in core_names(net)]
+    write(ROOT / "build" / "nodeset_core.inc", "operating point of the core step bench", entries)
     return 0
 
 
