@@ -3,9 +3,9 @@ core step bench: CSA output step per fC, the core alone with its bias and filter
 .include ../spice/bias.spice
 .include ../spice/filter.spice
 .include $ROOT/build/nodeset_core.inc
-* The extracted resistor bodies are nodes with capacitors alone, and at ff_hot
-* the operating point fails without a shunt. 1e14 ohm moves the input's
-* current by about 16 fA, 0.03 % of the leakage.
+* The extracted core's operating point fails at ff_hot without a shunt, while
+* the schematic's converges. 1e14 ohm moves the input's current by about
+* 16 fA, 0.03 % of the leakage.
 .options rshunt=1e14
 
 * ---- supply, bias and the core with both loops closed -----------------------
