@@ -10,6 +10,7 @@ set num_threads=1
 * integrated output noise, 1 Hz to 100 MHz
 noise v(out) vinj dec 20 1 100meg 1
 print onoise_total
+print all > noise_parts.txt
 let noise_total = onoise_total
 set noise_total = "$&noise_total"
 

@@ -14,7 +14,7 @@ Xloops in   inj  out  tp1  tp0  vdd  vss  csa  csa  pz   pz   sk1  sk1  sk2  sk2
 * above and opened by the stability bench.
 .subckt channel_loops in inj out tp1 tp0 vdd vss csa csafb pz pzfb sk1d sk1 sk2d sk2
 Xbias  vbp  vcp  vcn  vbn  vref vgf  vdd  vss  bias
-Xfilt  vbp  vcn  vbpf vcnf vsnf vdd  vss  filter
+Xfilt  vbp  vbpf vcnf vsnf vdd  vss  filter
 Xcore  in   csa  csafb pz   pzfb vref vgf  vbp  vcp  vcn  vbpf vcnf vsnf vdd  vss  core
 Xsk1   pz   sk1  sk1d tp1  tp0  vbn  vdd  vss  sk c1w=40.55u c1l=40.55u c2w=40.75u c2l=40.75u
 Xsk2   sk1  sk2  sk2d tp1  tp0  vbn  vdd  vss  sk c1w=49.40u c1l=49.40u c2w=29.90u c2l=29.90u

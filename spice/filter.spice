@@ -3,16 +3,33 @@
 * ------------------------------------------------------------------------------
 
 * The CSA's tail and sink current noise reaches the floating input through the
-* input device's gate capacitance, so their gates are low-passed well below
-* the shaper's band. One filter serves a whole array.
-.subckt filter vbp vcn vbpf vcnf vsnf vdd vss
+* input device's gate capacitance, so their gates are set by low-density
+* references of their own and low-passed well below the shaper's band. One
+* filter serves a whole array.
+.subckt filter vbp vbpf vcnf vsnf vdd vss
 
-* ---- sink gate, from a local 5 uA diode ----------------------------------------
-XMbl   nb    vbp   vdd   vdd   sg13_hv_pmos w=6u    l=2u             $ one unit, 5 uA
-XMnb   nb    nb    vss   vss   sg13_hv_nmos w=2u    l=3u
+* ==============================================================================
+* References, 5 uA each
+* ==============================================================================
+* ---- sink gate ----------------------------------------------------------------
+XMbl   nb    vbp   vdd   vdd   sg13_hv_pmos w=6u    l=2u             $ one bias unit, 5 uA
+XMnb   nb    nb    vss   vss   sg13_hv_nmos w=3u    l=12u            $ sink unit, low gm/Id
 
 * ---- tail gate ------------------------------------------------------------------
-XRbp1  vbp   bp1   vss  rppd w=0.5u l=960u
+XMnt   pb    nb    vss   vss   sg13_hv_nmos w=3u    l=12u
+XMpb   pb    pb    vdd   vdd   sg13_hv_pmos w=4u    l=3u             $ tail unit, low gm/Id
+
+* ---- NMOS cascode gate ------------------------------------------------------------
+* Rcs carries the unit current, so the sinks see its drop as drain-source voltage.
+XMpc   vcn   vbp   vdd   vdd   sg13_hv_pmos w=6u    l=2u
+XMcr   vcn   vcn   cs    vss   sg13_hv_nmos w=16u   l=2u   ng=2          $ matches the CSA cascode's density
+XRcs   cs    vss   vss   rppd  w=0.5u l=262u                           $ 136 kohm, 0.68 V
+
+* ==============================================================================
+* Filters, 4 Mohm and 20 pF
+* ==============================================================================
+* ---- tail gate ------------------------------------------------------------------
+XRbp1  pb    bp1   vss  rppd w=0.5u l=960u
 XRbp2  bp1   bp2   vss  rppd w=0.5u l=960u
 XRbp3  bp2   bp3   vss  rppd w=0.5u l=960u
 XRbp4  bp3   bp4   vss  rppd w=0.5u l=960u
@@ -33,7 +50,7 @@ XRcn7  cn6   cn7   vss  rppd w=0.5u l=960u
 XRcn8  cn7   vcnf  vss  rppd w=0.5u l=960u
 XCcn   vss   vcnf  vss   vss   sg13_hv_nmos w=1600u l=4u ng=160
 
-* ---- sink gate filter ---------------------------------------------------------------
+* ---- sink gate ---------------------------------------------------------------------
 XRnb1  nb    nr1   vss  rppd w=0.5u l=960u
 XRnb2  nr1   nr2   vss  rppd w=0.5u l=960u
 XRnb3  nr2   nr3   vss  rppd w=0.5u l=960u

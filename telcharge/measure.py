@@ -454,7 +454,8 @@ def bench_stability(folder, arguments):
 # Command line
 # ------------------------------------------------------------------------------
 def bench_noise(folder, arguments):
-    """ENC: the .noise output over the gain of a transient in the same deck."""
+    """ENC: the .noise output over the gain of a transient in the same deck,
+    with each device group's share from the deck's noise summary."""
     values = read_values(folder / "values.txt")
     cinj, t_edge, edge, onoise = (need(values, name) for name in ("cinj", "t_edge", "edge", "onoise_total"))
     polarity = polarity_of(values)
@@ -466,10 +467,89 @@ def bench_noise(folder, arguments):
     charge = abs(injected_charge(t, wave["qa"], wave["qb"], cinj, t_edge, edge))
     amplitude, _, _ = shaped_pulse(t, wave["out"], t_edge, polarity, t[-1], "out")
     volts_per_electron = amplitude / (charge / ELECTRON)
-    return {
+    figures = {
         "enc_e": onoise / volts_per_electron,
         "gain_mv_fc": amplitude * 1e3 / (charge * 1e15),
     }
+    summary_total, devices = read_noise_summary(folder / "noise_parts.txt")
+    if abs(summary_total / onoise - 1) > 1e-3:
+        raise MeasureError(f"noise_parts.txt: onoise_total {summary_total:g} differs from values.txt {onoise:g}")
+    for group, volts in noise_shares(devices, summary_total).items():
+        figures[f"share_{group}_e"] = volts / volts_per_electron
+    return figures
+
+
+# ------------------------------------------------------------------------------
+# Noise shares
+# ------------------------------------------------------------------------------
+# ngspice's noise2 plot holds onoise_total_<device> and one onoise_total_<device>_<source>
+# per noise source. With OSDI devices the per-device line does not hold that
+# device's total, so only the per-source lines are summed. A source name may
+# hold spaces ("body thermal noise") and may repeat (PSP's two flicker sources).
+NOISE_LINE = re.compile(r"^onoise_total(?:_(?P<name>.+?))?\s*=\s*(?P<value>\S+)\s*$")
+NOISE_GROUPS = [
+    ("pair", re.compile(r"\.xcore\.xcsa\.xm[12]\.")),
+    ("reset_detector", re.compile(r"\.xcore\.xfb\.|^nleak$")),
+    ("csa_other", re.compile(r"\.xcore\.xcsa\.|\.xfilt\.")),
+    ("pole_zero", re.compile(r"\.xcore\.x(net|amp)\.")),
+    ("shaper_buffer", re.compile(r"\.x(sk1|sk2|buf)\.")),
+    ("bias", re.compile(r"\.xbias\.")),
+    ("fixture", re.compile(r"\.xcinj\.|^r\.xcref\.|^(rinj|rcref|rtp[01])$")),
+]
+SHARE_TOLERANCE = 0.05
+
+
+def read_noise_summary(path):
+    """onoise_total and the mean-square output noise of each device (V^2)."""
+    total, lines = None, []
+    for number, line in enumerate(_lines(path), 1):
+        match = NOISE_LINE.match(line.strip())
+        if not match:
+            if line.lstrip().startswith("onoise_total"):
+                raise MeasureError(f"{path}: line {number} does not parse: {line.strip()!r}")
+            continue
+        try:
+            value = float(match["value"])
+        except ValueError:
+            raise MeasureError(f"{path}: line {number}: {match['value']!r} is not a number") from None
+        if not math.isfinite(value) or value < 0:
+            raise MeasureError(f"{path}: line {number}: {value!r} is not a noise voltage")
+        if match["name"] is None:
+            total = value
+        else:
+            lines.append((match["name"], value))
+    if total is None or total <= 0:
+        raise MeasureError(f"{path}: no onoise_total")
+
+    names = {name for name, _ in lines}
+    device_names = {name for name in names if any(other.startswith(name + "_") for other in names)}
+    if not device_names:
+        raise MeasureError(f"{path}: no per-device noise lines")
+    devices = {}
+    for name, value in lines:
+        if name in device_names:
+            continue
+        owners = [device for device in device_names if name.startswith(device + "_")]
+        if not owners:
+            raise MeasureError(f"{path}: noise source {name!r} belongs to no device")
+        owner = max(owners, key=len)
+        devices[owner] = devices.get(owner, 0.0) + value * value
+    return total, devices
+
+
+def noise_shares(devices, total):
+    """rms output noise of each device group (V), in NOISE_GROUPS order. Every
+    device must fall in a group, and the groups must add up to the total."""
+    squares = {group: 0.0 for group, _ in NOISE_GROUPS}
+    for device, square in devices.items():
+        group = next((group for group, pattern in NOISE_GROUPS if pattern.search(device)), None)
+        if group is None:
+            raise MeasureError(f"noise summary: device {device!r} is in no group")
+        squares[group] += square
+    rss = math.sqrt(sum(squares.values()))
+    if abs(rss / total - 1) > SHARE_TOLERANCE:
+        raise MeasureError(f"noise summary: the groups add up to {rss:.4g} V, the total is {total:.4g} V")
+    return {group: math.sqrt(square) for group, square in squares.items()}
 
 
 def check_operating_point(folder):

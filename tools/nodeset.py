@@ -57,7 +57,7 @@ SUPPLIES = (3.0, 3.6)
 # block name, instance line as in the channel, nets driven from earlier blocks
 BLOCKS = [
     ("bias", "Xbias vbp vcp vcn vbn vref vgf vdd 0 bias", []),
-    ("filter", "Xfilt vbp vcn vbpf vcnf vsnf vdd 0 filter", ["vbp", "vcn"]),
+    ("filter", "Xfilt vbp vbpf vcnf vsnf vdd 0 filter", ["vbp"]),
     ("csa", "Xcore in csa vref vgf vbpf vcp vcnf vsnf vdd 0 core_csa\nCdet in 0 3p\n"
             "Nleak in 0 darkcurrent\n.model darkcurrent leakage il=50p",
      ["vref", "vgf", "vbpf", "vcp", "vcnf", "vsnf"]),
