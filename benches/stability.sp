@@ -1,5 +1,5 @@
 stability bench: each loop broken in place with the others closed
-.param il=50p tp1v=0 tp0v=0
+.param il=50p tp1v=0 tp0v=0 cdet=3p
 .include ../spice/core.spice
 .include ../spice/filter.spice
 .include ../spice/sk.spice
@@ -13,7 +13,7 @@ Rtp1   tp1s tp1  1k
 Vtp0   tp0s 0    {tp0v*vdd}
 Rtp0   tp0s tp0  1k
 Xchan  in   inj  out  tp1  tp0  vdd  0  csa  csafb  pz  pzfb  sk1d  sk1  sk2d  sk2  channel_loops
-Cdet   in   0    3p
+Cdet   in   0    {cdet}
 Nleak  in   0    darkcurrent
 .model darkcurrent leakage il={il}
 Cadc   out  0    5p

@@ -17,10 +17,10 @@ XM1    f1    in    tail  tail  sg13_hv_pmos w=1000u l=0.5u ng=50    $ gm/Id 18 a
 XM2    f2    vref  tail  tail  sg13_hv_pmos w=1000u l=0.5u ng=50    $ matches M1, interdigitated
 
 * ---- folding sinks ---------------------------------------------------------------
-XMn1   f1    vsnf  vss   vss   sg13_hv_nmos w=84u   l=12u  ng=28    $ 28 sink units, 140 uA, leaves 15 uA per branch
-XMn2   f2    vsnf  vss   vss   sg13_hv_nmos w=84u   l=12u  ng=28
-XMc1   o1    vcnf  f1    vss   sg13_hv_nmos w=48u   l=2u   ng=4
-XMc2   d2    vcnf  f2    vss   sg13_hv_nmos w=48u   l=2u   ng=4
+XMn1   f1    vsnf  vss   vss   sg13_hv_nmos w=112u  l=12u  ng=28    $ 28 sink units, 140 uA, leaves 15 uA per branch
+XMn2   f2    vsnf  vss   vss   sg13_hv_nmos w=112u  l=12u  ng=28
+XMc1   o1    vcnf  f1    vss   sg13_hv_nmos w=96u   l=2u   ng=8
+XMc2   d2    vcnf  f2    vss   sg13_hv_nmos w=96u   l=2u   ng=8
 
 * ---- PMOS cascode mirror load -------------------------------------------------
 XMp1   s1    d2    vdd   vdd   sg13_hv_pmos w=12u   l=2u   ng=2

@@ -13,17 +13,17 @@
 * ==============================================================================
 * ---- sink gate ----------------------------------------------------------------
 XMbl   nb    vbp   vdd   vdd   sg13_hv_pmos w=6u    l=2u             $ one bias unit, 5 uA
-XMnb   nb    nb    vss   vss   sg13_hv_nmos w=3u    l=12u            $ sink unit, low gm/Id
+XMnb   nb    nb    vss   vss   sg13_hv_nmos w=4u    l=12u            $ sink unit, low gm/Id
 
 * ---- tail gate ------------------------------------------------------------------
-XMnt   pb    nb    vss   vss   sg13_hv_nmos w=3u    l=12u
+XMnt   pb    nb    vss   vss   sg13_hv_nmos w=4u    l=12u
 XMpb   pb    pb    vdd   vdd   sg13_hv_pmos w=4u    l=3u             $ tail unit, low gm/Id
 
 * ---- NMOS cascode gate ------------------------------------------------------------
 * Rcs carries the unit current, so the sinks see its drop as drain-source voltage.
 XMpc   vcn   vbp   vdd   vdd   sg13_hv_pmos w=6u    l=2u
-XMcr   vcn   vcn   cs    vss   sg13_hv_nmos w=16u   l=2u   ng=2          $ matches the CSA cascode's density
-XRcs   cs    vss   vss   rppd  w=0.5u l=262u                           $ 136 kohm, 0.68 V
+XMcr   vcn   vcn   cs    vss   sg13_hv_nmos w=32u   l=2u   ng=4          $ matches the CSA cascode's density
+XRcs   cs    vss   vss   rppd  w=0.5u l=212u                           $ 110 kohm, 0.55 V
 
 * ==============================================================================
 * Filters, 4 Mohm and 20 pF

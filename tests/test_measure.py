@@ -145,21 +145,41 @@ def test_pulse_figures(tmp_path, run):
 def test_noise_enc(tmp_path, run):
     write_pulse(tmp_path)
     volts_per_electron = SLOPE * E
+    total = 120 * volts_per_electron
     with open(tmp_path / "values.txt", "a") as values:
-        values.write(f"onoise_total = {120 * volts_per_electron:.6e}\n")
+        values.write(f"onoise_total = {total:.6e}\n")
+    pair, detector = 0.8 * total, 0.6 * total
+    (tmp_path / "noise_parts.txt").write_text(summary_lines(total, {PAIR: [("idid", pair)], "nleak": [("shot", detector)]}))
     code, figures, err = run("noise")
     assert code == 0, err
     assert figures["enc_e"] == pytest.approx(120, rel=1e-3)
     assert figures["gain_mv_fc"] == pytest.approx(GAIN, rel=1e-3)
+    assert figures["share_pair_e"] == pytest.approx(96, rel=1e-3)
+    assert figures["share_reset_detector_e"] == pytest.approx(72, rel=1e-3)
+    assert figures["share_bias_e"] == 0
 
 
 def test_noise_enc_other_gain(tmp_path, run):
     write_pulse(tmp_path, electrons=40000)
+    total = 60 * SLOPE * E
     with open(tmp_path / "values.txt", "a") as values:
-        values.write(f"onoise_total = {60 * SLOPE * E:.6e}\n")
+        values.write(f"onoise_total = {total:.6e}\n")
+    (tmp_path / "noise_parts.txt").write_text(summary_lines(total, {PAIR: [("idid", total)]}))
     code, figures, err = run("noise")
     assert code == 0, err
     assert figures["enc_e"] == pytest.approx(60, rel=1e-3)
+    assert figures["share_pair_e"] == pytest.approx(60, rel=1e-3)
+
+
+def test_noise_summary_of_another_run_fails(tmp_path, run):
+    write_pulse(tmp_path)
+    total = 60 * SLOPE * E
+    with open(tmp_path / "values.txt", "a") as values:
+        values.write(f"onoise_total = {total:.6e}\n")
+    (tmp_path / "noise_parts.txt").write_text(summary_lines(2 * total, {PAIR: [("idid", 2 * total)]}))
+    code, figures, err = run("noise")
+    assert code == 1 and not figures
+    assert "differs" in err
 
 
 def test_noise_without_onoise_fails(tmp_path, run):
@@ -175,6 +195,102 @@ def test_noise_negative_onoise_fails(tmp_path, run):
         values.write("onoise_total = -1e-3\n")
     code, figures, err = run("noise")
     assert code == 1 and not figures
+
+
+# ------------------------------------------------------------------------------
+# Noise shares
+# ------------------------------------------------------------------------------
+PAIR = "n.xchan.xloops.xcore.xcsa.xm1.nsg13_hv_pmos"
+SINK = "n.xchan.xloops.xcore.xcsa.xmn1.nsg13_hv_pmos"
+SHAPER = "n.xchan.xloops.xsk1.xnet.xr1a.nr1"
+
+
+def summary_lines(total, sources):
+    """ngspice's noise2 lines: a bogus per-device line, then each source."""
+    lines = ["inoise_total = 1.0e+01", f"onoise_total = {total:.10e}"]
+    for device, parts in sources.items():
+        lines.append(f"onoise_total_{device} = 9.9e+00")
+        lines += [f"onoise_total_{device}_{source} = {value:.10e}" for source, value in parts]
+    return "\n".join(lines) + "\n"
+
+
+def known_summary():
+    sources = {
+        PAIR: [("idid", 3e-4), ("flicker", 0.0), ("flicker", 4e-4)],
+        SINK: [("idid", 1e-4)],
+        SHAPER: [("body thermal noise", 2e-4), ("end 1 resistance thermal noise", 0.0)],
+        "nleak": [("shot", 1.2e-4)],
+    }
+    total = math.sqrt(3e-4**2 + 4e-4**2 + 1e-4**2 + 2e-4**2 + 1.2e-4**2)
+    return total, sources
+
+
+def test_noise_summary_known_answer(tmp_path):
+    total, sources = known_summary()
+    (tmp_path / "parts.txt").write_text(summary_lines(total, sources))
+    read_total, devices = measure.read_noise_summary(tmp_path / "parts.txt")
+    assert read_total == pytest.approx(total)
+    assert devices[PAIR] == pytest.approx(3e-4**2 + 4e-4**2)
+    assert devices[SHAPER] == pytest.approx(2e-4**2)
+    shares = measure.noise_shares(devices, total)
+    assert shares["pair"] == pytest.approx(5e-4)
+    assert shares["csa_other"] == pytest.approx(1e-4)
+    assert shares["shaper_buffer"] == pytest.approx(2e-4)
+    assert shares["reset_detector"] == pytest.approx(1.2e-4)
+    assert shares["bias"] == 0.0
+
+
+def test_noise_summary_recorded_run():
+    """A tt run's summary: the groups add up to the total within 5%, and the
+    pair's share is what that run printed."""
+    path = ROOT / "tests" / "cases" / "noise_summary_tt.txt"
+    printed = {}
+    for line in path.read_text().splitlines():
+        if line.startswith("* ") and " = " in line:
+            name, _, value = line[2:].partition(" = ")
+            printed[name] = float(value)
+    total, devices = measure.read_noise_summary(path)
+    shares = measure.noise_shares(devices, total)
+    rss = math.sqrt(sum(value**2 for value in shares.values()))
+    assert rss == pytest.approx(total, rel=0.05)
+    volts_per_electron = total / printed["enc_e"]
+    for group in ("pair", "reset_detector", "csa_other", "pole_zero", "shaper_buffer", "bias"):
+        assert shares[group] / volts_per_electron == pytest.approx(printed[f"share_{group}_e"], rel=0.02)
+    assert shares["pair"] > shares["csa_other"] > shares["reset_detector"] > shares["bias"]
+
+
+def test_noise_summary_missing_source_fails(tmp_path):
+    total, sources = known_summary()
+    del sources[PAIR]
+    (tmp_path / "parts.txt").write_text(summary_lines(total, sources))
+    _, devices = measure.read_noise_summary(tmp_path / "parts.txt")
+    with pytest.raises(measure.MeasureError, match="add up"):
+        measure.noise_shares(devices, total)
+
+
+def test_noise_summary_unknown_device_fails(tmp_path):
+    total, sources = known_summary()
+    sources["n.xchan.xloops.xstray.xm9.nsg13_hv_nmos"] = [("idid", 1e-9)]
+    (tmp_path / "parts.txt").write_text(summary_lines(total, sources))
+    _, devices = measure.read_noise_summary(tmp_path / "parts.txt")
+    with pytest.raises(measure.MeasureError, match="no group"):
+        measure.noise_shares(devices, total)
+
+
+@pytest.mark.parametrize("damage", ["garbled", "no_total", "negative", "missing"])
+def test_noise_summary_bad_input_fails(tmp_path, damage):
+    total, sources = known_summary()
+    text = summary_lines(total, sources)
+    if damage == "garbled":
+        text = text.replace(f"{PAIR}_idid = 3.0000000000e-04", f"{PAIR}_idid = 3.0e-0x4")
+    elif damage == "no_total":
+        text = text.replace(f"onoise_total = {total:.10e}\n", "")
+    elif damage == "negative":
+        text = text.replace("= 1.2000000000e-04", "= -1.2000000000e-04")
+    if damage != "missing":
+        (tmp_path / "parts.txt").write_text(text)
+    with pytest.raises(measure.MeasureError):
+        measure.read_noise_summary(tmp_path / "parts.txt")
 
 
 def write_modes(folder, peaking, gains, electrons):
