@@ -400,23 +400,31 @@ def draw_arrays(cell, ax, ay, banks):
 # ==============================================================================
 # name, type, w, l, ng, drain, gate, source, body, as in the block's netlist
 CSA_CORE = {
-    "Mtail": ("p", 300, 2, 50, "tail", "vbpf", "vdd", "vdd"),
+    "Mtail": ("p", 200, 3, 50, "tail", "vbpf", "vdd", "vdd"),
     "M1":    ("p", 1000, 0.5, 50, "f1", "in", "tail", "tail"),
     "M2":    ("p", 1000, 0.5, 50, "f2", "vref", "tail", "tail"),
-    "Mn1":   ("n", 56, 3, 28, "f1", "vsnf", "vss", "vss"),
-    "Mn2":   ("n", 56, 3, 28, "f2", "vsnf", "vss", "vss"),
-    "Mc1":   ("n", 4, 1, 2, "o1", "vcnf", "f1", "vss"),
-    "Mc2":   ("n", 4, 1, 2, "d2", "vcnf", "f2", "vss"),
+    "Mn1":   ("n", 112, 12, 28, "f1", "vsnf", "vss", "vss"),
+    "Mn2":   ("n", 112, 12, 28, "f2", "vsnf", "vss", "vss"),
+    "Mc1":   ("n", 96, 2, 8, "o1", "vcnf", "f1", "vss"),
+    "Mc2":   ("n", 96, 2, 8, "d2", "vcnf", "f2", "vss"),
     "Mp1":   ("p", 12, 2, 2, "s1", "d2", "vdd", "vdd"),
     "Mp2":   ("p", 12, 2, 2, "s2", "d2", "vdd", "vdd"),
     "Mpc1":  ("p", 12, 1, 2, "o1", "vcp", "s1", "vdd"),
     "Mpc2":  ("p", 12, 1, 2, "d2", "vcp", "s2", "vdd"),
-    "Mfs":   ("p", 48, 2, 8, "csa", "vbpf", "vdd", "vdd"),
+    "Mfs":   ("p", 32, 3, 8, "csa", "vbpf", "vdd", "vdd"),
     "Mf1":   ("p", 80, 0.5, 8, "vss", "o1", "csa", "csa"),
 }
 CSA_CC = 30
 PAIR_PIECES = 10
-CSA_ROWS = [["Mtail"], ["Mn1"], ["Mn2"], ["Mc1", "Mc2"], ["Mp1", "Mp2"], ["Mpc1", "Mpc2"], ["Mfs", "Mf1"]]
+
+# Wide devices are drawn as equal pieces in parallel, "name:k" being piece k.
+# The sink pieces alternate sides row by row.
+SPLIT = {"Mtail": 2, "Mn1": 7, "Mn2": 7}
+CSA_ROWS = [
+    ["Mtail:0"], ["Mtail:1"],
+    *([f"Mn1:{k}", f"Mn2:{k}"] if k % 2 == 0 else [f"Mn2:{k}", f"Mn1:{k}"] for k in range(7)),
+    ["Mc1", "Mc2"], ["Mp1", "Mp2"], ["Mpc1", "Mpc2"], ["Mfs", "Mf1"],
+]
 
 PZC_AMP = {
     "Mt":    ("p", 24, 2, 4, "tc", "vbp", "vdd", "vdd"),
@@ -439,14 +447,24 @@ def span(l, ng):
     return ng * (l + 0.38) + 0.3
 
 
+def piece_of(table, entry):
+    name, _, piece = entry.partition(":")
+    kind, w, l, ng, *nets = table[name]
+    if piece:
+        if ng % SPLIT[name]:
+            raise ValueError(f"{name}: ng={ng} does not split into {SPLIT[name]} pieces")
+        w, ng = w / SPLIT[name], ng // SPLIT[name]
+    return kind, w, l, ng, nets
+
+
 def stack(cell, table, rows, x_left, x_right, y_top, banks):
     """Rows of devices from y_top down; the first of a row lands on banks[0], a second on banks[1]."""
     y = y_top
     for row in rows:
-        finger = max(table[name][1] / table[name][3] for name in row)
+        finger = max(piece_of(table, entry)[1] / piece_of(table, entry)[3] for entry in row)
         y -= finger + 1.6
-        for side, name in enumerate(row):
-            kind, w, l, ng, *nets = table[name]
+        for side, entry in enumerate(row):
+            kind, w, l, ng, nets = piece_of(table, entry)
             x = x_left if side == 0 else x_right - span(l, ng)
             device = Mos(cell, kind, w, l, ng, x, y)
             bank = banks[side]
@@ -579,8 +597,8 @@ def main():
     left = Bank(top, {net: -1.5 - k for k, net in enumerate(
         ["csa", "vg", "vgf", "tail", "f1", "f2", "o1", "d2", "s1", "vdd", "vss", "vbpf", "vsnf", "vcnf", "vcp", "vref"])})
     right = Bank(top, {net: width + 1.5 + k for k, net in enumerate(
-        ["csa", "vg", "vgf", "d2", "f2", "vcnf", "vss", "s2", "vdd", "vcp", "o1"])})
-    px = width + 13
+        ["csa", "vg", "vgf", "d2", "f2", "vcnf", "vss", "s2", "vdd", "vcp", "o1", "f1", "vsnf"])})
+    px = width + 15
     pzc_left = Bank(top, {net: px + k for k, net in enumerate(
         ["vg", "pz", "vbp", "vdd", "ptail", "vcp", "tc", "x", "vref", "sa", "db", "vss", "vcn"])})
     pzc_devices = px + 13.5
@@ -693,7 +711,7 @@ def main():
     for net in ("vdd", "vss", "vcp"):
         bus.join(net, [left, right, pzc_left, pzc_right])
     bus.join("vref", [left, pzc_left])
-    for net in ("vcnf", "f2", "o1", "d2"):
+    for net in ("vcnf", "f1", "f2", "o1", "d2", "vsnf"):
         bus.join(net, [left, right])
     for net in ("tc", "vbp", "pz", "x", "db", "vg", "ptail", "vcn"):
         bus.join(net, [pzc_left, pzc_right])
