@@ -379,7 +379,8 @@ def draw_arrays(cell, ax, ay, banks):
     for bank in banks:
         x = bank.x["csa"]
         wire(cell, "topmetal1", x, my + half, x, my + (MIM_ROWS - 1) * MIM_PITCH + half, 2.0)
-        via(cell, "metal3", "topmetal1", x, my + half, 1.0, 1.0)
+        via(cell, "metal3", "metal4", x, my + half)
+        via(cell, "metal4", "topmetal1", x, my + half, 1.0, 1.0)
         bank.reach("csa", my + half)
 
     # ---- Cf: bottom plate (in) down to metal4, top plate (csafb) up to topmetal2 --
@@ -423,8 +424,11 @@ SPLIT = {"Mtail": 2, "Mn1": 7, "Mn2": 7}
 CSA_ROWS = [
     ["Mtail:0"], ["Mtail:1"],
     *([f"Mn1:{k}", f"Mn2:{k}"] if k % 2 == 0 else [f"Mn2:{k}", f"Mn1:{k}"] for k in range(7)),
-    ["Mc1", "Mc2"], ["Mp1", "Mp2"], ["Mpc1", "Mpc2"], ["Mfs", "Mf1"],
+    ["Mp1", "Mp2"],
 ]
+
+# The cascodes and the follower sit below the pole-zero amplifier.
+CSA_SIDE_ROWS = [["Mc1", "Mc2"], ["Mpc1", "Mpc2"], ["Mfs", "Mf1"]]
 
 PZC_AMP = {
     "Mt":    ("p", 24, 2, 4, "tc", "vbp", "vdd", "vdd"),
@@ -582,7 +586,7 @@ class Bus:
             k = len(self.slots)
             self.slots.append([])
         self.slots[k].append((x1, x2))
-        y = self.top - 1.2 * k
+        y = self.top - 0.9 * k
         wire(self.cell, "metal4", x1, y, x2, y, 0.6)
         for bank in banks:
             via(self.cell, "metal3", "metal4", bank.x[net], y)
@@ -594,17 +598,19 @@ def main():
     top = layout.create_cell("core")
     width = (UNIT_COLUMNS - 1) * UNIT_DX + UNIT_SPAN
 
-    left = Bank(top, {net: -1.5 - k for k, net in enumerate(
-        ["csa", "vg", "vgf", "tail", "f1", "f2", "o1", "d2", "s1", "vdd", "vss", "vbpf", "vsnf", "vcnf", "vcp", "vref"])})
-    right = Bank(top, {net: width + 1.5 + k for k, net in enumerate(
-        ["csa", "vg", "vgf", "d2", "f2", "vcnf", "vss", "s2", "vdd", "vcp", "o1", "f1", "vsnf"])})
-    px = width + 15
-    pzc_left = Bank(top, {net: px + k for k, net in enumerate(
-        ["vg", "pz", "vbp", "vdd", "ptail", "vcp", "tc", "x", "vref", "sa", "db", "vss", "vcn"])})
-    pzc_devices = px + 13.5
-    pzc_width = 32
-    pzc_right = Bank(top, {net: pzc_devices + pzc_width + 1.5 + k for k, net in enumerate(
-        ["tc", "vbp", "vdd", "pz", "x", "vss", "db", "vg", "ptail", "sb", "vcn"])})
+    left = Bank(top, {net: -1.5 - 0.8 * k for k, net in enumerate(
+        ["csa", "vg", "vgf", "tail", "f1", "f2", "o1", "vdd", "vss", "vbpf", "vsnf", "vref", "s1", "d2"])})
+    right = Bank(top, {net: width + 1.5 + 0.8 * k for k, net in enumerate(
+        ["csa", "vg", "vgf", "f1", "f2", "vss", "vsnf", "s2", "d2", "vdd"])})
+    px = width + 11
+    pzc_left = Bank(top, {net: px + 0.8 * k for k, net in enumerate(
+        ["vg", "pz", "vbp", "vdd", "ptail", "vcp", "tc", "x", "vref", "sa", "db", "vss", "vcn",
+         "o1", "vcnf", "f1", "csa", "vbpf", "s1"])})
+    pzc_devices = px + 16
+    pzc_width = 42
+    pzc_right = Bank(top, {net: pzc_devices + pzc_width + 1.5 + 0.8 * k for k, net in enumerate(
+        ["tc", "vbp", "vdd", "pz", "x", "vss", "db", "vg", "ptail", "sb", "vcn",
+         "d2", "vcnf", "f2", "o1", "csa", "vcp", "s2"])})
 
     # ---- reset and pole-zero arrays ---------------------------------------------
     ay = 9.5
@@ -640,14 +646,16 @@ def main():
     via(top, "metal3", "metal5", left.x["vss"], cc_y + 5)
     left.reach("vss", cc_y + 5)
     wire(top, "topmetal1", left.x["o1"], cc_y + CSA_CC - 5, cc_x + 5, cc_y + CSA_CC - 5, 2.0)
-    via(top, "metal3", "topmetal1", left.x["o1"], cc_y + CSA_CC - 5, 1.0, 1.0)
+    via(top, "metal3", "metal4", left.x["o1"], cc_y + CSA_CC - 5)
+    via(top, "metal4", "topmetal1", left.x["o1"], cc_y + CSA_CC - 5, 1.0, 1.0)
     left.reach("o1", cc_y + CSA_CC - 5)
 
     # ---- pole-zero network resistors and capacitors ------------------------------
     res_y = arrays["top"] - RB_PIECE - 0.5
     pzfb, junction, far_end, res_right = resistors(top, px, res_y)
     pzc_top = res_y - 9
-    pzc_bottom = stack(top, PZC_AMP, PZC_ROWS, pzc_devices, pzc_devices + pzc_width, pzc_top, (pzc_left, pzc_right))
+    pzc_bottom = stack(top, {**PZC_AMP, **CSA_CORE}, PZC_ROWS + CSA_SIDE_ROWS, pzc_devices,
+                       pzc_devices + pzc_width, pzc_top, (pzc_left, pzc_right))
 
     # vg: resistor junction, array and the pole-zero amplifier
     wire(top, "metal2", junction[0], junction[1], junction[0], res_y - 2, 0.4)
@@ -701,24 +709,24 @@ def main():
 
     # x: Cc top plate to the amplifier's x lines
     x_y = res_y - 8
-    via(top, "metal3", "topmetal1", pzc_left.x["x"], x_y, 1.0, 1.0)
+    via(top, "metal3", "metal4", pzc_left.x["x"], x_y)
+    via(top, "metal4", "topmetal1", pzc_left.x["x"], x_y, 1.0, 1.0)
     pzc_left.reach("x", x_y)
     wire(top, "topmetal1", pzc_left.x["x"], x_y, cc_x2 + 5, x_y, 2.0)
     wire(top, "topmetal1", cc_x2 + 5, x_y, cc_x2 + 5, cc_y2 + 5, 2.0)
 
     # ---- shared lines --------------------------------------------------------------
     bus = Bus(top, min(csa_bottom, pzc_bottom) - 1.5)
-    for net in ("vdd", "vss", "vcp"):
-        bus.join(net, [left, right, pzc_left, pzc_right])
-    bus.join("vref", [left, pzc_left])
-    for net in ("vcnf", "f1", "f2", "o1", "d2", "vsnf"):
-        bus.join(net, [left, right])
+    every = [left, right, pzc_left, pzc_right]
+    for net in ("vdd", "vss", "vcp", "vref", "vcnf", "f1", "f2", "o1", "d2", "s1", "s2", "vsnf", "vbpf"):
+        bus.join(net, every)
+    bus.join("csa", [right, pzc_left, pzc_right])
     for net in ("tc", "vbp", "pz", "x", "db", "vg", "ptail", "vcn"):
         bus.join(net, [pzc_left, pzc_right])
 
     # ---- ports -----------------------------------------------------------------------
-    for bank, nets in ((left, ["csa", "vgf", "vdd", "vss", "vbpf", "vsnf", "vcnf", "vcp", "vref"]),
-                       (pzc_left, ["vbp", "vcn"])):
+    for bank, nets in ((left, ["csa", "vgf", "vdd", "vss", "vbpf", "vsnf", "vref"]),
+                       (pzc_left, ["vbp", "vcn", "vcp", "vcnf"])):
         for net in nets:
             x = bank.x[net]
             y = bank.span[net][0] + 0.5
