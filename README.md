@@ -2,7 +2,7 @@
 
 telcharge is a one-channel analog readout for pixelated CdTe and CdZnTe X-ray sensors, in IHP SG13G2 on the 3.3 V sg13_hv MOS devices. It follows the published IDeF-X architecture: a charge-sensitive amplifier with continuous subthreshold reset, a fully compensated pole-zero stage, a fourth-order Sallen-Key shaper with three peaking times and a source-follower output for a 5 pF ADC input. An imaging chip tiles it once per pixel, so the design aims at noise per milliwatt.
 
-The channel is hand-written SPICE on the kit's own devices. It is simulated from the schematic; the CSA and pole-zero core has no layout yet.
+The channel is hand-written SPICE on the kit's own devices. It is simulated from the schematic. The CSA and pole-zero core is drawn from the kit's PCells by a KLayout script and signed off alone (DRC, LVS, extraction and its step per femtocoulomb); the channel does not yet simulate the extracted core.
 
 ```
  detector          +---------+   +-------------+   +-------+   +-------+   +--------+
@@ -47,6 +47,11 @@ The channel at typical, with a plot of its pulse in build/pulse_tt.png:
 
     make pulse
 
+The core's layout in build/gds/core.gds, and its picture in doc/core_layout.png:
+
+    make layout
+    make layout-png
+
 The whole check that CI runs (build from source, tests, sign-off of every configuration, pending list):
 
     bash .ci/run
@@ -63,6 +68,6 @@ The whole check that CI runs (build from source, tests, sign-off of every config
 | veriloga | the detector's leakage model, compiled by OpenVAF in the build |
 | benches | the ngspice benches and their shared fixture |
 | telcharge | the measurement module that the benches' post scripts run |
-| tools | nodeset generator, pole-zero bank writer, plots and the Rs segmentation run |
+| tools | nodeset generator, pole-zero bank writer, core layout script, plots and the Rs segmentation run |
 | signoff | the configuration, the locked limits and the pending list |
 | doc | datasheet, design review table, design failures, recorded runs |
