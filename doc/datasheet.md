@@ -4,7 +4,7 @@
 
 telcharge converts the charge of one CdTe or CdZnTe pixel into a shaped voltage pulse for an ADC. It collects electrons from an anode pixel, so charge arrives as a negative step at the input and the detector's dark current (50 pA to 1 nA) flows out of the input. The output pulse is negative-going from a baseline near 1.74 V at typical supply. The channel is built on the 3.3 V sg13_hv devices of IHP SG13G2, runs from 3.0 to 3.6 V and 0 to 70 C, and draws 1.58 mW at typical.
 
-All figures in this datasheet come from `signoff run signoff/telcharge.toml` on the commit of 2026-12-22 and are schematic figures, since the core has no layout yet. The row-by-row results are in the README.
+All figures in this datasheet up to section 6 come from `signoff run signoff/telcharge.toml` on the commit of 2026-12-22 and are schematic figures, since the channel does not yet simulate the extracted core. Section 7 gives the drawn core's own figures. The row-by-row results are in the README.
 
 ## 2. Pins
 
@@ -68,3 +68,21 @@ The published channel (IDeF-X V1.0, section II and Fig. 1) is in a 0.35 um CMOS 
 | shaper | two Sallen-Key sections, eight peaking times | two Sallen-Key sections, four codes (1, 2, about 5 and 6 us) | the specification asks for 1, 2 and 6 us |
 | output | buffer | NMOS source follower into 5 pF | drives the ADC input of the pixel chip |
 | power | 2.26 mW per channel | 1.58 mW | the pixel chip's budget |
+
+## 7. Core layout
+
+The CSA and pole-zero core (cell core) is drawn from the kit's PCells (pmosHV, nmosHV, rppd and cmim) by a KLayout script with straight wires from Metal1 to TopMetal2, and is checked alone by `signoff run signoff/core.toml`: KLayout DRC, LVS against spice/core.spice, capacitance extraction and one row on the extracted core at the four corners.
+
+The 200 pole-zero transistors and Mf form an array of 11 by 19 slots with Mf in the middle. Mf has a well of its own, because its body is csafb while the units' body is csa, so the eight slots around it stay empty. The 201 MIM units of Cf and Cpz (5.7 um square each) lie above the transistors in a 17 by 13 array with Cf in the middle and five slots left out at each corner, so both arrays share one centroid. The input pair is drawn as ten pieces per device in ABBA order between two dummies, on one well with taps above and below, because its 20 um fingers are longer than the latch-up distance. Rs and Rb are 72 straight rppd pieces in series (32 of 95.75 um and 40 of 109.4 um) on a 1 um pitch, with Cs and the pole-zero amplifier's Cc above them. The tail and the sinks are drawn as equal pieces in parallel, and the CSA's cascodes and follower sit below the pole-zero amplifier. Every device's Metal2 rails land on Metal3 lines beside its block, and Metal4 lines along the bottom join the lines of one net.
+
+The table gives the figures of the configuration's run. The CSA step is the step at the CSA output over the injected charge, with 3 pF, 50 pA and the bias and filter cells, and its row asks for 16 to 24 mV/fC.
+
+| figure | value |
+|---|---|
+| area | 51,033 um2 (220.6 by 231.4 um) |
+| wiring capacitance | 4,887 fF |
+| CSA step at tt, ss_cold, ss_hot and ff_hot | 19.08, 17.33, 17.42 and 21.29 mV/fC |
+
+The area is 1.8 times the plan's 170 um square. The sinks of the noise repair (two devices of 112 um by 12 um) fill seven rows of the stack, the resistors 72 by 110 um and the Metal3 lines about 50 um of the width.
+
+![core layout](core_layout.png)
