@@ -8,7 +8,7 @@ import pya
 OUTPUT = "build/gds/core.gds"
 
 LAYERS = {
-    "activ": (1, 0), "gatpoly": (5, 0), "cont": (6, 0), "nsd": (7, 0), "metal1": (8, 0),
+    "activ": (1, 0), "gatpoly": (5, 0), "cont": (6, 0), "metal1": (8, 0),
     "psd": (14, 0), "metal2": (10, 0), "via1": (19, 0), "metal3": (30, 0), "via2": (29, 0),
     "metal4": (50, 0), "via3": (49, 0), "metal5": (67, 0), "via4": (66, 0), "nwell": (31, 0),
     "thickgateox": (44, 0), "topvia1": (125, 0), "topmetal1": (126, 0), "topvia2": (133, 0),
@@ -88,17 +88,18 @@ def label(cell, layer, text, x1, y1, x2, y2):
 
 
 def pcell(name, **params):
+    """One variant of a kit PCell, made once and reused."""
     key = (name, tuple(sorted(params.items())))
     if key not in variants:
-        variants[key] = layout.create_cell(name, "SG13_dev", {k: v for k, v in params.items()})
-        if variants[key] is None:
-            raise RuntimeError(f"no PCell {name}")
+        device = layout.create_cell(name, "SG13_dev", params)
+        if device is None:
+            raise RuntimeError(f"no PCell {name} in SG13_dev")
+        variants[key] = device
     return variants[key]
 
 
-def place(cell, device, x, y, rotate=False):
-    trans = pya.DCplxTrans(1, 90 if rotate else 0, False, x, y)
-    cell.insert(pya.DCellInstArray(device.cell_index(), trans))
+def place(cell, device, x, y):
+    cell.insert(pya.DCellInstArray(device.cell_index(), pya.DTrans(x, y)))
 
 
 def shapes_of(device, layer):
@@ -121,14 +122,13 @@ class Mos:
     """One kit transistor with its gate bar, body tap and strip positions."""
 
     def __init__(self, cell, kind, w, l, ng, x, y, tap=True, well=True):
-        self.cell, self.kind, self.x, self.y = cell, kind, x, y
+        self.cell, self.x, self.y = cell, x, y
         self.finger = round(w / ng, 3)
         device = pcell("pmosHV" if kind == "p" else "nmosHV", w=f"{w:g}u", l=f"{l:g}u", ng=ng)
         place(cell, device, x, y)
         self.strips = sorted((s.center().x + x) for s in shapes_of(device, "metal1")
                              if abs(s.height() - self.finger) < 1e-3)
-        self.gates = sorted(((s.left + x, s.right + x) for s in shapes_of(device, "gatpoly")))
-        self.gates = sorted(set(self.gates))
+        self.gates = sorted({(s.left + x, s.right + x) for s in shapes_of(device, "gatpoly")})
         self.right = x + max(s.right for s in shapes_of(device, "activ"))
         if len(self.strips) != ng + 1 or len(self.gates) != ng:
             raise RuntimeError(f"{kind}mos w={w} ng={ng}: {len(self.strips)} strips, {len(self.gates)} gates")
@@ -150,37 +150,25 @@ class Mos:
         self.gate_span = (left, right)
 
         # body tap
-        self.tap = tap
         if tap:
-            ty1, ty2 = y + TAP_LOW, y + TAP_HIGH
-            box(cell, "activ", x, ty1, self.right, ty2)
-            count = max(1, int((self.right - x - 0.3) / 0.36) + 1)
-            for i in range(count):
-                cx = x + 0.15 + 0.08 + i * 0.36
-                if cx + 0.08 <= self.right - 0.07:
-                    box(cell, "cont", cx - 0.08, ty1 + 0.17, cx + 0.08, ty1 + 0.33)
-            box(cell, "metal1", x, ty1, self.right, ty2)
-            if kind == "n":
-                box(cell, "psd", x - 0.03, ty1 - 0.03, self.right + 0.03, ty2 + 0.03)
-            self.tap_y = (ty1 + ty2) / 2
+            tap_row(cell, kind, x, self.right, y + TAP_LOW, y + TAP_HIGH)
+            self.tap_y = y + (TAP_LOW + TAP_HIGH) / 2
         low = y + (TAP_LOW - 0.65 if tap else -0.62)
         if kind == "p" and well:
             box(cell, "nwell", x - 0.62, low, self.right + 0.62, self.top + 0.62)
         box(cell, "thickgateox", x - 0.62, low, self.right + 0.62, self.top + BAR_HIGH + 0.35)
-        self.bottom = low
 
     def rail_y(self, which):
         margin = max(0.3, 0.3 * self.finger)
         return {"s": self.y + margin, "d": self.top - margin, "g": self.gate_y, "b": self.tap_y}[which]
 
-    def terminal(self, which, to_x, rail_y=None):
+    def terminal(self, which, to_x):
         """Join the strips of one terminal with a metal2 rail that runs to to_x."""
-        y = self.rail_y(which) if rail_y is None else rail_y
+        y = self.rail_y(which)
         if which in "sd":
             picked = self.strips[0 if which == "s" else 1::2]
             for sx in picked:
-                box(self.cell, "metal1", sx - 0.145, y - 0.2, sx + 0.145, y + 0.2)
-                cuts(self.cell, "via1", sx - 0.095, y - 0.095, sx + 0.095, y + 0.095)
+                strip_via(self.cell, sx, y)
             span = (picked[0], picked[-1])
         elif which == "g":
             left, right = self.gate_span
@@ -248,7 +236,7 @@ UNIT_SPAN = UNIT_L + 0.68
 # ==============================================================================
 # Cf and Cpz, common centroid
 # ==============================================================================
-# Cf is the middle unit; five slots at each corner are left out, which keeps
+# Cf is the middle unit. Five slots at each corner are left out, which keeps
 # the 200 Cpz units symmetric about it.
 MIM_SIDE = 5.7
 MIM_PITCH = 7.2
@@ -390,9 +378,7 @@ def draw_arrays(cell, ax, ay, banks):
     via(cell, "topmetal1", "topmetal2", cx, cy, 3.0, 3.0)
     return {
         "width": width, "mf": mf, "cf": (cx, cy),
-        "bottom": min(ay - 1.82, my - 0.6), "top": max(ay + (UNIT_ROWS - 1) * UNIT_DY + UNIT_W + 1.3,
-                                                        my + (MIM_ROWS - 1) * MIM_PITCH + MIM_SIDE + 0.6),
-        "mim_left": mx - 0.6, "mim_bottom": my - 0.6,
+        "top": max(ay + (UNIT_ROWS - 1) * UNIT_DY + UNIT_W + 1.3, my + (MIM_ROWS - 1) * MIM_PITCH + MIM_SIDE + 0.6),
     }
 
 
@@ -423,7 +409,7 @@ PAIR_PIECES = 10
 SPLIT = {"Mtail": 2, "Mn1": 7, "Mn2": 7}
 CSA_ROWS = [
     ["Mtail:0"], ["Mtail:1"],
-    *([f"Mn1:{k}", f"Mn2:{k}"] if k % 2 == 0 else [f"Mn2:{k}", f"Mn1:{k}"] for k in range(7)),
+    *([f"Mn1:{k}", f"Mn2:{k}"] if k % 2 == 0 else [f"Mn2:{k}", f"Mn1:{k}"] for k in range(SPLIT["Mn1"])),
     ["Mp1", "Mp2"],
 ]
 
@@ -443,6 +429,7 @@ PZC_AMP = {
     "Mos":   ("p", 48, 2, 8, "pz", "vbp", "vdd", "vdd"),
 }
 PZC_CC = 26
+PZC_CS = 25.1
 PZC_RZ = (1, 20)
 PZC_ROWS = [["Mos", "Mt"], ["Mtc", "Mo"], ["Ma", "Mb"], ["Mna", "Mnb"], ["Mnac", "Mnbc"]]
 
@@ -494,6 +481,7 @@ def pair(cell, names, x0, y, bank):
         x = piece.right + 0.6
     right = pieces[-1][1].right
 
+    # dummies: every terminal on the tail, so LVS drops them as shorted
     for name, piece in pieces:
         if name == "dummy":
             for sx in piece.strips:
@@ -553,17 +541,17 @@ def resistors(cell, x0, y0):
         heads.append(((x + RES_W / 2, y0 - 0.28), (x + RES_W / 2, y0 + length + 0.28)))
         if k % 2 == 0 and k + 1 < len(lengths):
             box(cell, "metal1", x + 0.02, y0 + length + 0.13, x + RES_PITCH + 0.48, y0 + length + 0.43)
-        elif k % 2 == 1 and k + 1 < len(lengths) and k + 1 != RS_PIECES:
+        elif k % 2 == 1 and k + 1 < len(lengths):
             box(cell, "metal1", x + 0.02, y0 - 0.43, x + RES_PITCH + 0.48, y0 - 0.13)
-    # the Rs-to-Rb junction is vg, drawn as the jumper between the two groups
-    x = x0 + (RS_PIECES - 1) * RES_PITCH
-    box(cell, "metal1", x + 0.02, y0 - 0.43, x + RES_PITCH + 0.48, y0 - 0.13)
+
+    # the bottom jumper from the last Rs piece to the first Rb piece is vg
+    junction = (x0 + RS_PIECES * RES_PITCH - 0.25, y0 - 0.28)
     right = x0 + (len(lengths) - 1) * RES_PITCH + RES_W
     for layer, grow in (("psd", 0.18), ("extblock", 0.18)):
         box(cell, layer, x0 - grow, y0 - 0.61, right + grow, y0 + max(lengths) + 0.61)
     box(cell, "salblock", x0 - 0.2, y0, right + 0.2, y0 + min(lengths))
     box(cell, "salblock", x0 + RS_PIECES * RES_PITCH - 0.2, y0, right + 0.2, y0 + RB_PIECE)
-    return heads[0][0], (x + RES_PITCH / 2 + 0.25, y0 - 0.28), heads[-1][0], right
+    return heads[0][0], junction, heads[-1][0], right
 
 
 # ==============================================================================
@@ -675,9 +663,9 @@ def main():
     via(top, "metal3", "metal4", pzc_right.x["vss"], res_y - 3)
     pzc_right.reach("vss", res_y - 3)
 
-    # Cs: pzfb on top, vg below; Cc of the amplifier: x on top, cz below
-    cs_side, cs_x, cs_y = 25.1, px + 5, res_y + 5
-    place(top, pcell("cmim", w=f"{cs_side}u", l=f"{cs_side}u"), cs_x, cs_y)
+    # Cs: pzfb on top, vg below
+    cs_x, cs_y = px + 5, res_y + 5
+    place(top, pcell("cmim", w=f"{PZC_CS}u", l=f"{PZC_CS}u"), cs_x, cs_y)
     pzfb_y = pzfb[1] - 0.9
     box(top, "metal1", pzfb[0] - 0.23, pzfb_y - 0.2, pzfb[0] + 0.23, pzfb[1])
     via(top, "metal1", "metal5", pzfb[0], pzfb_y, 0.46, 0.4)
@@ -688,7 +676,8 @@ def main():
     via(top, "metal1", "metal5", junction[0], junction[1], 0.6, 0.4)
     box(top, "metal5", junction[0] - 0.3, junction[1] - 0.2, cs_x + 10, cs_y + 5)
 
-    cc_x2, cc_y2 = cs_x + cs_side + 8, res_y + 5
+    # Cc of the amplifier: x on top, cz below, then Rz to pz
+    cc_x2, cc_y2 = cs_x + PZC_CS + 8, res_y + 5
     place(top, pcell("cmim", w=f"{PZC_CC}u", l=f"{PZC_CC}u"), cc_x2, cc_y2)
     rz = pcell("rppd", w=f"{PZC_RZ[0]}u", l=f"{PZC_RZ[1]}u", b=0)
     rz_x = res_right + 2
@@ -697,7 +686,6 @@ def main():
     rz_bottom = (rz_x + PZC_RZ[0] / 2, res_y - 0.28)
     via(top, "metal1", "metal5", rz_top[0], rz_top[1], 0.8, 0.4)
     wire(top, "metal5", cc_x2 + PZC_CC, rz_top[1], rz_top[0], rz_top[1], 1.0)
-    box(top, "metal5", cc_x2 + PZC_CC - 1, rz_top[1] - 0.5, cc_x2 + PZC_CC + 0.6, cc_y2 + 5)
 
     # pz: Rz bottom to both pz lines
     via(top, "metal1", "metal2", rz_bottom[0], rz_bottom[1], 0.8, 0.4)
