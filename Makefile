@@ -4,7 +4,7 @@
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build test signoff pulse rs-segments clean
+.PHONY: all build test signoff pulse rs-segments cf-wiring crossings clean
 
 all: build test
 
@@ -35,6 +35,14 @@ pulse: build
 # ---- Rs as 1, 8 and 16 segments, pulse and undershoot at tt ---------------------
 rs-segments: build
 	$(PYTHON) tools/rs_segments.py
+
+# ---- 1 fF of wiring across Cf, undershoot at tt --------------------------------
+cf-wiring: build
+	$(PYTHON) tools/cf_wiring.py
+
+# ---- shortest benches at the crossings of the ranges ------------------------------
+crossings: build
+	$(PYTHON) tools/crossings.py
 
 clean:
 	rm -rf build

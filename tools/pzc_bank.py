@@ -21,7 +21,6 @@ def bank(units=UNITS):
     lines = []
     for index in range(units):
         lines.append(f"XMpz{index:03d} vg   vgf csa_out csa_out sg13_hv_pmos w=2u l=10u\n")
-        lines.append(f"XCpz{index:03d} csa_out vg  cap_cmim w=5.7u l=5.7u\n")
     return "".join(lines)
 
 

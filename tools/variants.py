@@ -1,0 +1,53 @@
+# ------------------------------------------------------------------------------
+# variants.py : project copies with one change, for recorded runs
+# ------------------------------------------------------------------------------
+"""A recorded run changes one thing in a copy of the project under build/,
+never in the product, then runs signoff sim there and keeps the figures."""
+import pathlib
+import re
+import shutil
+import subprocess
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+
+
+def copy_project(folder, edits):
+    """Copy the tracked and untracked files into build/FOLDER and apply each
+    edit, a (path, function of the file's text) pair that must change the text."""
+    target = ROOT / "build" / folder
+    if target.exists():
+        shutil.rmtree(target)
+    files = subprocess.run(["git", "ls-files", "--cached", "--others", "--exclude-standard"], cwd=ROOT,
+                           capture_output=True, text=True, check=True).stdout.split()
+    for name in files:
+        (target / name).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy2(ROOT / name, target / name)
+    shutil.copytree(ROOT / "build" / "osdi", target / "build" / "osdi")
+    for path, edit in edits:
+        text = (target / path).read_text()
+        changed = edit(text)
+        if changed == text:
+            raise SystemExit(f"variants: the edit of {path} for {folder} changed nothing")
+        (target / path).write_text(changed)
+    subprocess.run([sys.executable, "tools/nodeset.py"], cwd=target, check=True)
+    return target
+
+
+def simulate(target, bench, corners, *options):
+    """signoff sim in the copy; the text it printed and its exit code."""
+    result = subprocess.run(["signoff", "sim", "signoff/telcharge.toml", bench, "--corner", corners, "-j", "2",
+                             *options], cwd=target, capture_output=True, text=True, timeout=3600)
+    return result.stdout + result.stderr, result.returncode
+
+
+def figure(text, name):
+    """Every value printed for a figure, as one cell of a table."""
+    values = re.findall(rf"\b{name}=([-0-9.eE+]+)", text)
+    return ", ".join(values) if values else "no value"
+
+
+def commit_label():
+    label = subprocess.run(["git", "log", "-1", "--format=%cs %h"], cwd=ROOT, capture_output=True, text=True).stdout
+    dirty = subprocess.run(["git", "status", "--porcelain"], cwd=ROOT, capture_output=True, text=True).stdout
+    return f"{label.strip()}{' with uncommitted changes' if dirty.strip() else ''}"
