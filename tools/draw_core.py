@@ -236,12 +236,13 @@ UNIT_SPAN = UNIT_L + 0.68
 # ==============================================================================
 # Cf and Cpz, common centroid
 # ==============================================================================
-# Cf is the middle unit. Five slots at each corner are left out, which keeps
-# the 200 Cpz units symmetric about it.
+# Cf is the middle unit. The eight slots around it and three at each corner
+# are left out, which keeps the 200 Cpz units symmetric about Cf and keeps
+# their bottom plates (vg) away from its bottom plate (in).
 MIM_SIDE = 5.7
 MIM_PITCH = 7.2
 MIM_COLUMNS, MIM_ROWS = 17, 13
-MIM_CORNER = [(0, 0), (1, 0), (2, 0), (0, 1), (0, 2)]
+MIM_CORNER = [(0, 0), (1, 0), (0, 1)]
 
 
 def unit_slots():
@@ -257,9 +258,11 @@ def mim_slots():
     for i, j in MIM_CORNER:
         corners |= {(i, j), (MIM_COLUMNS - 1 - i, j), (i, MIM_ROWS - 1 - j),
                     (MIM_COLUMNS - 1 - i, MIM_ROWS - 1 - j)}
+    centre = (MIM_COLUMNS // 2, MIM_ROWS // 2)
     for j in range(MIM_ROWS):
         for i in range(MIM_COLUMNS):
-            if (i, j) not in corners:
+            around = abs(i - centre[0]) <= 1 and abs(j - centre[1]) <= 1 and (i, j) != centre
+            if (i, j) not in corners and not around:
                 yield i, j
 
 

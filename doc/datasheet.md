@@ -73,16 +73,16 @@ The published channel (IDeF-X V1.0, section II and Fig. 1) is in a 0.35 um CMOS 
 
 The CSA and pole-zero core (cell core) is drawn from the kit's PCells (pmosHV, nmosHV, rppd and cmim) by a KLayout script with straight wires from Metal1 to TopMetal2, and is checked alone by `signoff run signoff/core.toml`: KLayout DRC, LVS against spice/core.spice, capacitance extraction and one row on the extracted core at the four corners.
 
-The 200 pole-zero transistors and Mf form an array of 11 by 19 slots with Mf in the middle. Mf has a well of its own, because its body is csafb while the units' body is csa, so the eight slots around it stay empty. The 201 MIM units of Cf and Cpz (5.7 um square each) lie above the transistors in a 17 by 13 array with Cf in the middle and five slots left out at each corner, so both arrays share one centroid. The input pair is drawn as ten pieces per device in ABBA order between two dummies, on one well with taps above and below, because its 20 um fingers are longer than the latch-up distance. Rs and Rb are 72 straight rppd pieces in series (32 of 95.75 um and 40 of 109.4 um) on a 1 um pitch, with Cs and the pole-zero amplifier's Cc above them. The tail and the sinks are drawn as equal pieces in parallel, and the CSA's cascodes and follower sit below the pole-zero amplifier. Every device's Metal2 rails land on Metal3 lines beside its block, and Metal4 lines along the bottom join the lines of one net.
+The 200 pole-zero transistors and Mf form an array of 11 by 19 slots with Mf in the middle. Mf has a well of its own, because its body is csafb while the units' body is csa, so the eight slots around it stay empty. The 201 MIM units of Cf and Cpz (5.7 um square each) lie above the transistors in a 17 by 13 array with Cf in the middle, so both arrays share one centroid. The eight slots around Cf and three at each corner are left out, which keeps the Cpz bottom plates (vg) away from Cf's bottom plate (in): beside Cf they took 6 % off the CSA step at tt. The input pair is drawn as ten pieces per device in ABBA order between two dummies, on one well with taps above and below, because its 20 um fingers are longer than the latch-up distance. Rs and Rb are 72 straight rppd pieces in series (32 of 95.75 um and 40 of 109.4 um) on a 1 um pitch, with Cs and the pole-zero amplifier's Cc above them. The tail and the sinks are drawn as equal pieces in parallel, and the CSA's cascodes and follower sit below the pole-zero amplifier. Every device's Metal2 rails land on Metal3 lines beside its block, and Metal4 lines along the bottom join the lines of one net.
 
 The table gives the figures of the configuration's run. The CSA step is the step at the CSA output over the injected charge, with 3 pF, 50 pA and the bias and filter cells, and its row asks for 16 to 24 mV/fC.
 
 | figure | value |
 |---|---|
 | area | 51,033 um2 (220.6 by 231.4 um) |
-| wiring capacitance | 4,887 fF |
-| CSA step at tt, ss_cold, ss_hot and ff_hot | 19.08, 17.33, 17.42 and 21.29 mV/fC |
+| wiring capacitance | 4,883 fF |
+| CSA step at tt, ss_cold, ss_hot and ff_hot | 19.34, 17.66, 17.59 and 21.81 mV/fC |
 
-The area is 1.8 times the plan's 170 um square. The sinks of the noise repair (two devices of 112 um by 12 um) fill seven rows of the stack, the resistors 72 by 110 um and the Metal3 lines about 50 um of the width.
+The schematic core gives 20.9 mV/fC at tt, and the input's wiring (126 fF, of it 1.5 fF to csa and 4.9 fF to vg) accounts for most of the difference. The area is 1.8 times the plan's 170 um square. The sinks of the noise repair (two devices of 112 um by 12 um) fill seven rows of the stack, the resistors 72 by 110 um and the Metal3 lines about 50 um of the width.
 
 ![core layout](core_layout.png)
