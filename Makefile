@@ -11,18 +11,22 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 all: build test
 
 # ---- build ----------------------------------------------------------------
-build: build/osdi/leakage.osdi build/nodeset.inc layout
+build: build/osdi/leakage.osdi layout build/extracted/core.spice build/nodeset.inc
 
 build/osdi/leakage.osdi: veriloga/leakage.va
 	mkdir -p build/osdi
 	openvaf $< -o $@
 
-build/nodeset.inc build/nodeset_open.inc build/nodeset_core.inc &: build/osdi/leakage.osdi tools/nodeset.py spice/*.spice benches/fixture.inc
+build/nodeset.inc build/nodeset_open.inc build/nodeset_core.inc &: build/osdi/leakage.osdi tools/nodeset.py spice/*.spice benches/fixture.inc build/extracted/core.spice signoff/telcharge.toml
 	$(PYTHON) tools/nodeset.py
 
 # ---- core layout ------------------------------------------------------------
 layout:
 	$(KLAYOUT) -zz -r tools/draw_core.py
+
+# the extracted core's net names, for the channel's nodeset
+build/extracted/core.spice: layout
+	signoff extract signoff/core.toml core
 
 layout-png: layout
 	$(KLAYOUT) -zz -r tools/plot_layout.py

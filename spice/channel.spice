@@ -29,9 +29,8 @@ XCinj  in   inj  cap_cmim w={cinj_side} l={cinj_side}
 * ==============================================================================
 * Estimated wire loads
 * ==============================================================================
-XWin   in   vss  cparasitic c=40f
+* between the blocks only; the drawn core's own wiring comes from its extraction
 XWinj  inj  vss  cparasitic c=5f
-XWcsa  csa  vss  cparasitic c=60f
 XWpz   pz   vss  cparasitic c=40f
 XWsk1  sk1  vss  cparasitic c=30f
 XWsk2  sk2  vss  cparasitic c=30f

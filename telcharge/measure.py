@@ -502,7 +502,10 @@ def bench_noise(folder, arguments):
     summary_total, devices = read_noise_summary(folder / "noise_parts.txt")
     if abs(summary_total / onoise - 1) > 1e-3:
         raise MeasureError(f"noise_parts.txt: onoise_total {summary_total:g} differs from values.txt {onoise:g}")
-    for group, volts in noise_shares(devices, summary_total).items():
+    drawn = None
+    if any(EXTRACTED_DEVICE.search(device) for device in devices):
+        drawn = drawn_core_groups(core_netlist(folder))
+    for group, volts in noise_shares(devices, summary_total, drawn).items():
         figures[f"share_{group}_e"] = volts / volts_per_electron
     return figures
 
@@ -522,9 +525,13 @@ NOISE_GROUPS = [
     ("pole_zero", re.compile(r"\.xcore\.x(net|amp)\.")),
     ("shaper_buffer", re.compile(r"\.x(sk1|sk2|buf)\.")),
     ("bias", re.compile(r"\.xbias\.")),
-    ("fixture", re.compile(r"\.xcinj\.|^r\.xcref\.|^(rinj|rcref|rtp[01])$")),
+    # bench sources, and the 1e15 ohm ties that the extraction puts on floating nets
+    ("other", re.compile(r"\.xcinj\.|^r\.xcref\.|^(rinj|rcref|rtp[01])$|\.xcore\.rfloat\d+$")),
 ]
 SHARE_TOLERANCE = 0.05
+EXTRACTED_DEVICE = re.compile(r"\.xcore\.(x\d+)\.(n(sg13_hv_[np]mos|r1)|r1)$")
+CSA_FOLDS = {"xcsa_f1", "xcsa_f2"}
+POLE_ZERO_NETS = {"vg", "pzfb", "pz"}
 
 
 def read_noise_summary(path):
@@ -565,12 +572,64 @@ def read_noise_summary(path):
     return total, devices
 
 
-def noise_shares(devices, total):
+def core_netlist(folder):
+    """The extracted core that the run simulated: the run's own copy, two levels
+    above its folder, else the build's."""
+    for path in (folder.parent.parent.parent / "netlists" / "core.spice", Path("build/extracted/core.spice")):
+        if path.is_file():
+            return path
+    raise MeasureError("noise summary: devices of an extracted core, but no extracted core netlist")
+
+
+def drawn_core_groups(path):
+    """Group and model of each device of the extracted core, told by its nets,
+    because extraction renumbers the devices."""
+    groups = {}
+    for line in _lines(path):
+        words = line.split()
+        if not re.match(r"^X\d+$", words[0]):
+            continue
+        model = next((word for word in words[1:] if word in ("sg13_hv_pmos", "sg13_hv_nmos", "rppd", "cap_cmim")), None)
+        if model is None:
+            raise MeasureError(f"{path}: device {words[0]} is of no known model: {line.strip()!r}")
+        nets = words[1:words.index(model)]
+        if model.startswith("sg13_hv") and len(nets) != 4:
+            raise MeasureError(f"{path}: MOS {words[0]} has {len(nets)} terminals")
+        if model.startswith("sg13_hv") and nets[1] in ("in", "vref") and CSA_FOLDS & {nets[0], nets[2]}:
+            group = "pair"
+        elif model.startswith("sg13_hv") and nets[1] == "vgf" and "in" in (nets[0], nets[2]):
+            group = "reset_detector"
+        elif model == "rppd" or POLE_ZERO_NETS & set(nets) or any(net.startswith(("xamp_", "xnet_")) for net in nets):
+            group = "pole_zero"
+        else:
+            group = "csa_other"
+        groups[words[0].lower()] = (group, model)
+    if not groups:
+        raise MeasureError(f"{path}: no devices")
+    return groups
+
+
+def extracted_group(device, drawn):
+    match = EXTRACTED_DEVICE.search(device)
+    if not match or drawn is None:
+        return None
+    if match[1] not in drawn:
+        raise MeasureError(f"noise summary: {device!r} is not in the extracted core")
+    group, model = drawn[match[1]]
+    kind = {"sg13_hv_pmos": "nsg13_hv_pmos", "sg13_hv_nmos": "nsg13_hv_nmos", "rppd": "nr1", "cap_cmim": "r1"}[model]
+    if match[2] != kind:
+        raise MeasureError(f"noise summary: {device!r} is a {model} in the extracted core")
+    return group
+
+
+def noise_shares(devices, total, drawn=None):
     """rms output noise of each device group (V), in NOISE_GROUPS order. Every
-    device must fall in a group, and the groups must add up to the total."""
+    device must fall in a group, and the groups must add up to the total.
+    Devices of an extracted core are grouped by drawn_core_groups."""
     squares = {group: 0.0 for group, _ in NOISE_GROUPS}
     for device, square in devices.items():
-        group = next((group for group, pattern in NOISE_GROUPS if pattern.search(device)), None)
+        group = extracted_group(device, drawn) or next(
+            (group for group, pattern in NOISE_GROUPS if pattern.search(device)), None)
         if group is None:
             raise MeasureError(f"noise summary: device {device!r} is in no group")
         squares[group] += square

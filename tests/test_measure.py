@@ -277,6 +277,73 @@ def test_noise_summary_unknown_device_fails(tmp_path):
         measure.noise_shares(devices, total)
 
 
+DRAWN_CORE = """* core, extracted by Magic
+.subckt core in csa csafb pz pzfb vref vgf vbp vcp vcn vbpf vcnf vsnf vdd vss
+X0 vg vgf csa csa sg13_hv_pmos w=2u l=10u
+X1 xcsa_f1 in xcsa_tail xcsa_tail sg13_hv_pmos w=20u l=0.5u
+X2 xcsa_f2 vref xcsa_tail xcsa_tail sg13_hv_pmos w=20u l=0.5u
+X3 in vgf csafb csafb sg13_hv_pmos w=2u l=10u
+X4 xcsa_f1 vsnf vss vss sg13_hv_nmos w=4u l=12u
+X5 net_1 net_2 vss rppd l=95.75u w=0.5u b=0
+X6 xamp_x vref xamp_tail xamp_tail sg13_hv_pmos w=10u l=1u
+X7 csa vg cap_cmim l=5.7u w=5.7u
+.ends
+"""
+
+
+def drawn_summary(tmp_path, extra=None):
+    (tmp_path / "core.spice").write_text(DRAWN_CORE)
+    sources = {
+        "n.xchan.xloops.xcore.x1.nsg13_hv_pmos": [("idid", 4e-4)],
+        "n.xchan.xloops.xcore.x2.nsg13_hv_pmos": [("idid", 3e-4)],
+        "n.xchan.xloops.xcore.x3.nsg13_hv_pmos": [("idid", 1e-4)],
+        "n.xchan.xloops.xcore.x0.nsg13_hv_pmos": [("idid", 2e-5)],
+        "n.xchan.xloops.xcore.x5.nr1": [("body thermal noise", 2e-5)],
+        "n.xchan.xloops.xcore.x6.nsg13_hv_pmos": [("idid", 2e-5)],
+        "n.xchan.xloops.xcore.x4.nsg13_hv_nmos": [("idid", 2e-4)],
+    }
+    sources.update(extra or {})
+    total = math.sqrt(sum(value**2 for parts in sources.values() for _, value in parts))
+    (tmp_path / "parts.txt").write_text(summary_lines(total, sources))
+    return total
+
+
+def test_noise_summary_drawn_core_known_answer(tmp_path):
+    total = drawn_summary(tmp_path)
+    drawn = measure.drawn_core_groups(tmp_path / "core.spice")
+    _, devices = measure.read_noise_summary(tmp_path / "parts.txt")
+    shares = measure.noise_shares(devices, total, drawn)
+    assert shares["pair"] == pytest.approx(5e-4)
+    assert shares["reset_detector"] == pytest.approx(1e-4)
+    assert shares["csa_other"] == pytest.approx(2e-4)
+    assert shares["pole_zero"] == pytest.approx(math.sqrt(3) * 2e-5)
+
+
+def test_noise_summary_drawn_core_unknown_device_fails(tmp_path):
+    total = drawn_summary(tmp_path, {"n.xchan.xloops.xcore.x99.nsg13_hv_pmos": [("idid", 1e-9)]})
+    drawn = measure.drawn_core_groups(tmp_path / "core.spice")
+    _, devices = measure.read_noise_summary(tmp_path / "parts.txt")
+    with pytest.raises(measure.MeasureError, match="not in the extracted core"):
+        measure.noise_shares(devices, total, drawn)
+
+
+def test_noise_summary_drawn_core_wrong_model_fails(tmp_path):
+    total = drawn_summary(tmp_path, {"n.xchan.xloops.xcore.x7.nsg13_hv_nmos": [("idid", 1e-9)]})
+    drawn = measure.drawn_core_groups(tmp_path / "core.spice")
+    _, devices = measure.read_noise_summary(tmp_path / "parts.txt")
+    with pytest.raises(measure.MeasureError, match="cap_cmim"):
+        measure.noise_shares(devices, total, drawn)
+
+
+def test_drawn_core_garbled_netlist_fails(tmp_path):
+    (tmp_path / "core.spice").write_text(DRAWN_CORE.replace("X4 xcsa_f1 vsnf vss vss sg13_hv_nmos", "X4 xcsa_f1 vsnf vss sg13_hv_nmos"))
+    with pytest.raises(measure.MeasureError, match="terminals"):
+        measure.drawn_core_groups(tmp_path / "core.spice")
+    (tmp_path / "core.spice").write_text(DRAWN_CORE.replace("sg13_hv_nmos w=4u", "mystery w=4u"))
+    with pytest.raises(measure.MeasureError, match="no known model"):
+        measure.drawn_core_groups(tmp_path / "core.spice")
+
+
 @pytest.mark.parametrize("damage", ["garbled", "no_total", "negative", "missing"])
 def test_noise_summary_bad_input_fails(tmp_path, damage):
     total, sources = known_summary()

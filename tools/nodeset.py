@@ -19,6 +19,7 @@ import re
 import shutil
 import subprocess
 import sys
+import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 PDK = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
@@ -109,8 +110,7 @@ def opened_names(net):
 
 def core_names(net):
     """The net in the core step bench, which instantiates bias, filter and core at
-    the top. Nets inside the core other than vg are left out, because the
-    extracted core names them differently from the schematic."""
+    the top."""
     if net in ("in", "csa", "pz"):
         return [net]
     if "." not in net and net not in CHANNEL_PORTS and net not in LOOP_NETS and not net.startswith("sk"):
@@ -141,6 +141,29 @@ def write(path, comment, entries):
     path.write_text(f"* written by tools/nodeset.py: {comment}\n" + "".join(f".nodeset {entry}\n" for entry in entries))
 
 
+def drawn_core_nets():
+    """The extracted core's net names when the channel configuration simulates
+    the drawn core, else None. The extraction flattens xcsa.f1 into xcsa_f1."""
+    with open(ROOT / "signoff" / "telcharge.toml", "rb") as config:
+        cells = tomllib.load(config).get("cell", [])
+    if not any(cell.get("name") == "core" and cell.get("layout") for cell in cells):
+        return None
+    netlist = ROOT / "build" / "extracted" / "core.spice"
+    if not netlist.is_file():
+        raise SystemExit("nodeset: the channel simulates the drawn core, but build/extracted/core.spice is missing")
+    return set(re.findall(r"[A-Za-z_][\w]*", netlist.read_text()))
+
+
+def core_net(net, extracted):
+    """A net of the block solutions as the channel's core holds it, or None."""
+    if not net.startswith("xcore.") or net == "xcore.vg":
+        return net
+    if extracted is None:
+        return net
+    flat = net[len("xcore."):].replace(".", "_")
+    return f"xcore.{flat}" if flat in extracted else None
+
+
 def main():
     WORK.mkdir(parents=True, exist_ok=True)
     shutil.copy(PDK / "libs.tech" / "ngspice" / ".spiceinit", WORK / ".spiceinit")
@@ -150,7 +173,8 @@ def main():
     # left out. ngspice stops on a nodeset expression for a node that a deck
     # lacks, where a plain number only warns.
     nets = [net for net in sorted(low) if net in high and net != "vdd" and not re.search(r"\.(dt|\d+)$", net)]
-    levels = {net: line(low[net], high[net]) for net in nets}
+    extracted = drawn_core_nets()
+    levels = {core_net(net, extracted): line(low[net], high[net]) for net in nets if core_net(net, extracted)}
     write(ROOT / "build" / "nodeset.inc", "channel operating point, typical process, line in vdd",
           [f"v({channel_name(net)})={value}" for net, value in levels.items()])
 
