@@ -223,27 +223,27 @@ XMpz199 vg   vgf csa_out csa_out sg13_hv_pmos w=2u l=10u
 * ==============================================================================
 * Feedback and baseline
 * ==============================================================================
-* tau0 = Rs Cs = 1.5 us, gain Cpz/Cs = 10.5
-XCs    out  vg   cap_cmim w=25.1u l=25.1u
-* Rs 1.58 Mohm, 6060 squares, split in 8 for its distributed body capacitance
-XRs1   out  rs1  vss rppd w=0.5u l=383u
-XRs2   rs1  rs2  vss rppd w=0.5u l=383u
-XRs3   rs2  rs3  vss rppd w=0.5u l=383u
-XRs4   rs3  rs4  vss rppd w=0.5u l=383u
-XRs5   rs4  rs5  vss rppd w=0.5u l=383u
-XRs6   rs5  rs6  vss rppd w=0.5u l=383u
-XRs7   rs6  rs7  vss rppd w=0.5u l=383u
-XRs8   rs7  vg   vss rppd w=0.5u l=383u
+* tau0 = Rs Cs = 1.5 us, gain Cpz/Cs = 10.1
+XCs    out  vg   cap_cmim w=25.6u l=25.6u
+* Rs 1.52 Mohm, 5890 squares, split in 8 for its distributed body capacitance
+XRs1   out  rs1  vss rppd w=0.5u l=368.3u
+XRs2   rs1  rs2  vss rppd w=0.5u l=368.3u
+XRs3   rs2  rs3  vss rppd w=0.5u l=368.3u
+XRs4   rs3  rs4  vss rppd w=0.5u l=368.3u
+XRs5   rs4  rs5  vss rppd w=0.5u l=368.3u
+XRs6   rs5  rs6  vss rppd w=0.5u l=368.3u
+XRs7   rs6  rs7  vss rppd w=0.5u l=368.3u
+XRs8   rs7  vg   vss rppd w=0.5u l=368.3u
 * Rb = Rs / 0.7 lifts the baseline to 1.7 vref, which keeps the shaper above its
 * op-amps' input floor at 1 nA and 3.0 V
-XRb1   vg   rb1  vss rppd w=0.5u l=547u
-XRb2   rb1  rb2  vss rppd w=0.5u l=547u
-XRb3   rb2  rb3  vss rppd w=0.5u l=547u
-XRb4   rb3  rb4  vss rppd w=0.5u l=547u
-XRb5   rb4  rb5  vss rppd w=0.5u l=547u
-XRb6   rb5  rb6  vss rppd w=0.5u l=547u
-XRb7   rb6  rb7  vss rppd w=0.5u l=547u
-XRb8   rb7  vss  vss rppd w=0.5u l=547u
+XRb1   vg   rb1  vss rppd w=0.5u l=526.2u
+XRb2   rb1  rb2  vss rppd w=0.5u l=526.2u
+XRb3   rb2  rb3  vss rppd w=0.5u l=526.2u
+XRb4   rb3  rb4  vss rppd w=0.5u l=526.2u
+XRb5   rb4  rb5  vss rppd w=0.5u l=526.2u
+XRb6   rb5  rb6  vss rppd w=0.5u l=526.2u
+XRb7   rb6  rb7  vss rppd w=0.5u l=526.2u
+XRb8   rb7  vss  vss rppd w=0.5u l=526.2u
 
 .ends pzc_net
 

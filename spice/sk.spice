@@ -17,35 +17,35 @@ XI1P   tp1_bar  tp1      vdd  vdd  sg13_hv_pmos  w=2u  l=0.5u  ng=1
 XB1N   tp1_buf  tp1_bar  vss  vss  sg13_hv_nmos  w=1u  l=0.5u  ng=1
 XB1P   tp1_buf  tp1_bar  vdd  vdd  sg13_hv_pmos  w=2u  l=0.5u  ng=1
 
-* Ra 59 kohm, Rb 76 kohm, Rc 8 x 47.3 kohm in each chain, 10 % under the
+* Ra 61 kohm, Rb 78 kohm, Rc 8 x 48.7 kohm in each chain, 7 % under the
 * ideal values to make up for the CSA rise and the op-amp delay. The switched
 * segments sit next to in (R1) and next to mid (R2), so the switch and
 * shorted-segment capacitance lands on in or mid and never on opin, where
 * it would add to the small C2 of the high-Q section.
 
 * R1 chain, in to mid
-XR1C1  in    r1c1  vss  rppd  w=0.5u  l=92.8u  b=0
-XR1C2  r1c1  r1c2  vss  rppd  w=0.5u  l=92.8u  b=0
-XR1C3  r1c2  r1c3  vss  rppd  w=0.5u  l=92.8u  b=0
-XR1C4  r1c3  r1c4  vss  rppd  w=0.5u  l=92.8u  b=0
-XR1C5  r1c4  r1c5  vss  rppd  w=0.5u  l=92.8u  b=0
-XR1C6  r1c5  r1c6  vss  rppd  w=0.5u  l=92.8u  b=0
-XR1C7  r1c6  r1c7  vss  rppd  w=0.5u  l=92.8u  b=0
-XR1C8  r1c7  r1c   vss  rppd  w=0.5u  l=92.8u  b=0
-XR1B   r1c   r1b   vss  rppd  w=0.5u  l=148.6u  b=0
-XR1A   r1b   mid   vss  rppd  w=0.5u  l=116.7u  b=0
+XR1C1  in    r1c1  vss  rppd  w=0.5u  l=95.6u  b=0
+XR1C2  r1c1  r1c2  vss  rppd  w=0.5u  l=95.6u  b=0
+XR1C3  r1c2  r1c3  vss  rppd  w=0.5u  l=95.6u  b=0
+XR1C4  r1c3  r1c4  vss  rppd  w=0.5u  l=95.6u  b=0
+XR1C5  r1c4  r1c5  vss  rppd  w=0.5u  l=95.6u  b=0
+XR1C6  r1c5  r1c6  vss  rppd  w=0.5u  l=95.6u  b=0
+XR1C7  r1c6  r1c7  vss  rppd  w=0.5u  l=95.6u  b=0
+XR1C8  r1c7  r1c   vss  rppd  w=0.5u  l=95.6u  b=0
+XR1B   r1c   r1b   vss  rppd  w=0.5u  l=153.1u  b=0
+XR1A   r1b   mid   vss  rppd  w=0.5u  l=120.2u  b=0
 
 * R2 chain, mid to opin
-XR2C1  mid   r2c1  vss  rppd  w=0.5u  l=92.8u  b=0
-XR2C2  r2c1  r2c2  vss  rppd  w=0.5u  l=92.8u  b=0
-XR2C3  r2c2  r2c3  vss  rppd  w=0.5u  l=92.8u  b=0
-XR2C4  r2c3  r2c4  vss  rppd  w=0.5u  l=92.8u  b=0
-XR2C5  r2c4  r2c5  vss  rppd  w=0.5u  l=92.8u  b=0
-XR2C6  r2c5  r2c6  vss  rppd  w=0.5u  l=92.8u  b=0
-XR2C7  r2c6  r2c7  vss  rppd  w=0.5u  l=92.8u  b=0
-XR2C8  r2c7  r2c   vss  rppd  w=0.5u  l=92.8u  b=0
-XR2B   r2c   r2b   vss  rppd  w=0.5u  l=148.6u  b=0
-XR2A   r2b   opin  vss  rppd  w=0.5u  l=116.7u  b=0
+XR2C1  mid   r2c1  vss  rppd  w=0.5u  l=95.6u  b=0
+XR2C2  r2c1  r2c2  vss  rppd  w=0.5u  l=95.6u  b=0
+XR2C3  r2c2  r2c3  vss  rppd  w=0.5u  l=95.6u  b=0
+XR2C4  r2c3  r2c4  vss  rppd  w=0.5u  l=95.6u  b=0
+XR2C5  r2c4  r2c5  vss  rppd  w=0.5u  l=95.6u  b=0
+XR2C6  r2c5  r2c6  vss  rppd  w=0.5u  l=95.6u  b=0
+XR2C7  r2c6  r2c7  vss  rppd  w=0.5u  l=95.6u  b=0
+XR2C8  r2c7  r2c   vss  rppd  w=0.5u  l=95.6u  b=0
+XR2B   r2c   r2b   vss  rppd  w=0.5u  l=153.1u  b=0
+XR2A   r2b   opin  vss  rppd  w=0.5u  l=120.2u  b=0
 
 * Rc shorts, on for tp1 = 0 (Ron below 1% of Ra at every corner)
 XS1CN  in    tp1_bar  r1c   vss  sg13_hv_nmos  w=10u  l=0.5u  ng=2

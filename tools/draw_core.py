@@ -432,7 +432,7 @@ PZC_AMP = {
     "Mos":   ("p", 48, 2, 8, "pz", "vbp", "vdd", "vdd"),
 }
 PZC_CC = 26
-PZC_CS = 25.1
+PZC_CS = 25.6
 PZC_RZ = (1, 20)
 PZC_ROWS = [["Mos", "Mt"], ["Mtc", "Mo"], ["Ma", "Mb"], ["Mna", "Mnb"], ["Mnac", "Mnbc"]]
 
@@ -528,9 +528,9 @@ def pair(cell, names, x0, y, bank):
 # Rs and Rb
 # ==============================================================================
 # Each netlist segment is drawn as straight pieces in series: Rs as 8 x 4
-# pieces of 95.75 um, Rb as 8 x 5 pieces of 109.4 um, on a 1 um pitch.
-RS_PIECES, RS_PIECE = 32, 95.75
-RB_PIECES, RB_PIECE = 40, 109.4
+# pieces of 92.075 um, Rb as 8 x 5 pieces of 105.24 um, on a 1 um pitch.
+RS_PIECES, RS_PIECE = 32, 92.075
+RB_PIECES, RB_PIECE = 40, 105.24
 RES_W, RES_PITCH = 0.5, 1.0
 
 

@@ -14,7 +14,7 @@ import sys
 
 from variants import ROOT, commit_label, copy_project, figure, simulate
 
-TOTAL_UM = 8 * 383
+TOTAL_UM = 8 * 368.3
 FIGURES = {"pulse": ["gain_mv_fc", "peaking_us"], "undershoot": ["undershoot_pct", "tail_pct"]}
 
 
