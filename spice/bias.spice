@@ -19,8 +19,10 @@ XP2b   vbp      vbp      mid2     vdd      sg13_hv_pmos w=6u   l=2u   ng=1
 
 * weak-inversion pair, ratio 8
 XN1    core     core     vss      vss      sg13_hv_nmos w=20u  l=1u   ng=10
-XN2    vbp      core     degen    vss      sg13_hv_nmos w=160u l=1u   ng=80
-XRbm   degen    vss      vss      rppd     w=0.5u l=55u  b=0     $ about 28 kohm, 5.07 uA unit current at tt
+XN2    n2d      core     degen    vss      sg13_hv_nmos w=160u l=1u   ng=80
+XN2c   vbp      vcn      n2d      vss      sg13_hv_nmos w=10u  l=1u   ng=2   $ holds XN2's drain, so the current does not follow vdd
+XCn    vcn      vss      cap_cmim w=26u l=26u                 $ 1 pF slows the cascode's own loop, which stalled ngspice
+XRbm   degen    vss      vss      rppd     w=0.5u l=48u  b=0     $ about 24 kohm, 5.05 uA unit current at tt
 
 * ------------------------------------------------------------------------------
 * start-up
@@ -28,6 +30,7 @@ XRbm   degen    vss      vss      rppd     w=0.5u l=55u  b=0     $ about 28 kohm
 XSpu   dead     vss      vdd      vdd      sg13_hv_pmos w=0.5u l=200u ng=1  $ 0.23 uA at tt
 XSpd   dead     vbn      vss      vss      sg13_hv_nmos w=2u   l=2u   ng=1
 XSinj  vdd      dead     core     vss      sg13_hv_nmos w=1u   l=1u   ng=1
+XSinc  vdd      dead     vcn      vss      sg13_hv_nmos w=1u   l=1u   ng=1  $ the cascode's gate comes from the core it cascodes
 
 * ------------------------------------------------------------------------------
 * vbn
@@ -58,62 +61,53 @@ XN5a   vcp      vbn      mid8     vss      sg13_hv_nmos w=2u   l=2u   ng=1
 XN5b   mid8     vbn      vss      vss      sg13_hv_nmos w=2u   l=2u   ng=1
 
 * ------------------------------------------------------------------------------
-* supply divider
+* vref source
 * ------------------------------------------------------------------------------
-* 32 equal segments, half at tap 16 and the Mf replica source at tap 18
-XD1    tap1     vss      vss      rppd     w=0.5u l=60u  b=0     $ about 1 Mohm in all, 3.4 uA at 3.3 V
-XD2    tap2     tap1     vss      rppd     w=0.5u l=60u  b=0
-XD3    tap3     tap2     vss      rppd     w=0.5u l=60u  b=0
-XD4    tap4     tap3     vss      rppd     w=0.5u l=60u  b=0
-XD5    tap5     tap4     vss      rppd     w=0.5u l=60u  b=0
-XD6    tap6     tap5     vss      rppd     w=0.5u l=60u  b=0
-XD7    tap7     tap6     vss      rppd     w=0.5u l=60u  b=0
-XD8    tap8     tap7     vss      rppd     w=0.5u l=60u  b=0
-XD9    tap9     tap8     vss      rppd     w=0.5u l=60u  b=0
-XD10   tap10    tap9     vss      rppd     w=0.5u l=60u  b=0
-XD11   tap11    tap10    vss      rppd     w=0.5u l=60u  b=0
-XD12   tap12    tap11    vss      rppd     w=0.5u l=60u  b=0
-XD13   tap13    tap12    vss      rppd     w=0.5u l=60u  b=0
-XD14   tap14    tap13    vss      rppd     w=0.5u l=60u  b=0
-XD15   tap15    tap14    vss      rppd     w=0.5u l=60u  b=0
-XD16   half     tap15    vss      rppd     w=0.5u l=60u  b=0
-XD17   tap17    half     vss      rppd     w=0.5u l=60u  b=0
-XD18   mfsrc    tap17    vss      rppd     w=0.5u l=60u  b=0
-XD19   tap19    mfsrc    vss      rppd     w=0.5u l=60u  b=0
-XD20   tap20    tap19    vss      rppd     w=0.5u l=60u  b=0
-XD21   tap21    tap20    vss      rppd     w=0.5u l=60u  b=0
-XD22   tap22    tap21    vss      rppd     w=0.5u l=60u  b=0
-XD23   tap23    tap22    vss      rppd     w=0.5u l=60u  b=0
-XD24   tap24    tap23    vss      rppd     w=0.5u l=60u  b=0
-XD25   tap25    tap24    vss      rppd     w=0.5u l=60u  b=0
-XD26   tap26    tap25    vss      rppd     w=0.5u l=60u  b=0
-XD27   tap27    tap26    vss      rppd     w=0.5u l=60u  b=0
-XD28   tap28    tap27    vss      rppd     w=0.5u l=60u  b=0
-XD29   tap29    tap28    vss      rppd     w=0.5u l=60u  b=0
-XD30   tap30    tap29    vss      rppd     w=0.5u l=60u  b=0
-XD31   tap31    tap30    vss      rppd     w=0.5u l=60u  b=0
-XD32   vdd      tap31    vss      rppd     w=0.5u l=60u  b=0
+* Two unit currents through a VGS multiplier and matched rppd. The ratio
+* I R is PTAT and the multiplied VGS falls with temperature, so vraw sits near
+* 1.5 V from 0 to 70 C, whatever the supply. mfsrc stays I Ra above it.
+XVa1   mid14    vbp      vdd      vdd      sg13_hv_pmos w=6u   l=2u   ng=1
+XVb1   mfsrc    vbp      mid14    vdd      sg13_hv_pmos w=6u   l=2u   ng=1
+XVa2   mid15    vbp      vdd      vdd      sg13_hv_pmos w=6u   l=2u   ng=1
+XVb2   mfsrc    vbp      mid15    vdd      sg13_hv_pmos w=6u   l=2u   ng=1
+XRa    mfsrc    vraw     vss      rppd     w=0.5u l=80u  b=0     $ 0.2 V, the Mf replica's lift above vref
+XRp    vraw     foot     vss      rppd     w=0.5u l=145u b=0     $ PTAT part
+XRm1   foot     mgate    vss      rppd     w=0.5u l=380u b=0     $ VGS x 1.8
+XRm2   mgate    vss      vss      rppd     w=0.5u l=470u b=0
+XMv    foot     mgate    vss      vss      sg13_hv_nmos w=20u  l=1u   ng=1  $ weak inversion, -0.9 mV/K
 
 * ------------------------------------------------------------------------------
 * vref filter
 * ------------------------------------------------------------------------------
 * The pseudo-resistor is a pmos and an nmos in parallel, each gated from a
 * diode replica, for 80 to 190 GOhm near zero bias. Either one alone leaves
-* vref with a current that saturates on one side of half, and ngspice then
+* vref with a current that saturates on one side of vraw, and ngspice then
 * often fails the operating point.
 
-* pmos half, n-well at half
-XPd    pgate    pgate    half     half     sg13_hv_pmos w=80u  l=0.5u ng=16
+* pmos half, n-well at vraw
+XPd    pgate    pgate    vraw     vraw     sg13_hv_pmos w=80u  l=0.5u ng=16
 XPs    pgate    core     vss      vss      sg13_hv_nmos w=0.5u l=50u  ng=1  $ about 2 nA
-XPR    vref     pgate    half     half     sg13_hv_pmos w=0.5u l=50u  ng=1
+XPR    vref     pgate    vraw     vraw     sg13_hv_pmos w=0.5u l=50u  ng=1
 
 * nmos half
 XNs    ngate    vbp      vdd      vdd      sg13_hv_pmos w=0.5u l=100u ng=1  $ about 9 nA
-XNd    ngate    ngate    half     vss      sg13_hv_nmos w=80u  l=0.5u ng=16
-XNR    vref     ngate    half     vss      sg13_hv_nmos w=0.5u l=100u ng=1
+XNd    ngate    ngate    vraw     vss      sg13_hv_nmos w=80u  l=0.5u ng=16
+XNR    vref     ngate    vraw     vss      sg13_hv_nmos w=0.5u l=100u ng=1
 
 * bypass, same n-well as XPR
-XSW    vref     release  half     half     sg13_hv_pmos w=10u  l=0.5u ng=2  $ wide, Vsg is near 0.9 V early in the hold
+* The bypass reaches vref through 500 kohm, so vref settles with a 10 us time
+* constant. A stiff vref let the pole-zero loop and the bias lines ring
+* at 200 kHz after power-up. The switch sits on the vraw side, where its
+* source is high enough to turn it fully on.
+XSW    vbyp     open     vraw     vraw     sg13_hv_pmos w=10u  l=0.5u ng=2  $ wide, vraw is low early in the hold
+XRb1   vbyp     byp1     vss      rppd     w=0.5u l=122.5u b=0
+XRb2   byp1     byp2     vss      rppd     w=0.5u l=122.5u b=0
+XRb3   byp2     byp3     vss      rppd     w=0.5u l=122.5u b=0
+XRb4   byp3     byp4     vss      rppd     w=0.5u l=122.5u b=0
+XRb5   byp4     byp5     vss      rppd     w=0.5u l=122.5u b=0
+XRb6   byp5     byp6     vss      rppd     w=0.5u l=122.5u b=0
+XRb7   byp6     byp7     vss      rppd     w=0.5u l=122.5u b=0
+XRb8   byp7     vref     vss      rppd     w=0.5u l=122.5u b=0
 
 * 20.8 pF
 XCf1   vref     vss      cap_cmim w=48u l=48u
@@ -126,9 +120,14 @@ XCf6   vref     vss      cap_cmim w=48u l=48u
 * ------------------------------------------------------------------------------
 * power-on hold
 * ------------------------------------------------------------------------------
-* release stays low while the core is dead or vdd still rises faster than
-* about 2 V/ms, and rises 25 to 60 us after the ramp ends. A slower supply
-* ramp releases vref early, and vref then takes seconds to reach half.
+* release stays low while the core is dead, while vdd rises faster than
+* about 2 V/ms, and while the vref source lacks headroom, and rises 25 to
+* 60 us after the last of these ends. It frees the vgf replica. open then
+* climbs at about 0.6 V/ms, so the vref bypass lets go 1 to 2 ms later,
+* because the filtered bias lines of the channel take about 0.4 ms to settle
+* and vraw follows them.
+* A slow supply ramp is held by the headroom detector, which waits until the
+* vref source's mirror is out of triode.
 
 * ramp detector
 XCd    vdd      ramp     cap_cmim w=36u l=36u                 $ 1.9 pF
@@ -142,12 +141,24 @@ XRref  sense    vbp      vdd      vdd      sg13_hv_pmos w=0.5u l=100u ng=1  $ ab
 XRip   rising   sense    vdd      vdd      sg13_hv_pmos w=1u   l=1u   ng=1
 XRin   rising   sense    vss      vss      sg13_hv_nmos w=1u   l=1u   ng=1
 
+* headroom detector
+XQp    ready    mfsrc    vdd      vdd      sg13_hv_pmos w=1u   l=4u   ng=1  $ on once vdd clears mfsrc by about 0.8 V
+XQn    ready    core     vss      vss      sg13_hv_nmos w=0.5u l=50u  ng=1  $ about 2 nA
+XQip   short    ready    vdd      vdd      sg13_hv_pmos w=1u   l=1u   ng=1
+XQin   short    ready    vss      vss      sg13_hv_nmos w=1u   l=1u   ng=1
+
 * release gate
+XHh    release  short    vss      vss      sg13_hv_nmos w=2u   l=1u   ng=1
 XHr    release  rising   vss      vss      sg13_hv_nmos w=2u   l=1u   ng=1
 XHs    release  dead     vss      vss      sg13_hv_nmos w=2u   l=1u   ng=1
 XHpu   release  vbp      vdd      vdd      sg13_hv_pmos w=0.5u l=100u ng=1  $ slow edge, no kick on vbp and vbn
 XHip   hold     release  vdd      vdd      sg13_hv_pmos w=1u   l=1u   ng=1
 XHin   hold     release  vss      vss      sg13_hv_nmos w=1u   l=1u   ng=1
+
+* bypass timer, about 2 nA into 2.8 pF
+XTd    open     hold     vss      vss      sg13_hv_nmos w=2u   l=1u   ng=1
+XTu    open     vbp      vdd      vdd      sg13_hv_pmos w=0.5u l=400u ng=1  $ one long device, a stack of four stalled ngspice
+XCt    open     vss      cap_cmim w=43u l=43u
 
 * ------------------------------------------------------------------------------
 * vgf
@@ -166,9 +177,10 @@ XF10   mfgate   mfgate   mfsrc    mfsrc    sg13_hv_pmos w=2u   l=10u  ng=1
 XFs    mfgate   core     vss      vss      sg13_hv_nmos w=0.5u l=50u  ng=1  $ about 2 nA
 
 * The replica gate only discharges at 2 nA, so hold pulls it below its final
-* level. The extra current loads the divider and leaves vref about 0.2% low.
-XFhs   mfgate   hold     mid10    vss      sg13_hv_nmos w=1u   l=1u   ng=1
-XFhi   mid10    core     vss      vss      sg13_hv_nmos w=0.5u l=10u  ng=1  $ about 10 nA
+* level. The switch sits under the current source, because with the switch on
+* top ngspice stopped on a too small time step as hold fell.
+XFhi   mfgate   core     mid10    vss      sg13_hv_nmos w=0.5u l=10u  ng=1  $ about 10 nA
+XFhs   mid10    hold     vss      vss      sg13_hv_nmos w=1u   l=1u   ng=1
 
 * buffer
 XBt1   mid11    vbp      vdd      vdd      sg13_hv_pmos w=6u   l=2u   ng=1
