@@ -1,8 +1,8 @@
 startup bench: bias currents, vref and vgf after a supply ramp
 .param ramp=1u
 
-* ---- supply ramp from zero -----------------------------------------------
-Vdd    vdd  0    pwl(0 0 {ramp} {vdd})
+* ---- supply ramp from zero, final level for the operating point -------------
+Vdd    vdd  0    dc {vdd} pwl(0 0 {ramp} {vdd})
 Vramp  rampend 0 {ramp}
 Xbias  vbp  vcp  vcn  vbn  vref vgf  vdd  0    bias
 
@@ -24,10 +24,25 @@ XLref  0    vref 0    0    sg13_hv_nmos w=40u  l=10u ng=4
 
 .control
 set num_threads=1
-save v(vref) v(vgf) i(vun) i(vup) v(rampend)
-tran 100n 1.5m 0 1u uic
-let t_ramp_end = v(rampend)[length(v(rampend))-1]
-print t_ramp_end > values.txt
+
+* ---- operating point at the final supply ------------------------------------
+op
+let t_ramp_end = v(rampend)
+let op_unit_n = -i(vun)
+let op_unit_p = i(vup)
+let op_vref = v(vref)
+let op_vgf = v(vgf)
+print t_ramp_end op_unit_n op_unit_p op_vref op_vgf > values.txt
+
+* ---- ramp -------------------------------------------------------------------
+* The step limit follows the ramp, so a 100 ms ramp stays near 20000 steps.
+let stop = t_ramp_end + 1m
+let limit = t_ramp_end / 20000
+if limit < 1u
+  let limit = 1u
+end
+save v(vref) v(vgf) i(vun) i(vup)
+tran 100n $&stop 0 $&limit uic
 let unit_n = -i(vun)
 let unit_p = i(vup)
 let vref = v(vref)

@@ -16,7 +16,6 @@ CHARGE_GAP = 200e-9
 EVENT_SPAN = 10e-6
 UNDERSHOOT_SPAN = 100e-6
 RISE_SPAN = 1e-6
-STARTUP_MARGIN = 200e-6
 PLAIN_NAME = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*$")
 
 
@@ -323,45 +322,6 @@ def bench_channel(folder, arguments):
 
 
 # ------------------------------------------------------------------------------
-# Start-up
-# ------------------------------------------------------------------------------
-def settle_time(t, v, final):
-    band = 0.02 * abs(final)
-    outside = np.flatnonzero(np.abs(v - final) > band)
-    if outside.size == 0:
-        return float(t[0])
-    j = outside[-1]
-    if j == t.size - 1:
-        return float(t[-1])
-    edge = final + math.copysign(band, v[j] - final)
-    return float(t[j] + (edge - v[j]) / (v[j + 1] - v[j]) * (t[j + 1] - t[j]))
-
-
-def bench_startup(folder, arguments):
-    values = read_values(folder / "values.txt")
-    ramp_end = need(values, "t_ramp_end")
-    wave = read_wave(folder / "wave.txt")
-    t = wave.pop("time")
-    if not wave:
-        raise MeasureError("wave.txt: no signals")
-    if t[-1] - t[0] < ramp_end + STARTUP_MARGIN:
-        raise MeasureError(
-            f"wave.txt: record of {(t[-1] - t[0]) * 1e6:.4g} us is shorter than the ramp plus 200 us")
-
-    figures = {}
-    tail_start = t[-1] - 0.01 * (t[-1] - t[0])
-    for name, v in wave.items():
-        if not PLAIN_NAME.match(name):
-            raise MeasureError(f"wave.txt: signal name {name!r} is not a plain name")
-        final = window_mean(t, v, tail_start, t[-1], name)
-        if abs(final) < 1e-15:
-            raise MeasureError(f"{name}: final value is zero, no 2% band to settle in")
-        figures[f"settle_{name}_us"] = max(0.0, settle_time(t, v, final) - ramp_end) * 1e6
-    figures["settle_us"] = max(figures.values())
-    return figures
-
-
-# ------------------------------------------------------------------------------
 # Stability (Tian's method)
 # ------------------------------------------------------------------------------
 # Loop gain by M. Tian, V. Visvanathan, J. Hantgan, K. Kundert, "Striving for
@@ -509,7 +469,6 @@ BENCHES = {
     "undershoot": bench_undershoot,
     "linearity": bench_linearity,
     "channel": bench_channel,
-    "startup": bench_startup,
     "stability": bench_stability,
 }
 

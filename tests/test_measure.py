@@ -364,50 +364,6 @@ def test_channel_line_through_reference(tmp_path, run):
 
 
 # ------------------------------------------------------------------------------
-# Start-up
-# ------------------------------------------------------------------------------
-def write_startup(folder, taus, finals, ramp_end=5e-6, stop=400e-6):
-    t = time_grid(stop, step=50e-9)
-    signals = {f"s{i}": final * (1 - np.exp(-t / tau)) for i, (tau, final) in enumerate(zip(taus, finals), 1)}
-    write_wave(folder, t, signals)
-    write_values(folder, t_ramp_end=ramp_end)
-
-
-def test_settle_exponential(tmp_path, run):
-    # 2% of final is reached at tau*ln(50): 39.12 us for tau = 10 us, less a 5 us ramp
-    write_startup(tmp_path, [10e-6], [1.5])
-    code, figures, err = run("startup")
-    assert code == 0, err
-    assert figures["settle_s1_us"] == pytest.approx(10 * math.log(50) - 5, abs=0.05)
-    assert figures["settle_us"] == figures["settle_s1_us"]
-
-
-@pytest.mark.parametrize("taus", [[10e-6, 20e-6], [20e-6, 10e-6]])
-def test_settle_worst_signal(tmp_path, run, taus):
-    write_startup(tmp_path, taus, [1.5, -5e-6])
-    code, figures, err = run("startup")
-    assert code == 0, err
-    assert figures["settle_us"] == pytest.approx(20 * math.log(50) - 5, abs=0.05)
-    assert min(figures["settle_s1_us"], figures["settle_s2_us"]) == pytest.approx(10 * math.log(50) - 5, abs=0.05)
-
-
-def test_settle_floor_at_ramp_end(tmp_path, run):
-    write_startup(tmp_path, [1e-6], [1.0], ramp_end=20e-6)
-    _, figures, _ = run("startup")
-    assert figures["settle_s1_us"] == 0
-
-
-def test_startup_failures(tmp_path, run):
-    write_startup(tmp_path, [10e-6, 10e-6], [1.0, 0.0])
-    code, _, err = run("startup")
-    assert code != 0 and "zero" in err
-
-    write_startup(tmp_path, [10e-6], [1.0], ramp_end=5e-6, stop=150e-6)
-    code, _, err = run("startup")
-    assert code != 0 and "shorter" in err
-
-
-# ------------------------------------------------------------------------------
 # Stability
 # ------------------------------------------------------------------------------
 def analytic_margin(gain, f1, f2):
