@@ -14,6 +14,7 @@ from telcharge.measure import (ELECTRON, FULL_SCALE, PLAIN_NAME, MeasureError, c
 STARTUP_BAND = 0.02
 POWERUP_BAND = 0.01
 STARTUP_MARGIN = 200e-6
+START_LIMIT = 0.01
 PICO = 1e-12
 
 
@@ -80,6 +81,12 @@ def bench_powerup(folder):
     point, and the gain of the event that follows."""
     values = read_values(folder / "values.txt")
     ramp_end, final = need(values, "t_ramp_end"), need(values, "op_out")
+    starts = [name for name in values if name.startswith("start_")]
+    if not starts:
+        raise MeasureError("values.txt: no start_ values to show the transient starts from zero")
+    for name in starts:
+        if abs(need(values, name)) > START_LIMIT:
+            raise MeasureError(f"{name} = {need(values, name):.4g} V, so the transient does not start from zero")
     wave = read_wave(folder / "wave.txt", ["out", "qa", "qb"])
     t = wave["time"]
 

@@ -146,7 +146,8 @@ def write_powerup(folder, final=1.2, tau=50e-6, ramp_end=1e-6, t_edge=1e-3, elec
     out = out + polarity * SLOPE * electrons * E * crrc4(t, t_edge + EDGE / 2, 0.5e-6)
     qa, qb = injection(t, t_edge, electrons)
     write_wave(folder, t, {"out": out, "qa": qa, "qb": qb})
-    values = dict(t_ramp_end=ramp_end, op_out=final, cinj=CINJ, t_edge=t_edge, edge=EDGE, polarity=-1)
+    values = dict(t_ramp_end=ramp_end, op_out=final, cinj=CINJ, t_edge=t_edge, edge=EDGE, polarity=-1,
+                  start_in=1e-18, start_out=-2e-18)
     values.update(extra)
     write_values(folder, **values)
 
@@ -187,9 +188,21 @@ def test_powerup_failures(tmp_path, run):
     assert code != 0 and "polarity" in err
 
     write_powerup(tmp_path)
-    write_values(tmp_path, t_ramp_end=1e-6, cinj=CINJ, t_edge=1e-3, edge=EDGE, polarity=-1)
+    write_values(tmp_path, t_ramp_end=1e-6, cinj=CINJ, t_edge=1e-3, edge=EDGE, polarity=-1, start_in=0.0)
     code, _, err = run("powerup")
     assert code != 0 and "op_out" in err
+
+    # a transient that starts from a nodeset, not from zero
+    write_powerup(tmp_path, start_in=1.43)
+    code, _, err = run("powerup")
+    assert code != 0 and "start_in" in err
+
+    write_powerup(tmp_path)
+    text = "".join(line + "\n" for line in (tmp_path / "values.txt").read_text().splitlines()
+                   if not line.startswith("start_"))
+    (tmp_path / "values.txt").write_text(text)
+    code, _, err = run("powerup")
+    assert code != 0 and "start_" in err
 
 
 # ------------------------------------------------------------------------------
