@@ -14,7 +14,10 @@ from telcharge.measure import (ELECTRON, FULL_SCALE, PLAIN_NAME, MeasureError, c
 STARTUP_BAND = 0.02
 POWERUP_BAND = 0.01
 STARTUP_MARGIN = 200e-6
-START_LIMIT = 0.01
+# A start from the nodeset puts nodes at 1 V or more. A node with no dc path
+# at zero supply keeps a little of the guess (the CSA output held 0.11 V at
+# ss_cold, where its n-well junctions conduct least), so the limit is 0.2 V.
+START_LIMIT = 0.2
 PICO = 1e-12
 
 
