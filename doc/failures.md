@@ -24,3 +24,15 @@ The 2 us setting peaked at 2.16 us at tt, because the CSA rise (about 200 ns) an
 
 ## 7. Full-scale event at 1 nA and ss_cold
 At ss_cold the 40000 e- event at 1 nA reads 2.13 % of full scale above the line through the 20000 e- event, against a limit of 2 %. Probing each stage showed the pole-zero output within 0.34 % and the first Sallen-Key section 3.1 % high, at 1 nA only. Raising the pole-zero baseline from 1.6 to 1.7 vref (Rb = Rs / 0.7) lifted the shaper levels by 0.15 V and gave 2.0006 %, and was kept. Doubling the Sallen-Key op-amp's output stage gave 1.98 % and was reverted, because slewing is not the cause. The row stays on the pending list until the cause in the first section is found.
+
+## 8. Support devices of the CSA at 81 e-
+The noise summary of the first channel put 81 e- on the CSA's support devices. The two 80 um long MOS filter capacitors added their channel resistance to the filtered gates in the shaper's band, and the folding sinks sat at the edge of triode (0.31 V), so the NMOS cascodes added their own noise. The filters moved into a filter block shared by an array, with short-finger capacitors (4 um channels), which gave 107 e-. The sinks, the tail and the follower source then got low-density references of their own (sink unit 4 um by 12 um, tail unit 4 um by 3 um), the NMOS cascode gate a replica on 110 kohm that holds the sinks at 0.55 V, and the cascodes 96 um by 2 um. That gave 91.3 e- at tt on the schematic.
+
+## 9. CSA open-loop gain lost at 3.0 V and zero leakage
+The first sink headroom of 0.75 V left the NMOS cascodes in triode whenever the CSA output sat low. The CSA step fell 8 % short of 1/Cf at tt, and the unbonded pixel at ss_hot had a loop gain of 0.9 in band. The sink drain was lowered to 0.55 V and the cascodes widened to a gain-to-current ratio near weak inversion, which restored the step and gave 76 deg at ss_hot with no detector. The same repair took the 40000 e- event at 1 nA and ss_cold from 2.0006 % to 0.68 % of full scale, because the CSA's gain no longer moved with its output level.
+
+## 10. 1 nA transients ten times slower with Cpz in units
+With Cpz as 200 kit MIM units, each with its 55 mohm series resistor, every transient at 1 nA took 4 to 5 minutes at tt against 35 s at 200 pA, and netlisting the units as one instance with m = 200 did not help. One plate of the same area ran in 15 s. The dense time points carried sub-microvolt chatter, not a signal. abstol = 1e-11 in the simulator options brings the run to about 1 minute with the gain unchanged to five digits. The extracted core keeps its 200 units.
+
+## 11. Nodeset names inside the drawn core
+ngspice stops on a nodeset for a node that the deck lacks, and the extracted core names its nets xcsa_f1 where the schematic has xcsa.f1. Leaving the core's inner nets out of the nodeset made each stability run take 9 minutes. The build now extracts the core (`signoff extract`) and tools/nodeset.py writes the core's inner nets under their extracted names, for those present in that netlist.
