@@ -2,13 +2,14 @@ channel bench: four events at 1 nA
 .param il=1n tp1v=0 tp0v=0
 .include fixture.inc
 .include $ROOT/build/nodeset.inc
-* electrons per event: 2000 40000 8000 20000
-Vinj   src  0    pwl(0 0 10u 0 10.02u -0.0305177 30u -0.0305177 30.02u -0.640871 50u -0.640871 50.02u -0.762941 70u -0.762941 70.02u -1.06812)
+* electrons per event: 2000 40000 8000 20000, 25 us apart so that the
+* shaper's tail at the slow corners has left the next event's baseline
+Vinj   src  0    pwl(0 0 10u 0 10.02u -0.0305177 35u -0.0305177 35.02u -0.640871 60u -0.640871 60.02u -0.762941 85u -0.762941 85.02u -1.06812)
 
 .control
 set num_threads=1
 save v(out) v(inj) v(in) i(vcref)
-tran 10n 88u 0 40n
+tran 10n 103u 0 40n
 meas tran qref integ i(vcref) from=50n to=2u
 let cinj = abs(qref)
 let edge = 20n
@@ -16,9 +17,9 @@ let polarity = -1
 let n = 4
 let ref = 4
 let t_edge_1 = 10u
-let t_edge_2 = 30u
-let t_edge_3 = 50u
-let t_edge_4 = 70u
+let t_edge_2 = 35u
+let t_edge_3 = 60u
+let t_edge_4 = 85u
 print cinj edge polarity n ref t_edge_1 t_edge_2 t_edge_3 t_edge_4 > values.txt
 let out = v(out)
 let qa = v(inj)

@@ -97,3 +97,82 @@ run does not yet hold at every corner the row is on the pending list.
      - The model must take each code's shape factors from the known shaper
        response and fit one set of coefficients per corner across codes.
      - not built yet; the model is on the pending list with this rule.
+
+Review of the first channel
+===========================
+
+The first complete channel was read as netlists, decks and waveforms, and its
+noise, start-up and overload were simulated again. The table gives each
+finding with the repair and the run that covers it. Figures are listed in the
+datasheet with the run that made them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - R1
+     - The CSA's support devices add 81 e- against a 20 e- budget: long MOS
+       filter capacitors, folding sinks at the triode edge, cascodes, loads.
+     - serious
+     - Filters moved into a shared filter block with short-finger
+       capacitors; sinks, tail and follower source on low-density
+       references; sinks held at 0.55 V by a local cascode replica; wider
+       cascodes.
+     - noise bench, every corner, with the share of each device group
+       (share_*_e); tests/test_measure.py checks that the shares of a
+       recorded tt summary add up to its total within 5 %.
+   * - R2
+     - vref is released early on a slow supply ramp.
+     - serious
+     - The hold stays on until vdd clears the Mf replica by about 0.8 V,
+       and a 1 to 2 ms timer keeps the vref bypass closed after release.
+     - startup bench judged against the operating point; rows startup
+       (1 us, 1 ms) and startup_slow (10 ms, 100 ms), every corner.
+   * - R3
+     - The idle output follows the supply (45 e- per mV) and the leakage.
+     - serious
+     - vref from two unit currents through matched rppd and a VGS
+       multiplier, no longer a divider of vdd.
+     - baseline bench at tt (out_vdd_mv_per_v, out_vdd_e_per_mv,
+       out_leak_mv_per_pa); row baseline_supply.
+   * - R4
+     - The channel is too large for a pixel.
+     - serious
+     - Bias filters moved out of the core into a block shared by an
+       array; the core is drawn and its area reported.
+     - signoff/core.toml (core.area_um2); the drawn core is still over
+       its 28,900 um2 budget and stays on the pending list.
+   * - R5
+     - Cpz is one plate that the kit cannot draw, and the undershoot
+       figure tests nothing.
+     - serious
+     - Cf and Cpz are 201 identical 5.7 um MIM units in one common-centroid
+       array of the drawn core.
+     - ``make cf-wiring`` (1 fF across Cf, undershoot at 200 pA and 1 nA,
+       recorded in doc/cf_wiring.md); undershoot rows on the extracted core.
+   * - R6
+     - The 40000 e- event at 1 nA reads 2.0006 % high at ss_cold.
+     - serious
+     - The cause was the CSA, whose gain moved with its output level while
+       the sinks sat at the triode edge, not the first Sallen-Key section.
+       The R1 repair removed it.
+     - channel bench, row function, every corner.
+   * - R7
+     - The channel's own power-up and an unbonded pixel are never shown.
+     - minor
+     - None needed in the circuit beyond the R2 bias repairs.
+     - powerup bench from 0 V without nodeset, 1 us and 10 ms ramps, every
+       corner (rows powerup_settle, powerup_gain); stability bench with no
+       detector (row csa_phase_margin_unbonded), loops opened in the
+       product's own channel_loops netlist.
+   * - R8
+     - The gain rises with leakage and the gain row runs at 50 pA only.
+     - serious
+     - The CSA repair of R6 halved the rise; the rest follows the CSA's
+       finite speed against the faster reset at 1 nA.
+     - pulse bench at 1 nA, row gain_1na, every corner.
