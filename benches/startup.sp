@@ -1,5 +1,8 @@
 startup bench: bias currents, vref and vgf after a supply ramp
 .param ramp=1u
+* The configuration's abstol of 10 pA serves the channel's MIM units; the bias
+* cell alone keeps ngspice's default, with which the 100 ms ramp at ss_cold runs.
+.option abstol=1e-12
 
 * ---- supply ramp from zero, final level for the operating point -------------
 Vdd    vdd  0    dc {vdd} pwl(0 0 {ramp} {vdd})

@@ -11,7 +11,7 @@ Run from the project root: make cf-wiring
 import datetime
 import sys
 
-from variants import ROOT, commit_label, copy_project, figure, simulate
+from variants import ROOT, commit_label, copy_project, figure, schematic_core, simulate
 
 WIRE = "XCwire out   in    cparasitic c=1f\n"
 AT = ["--at", "il=200p,1n", "--samples", "0"]
@@ -23,14 +23,15 @@ def add_wire(text):
 
 def main():
     rows = []
-    for label, edits in (("as drawn", []), ("1 fF across Cf", [("spice/csa.spice", add_wire)])):
-        target = copy_project(f"cf_wiring/{'plain' if not edits else 'wired'}", edits)
+    plain = [("signoff/telcharge.toml", schematic_core)]
+    for label, edits in (("schematic", plain), ("1 fF across Cf", plain + [("spice/csa.spice", add_wire)])):
+        target = copy_project(f"cf_wiring/{'plain' if len(edits) == 1 else 'wired'}", edits)
         text, code = simulate(target, "undershoot", "tt", *AT)
         rows.append((label, figure(text, "undershoot_pct"), figure(text, "tail_pct"), "" if code == 0 else "run failed"))
         print(rows[-1], flush=True)
     lines = ["# Undershoot with wiring across Cf", "",
              f"Written by tools/cf_wiring.py (`make cf-wiring`) on {datetime.date.today()}, from the commit "
-             f"{commit_label()}, schematic at tt. Figures are listed for 200 pA and 1 nA in that order; "
+             f"{commit_label()}, on the schematic core (the netlist is changed) at tt. Figures are listed for 200 pA and 1 nA in that order; "
              "the specification's limit on undershoot is 2 % of peak.", "",
              "| netlist | undershoot_pct | tail_pct | note |", "|---|---|---|---|"]
     lines += [f"| {label} | {under} | {tail} | {note} |" for label, under, tail, note in rows]

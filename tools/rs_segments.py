@@ -12,7 +12,7 @@ import datetime
 import re
 import sys
 
-from variants import ROOT, commit_label, copy_project, figure, simulate
+from variants import ROOT, commit_label, copy_project, figure, schematic_core, simulate
 
 TOTAL_UM = 8 * 368.3
 FIGURES = {"pulse": ["gain_mv_fc", "peaking_us"], "undershoot": ["undershoot_pct", "tail_pct"]}
@@ -30,7 +30,8 @@ def main():
     for segments in (1, 8, 16):
         chain = rs_chain(segments)
         target = copy_project(f"rs_segments/{segments}",
-                              [("spice/pzc.spice", lambda text: re.sub(r"(?m)^(XRs\d+\s.*\n)+", chain, text))])
+                              [("spice/pzc.spice", lambda text: re.sub(r"(?m)^(XRs\d+\s.*\n)+", chain, text)),
+                               ("signoff/telcharge.toml", schematic_core)])
         figures = {}
         for bench, names in FIGURES.items():
             text, _ = simulate(target, bench, "tt", "--samples", "0")
@@ -40,7 +41,7 @@ def main():
     names = [name for bench in FIGURES.values() for name in bench]
     lines = ["# Rs segmentation at the typical corner", "",
              f"Written by tools/rs_segments.py (`make rs-segments`) on {datetime.date.today()}, "
-             f"from the commit {commit_label()}. The product netlists Rs as 8 segments. Undershoot is listed for leakages of 50 pA, 200 pA and 1 nA in that order.", "",
+             f"from the commit {commit_label()}, on the schematic core. The product netlists Rs as 8 segments. Undershoot is listed for leakages of 50 pA, 200 pA and 1 nA in that order.", "",
              "| segments | " + " | ".join(names) + " |", "|---" * (len(names) + 1) + "|"]
     lines += [f"| {segments} | " + " | ".join(figures[name] for name in names) + " |" for segments, figures in rows]
     (ROOT / "doc" / "rs_segments.md").write_text("\n".join(lines) + "\n")

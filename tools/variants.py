@@ -23,7 +23,8 @@ def copy_project(folder, edits):
     for name in files:
         (target / name).parent.mkdir(parents=True, exist_ok=True)
         shutil.copy2(ROOT / name, target / name)
-    shutil.copytree(ROOT / "build" / "osdi", target / "build" / "osdi")
+    for built in ("osdi", "gds", "extracted"):
+        shutil.copytree(ROOT / "build" / built, target / "build" / built)
     for path, edit in edits:
         text = (target / path).read_text()
         changed = edit(text)
@@ -32,6 +33,15 @@ def copy_project(folder, edits):
         (target / path).write_text(changed)
     subprocess.run([sys.executable, "tools/nodeset.py"], cwd=target, check=True)
     return target
+
+
+DRAWN_CORE = re.compile(r"\n# the drawn core[^\n]*\n\[\[cell\]\]\nname = \"core\"\nlayout = [^\n]*\nparasitics = [^\n]*\n")
+
+
+def schematic_core(text):
+    """signoff/telcharge.toml with the drawn core's layout key taken out, for a
+    run that changes the core's netlist; the nodeset then follows the schematic."""
+    return DRAWN_CORE.sub("\n", text)
 
 
 def simulate(target, bench, corners, *options):

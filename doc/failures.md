@@ -36,3 +36,9 @@ With Cpz as 200 kit MIM units, each with its 55 mohm series resistor, every tran
 
 ## 11. Nodeset names inside the drawn core
 ngspice stops on a nodeset for a node that the deck lacks, and the extracted core names its nets xcsa_f1 where the schematic has xcsa.f1. Leaving the core's inner nets out of the nodeset made each stability run take 9 minutes. The build now extracts the core (`signoff extract`) and tools/nodeset.py writes the core's inner nets under their extracted names, for those present in that netlist.
+
+## 12. vref's operating point 41 mV below its power-up level
+On the extracted core the power-up bench never settled: 2 ms after the ramp the output sat 58 mV above its operating point at every corner. The operating point put vref 41 mV below vraw, because about 0.5 pA drawn by vref's loads crossed the 100 GOhm pseudo-resistor, while after power-up the bypass had left vref at vraw and the filter would take seconds to droop. The pseudo-resistors were shortened 25 times (about 5 GOhm at tt), which leaves 2.6 mV and adds 0.8 e- in quadrature to the bias share, and the power-up output now settles in 418 us at tt.
+
+## 13. 100 ms start-up ramp stalled at ss_cold
+With the channel's abstol of 10 pA the bias cell's 100 ms ramp at ss_cold stopped on "timestep too small" at node core. The startup deck sets ngspice's default abstol for itself, since it holds none of the MIM units that the larger value is for.
