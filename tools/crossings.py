@@ -51,7 +51,7 @@ def main():
 
     lines = ["# Crossings of the ranges", "",
              f"Written by tools/crossings.py (`make crossings`) on {datetime.date.today()}, from the commit "
-             f"{commit_label()}, on the schematic. Each bench ran once at every crossing below; every line that "
+             f"{commit_label()}, with the drawn core extracted and the other blocks from their schematics. Each bench ran once at every crossing below; every line that "
              "signoff printed for a run or a row is kept, failures too.", "",
              "| crossing | process | supply | temperature | passives | case |", "|---|---|---|---|---|---|"]
     lines += [f"| {name} | {process} | {vdd} V | {temp} C | {rc} | {case} |"

@@ -2,7 +2,7 @@
 
 telcharge is a one-channel analog readout for pixelated CdTe and CdZnTe X-ray sensors, in IHP SG13G2 on the 3.3 V sg13_hv MOS devices. It follows the published IDeF-X architecture: a charge-sensitive amplifier with continuous subthreshold reset, a fully compensated pole-zero stage, a fourth-order Sallen-Key shaper with three peaking times and a source-follower output for a 5 pF ADC input. An imaging chip tiles it once per pixel, so the design aims at noise per milliwatt.
 
-The channel is hand-written SPICE on the kit's own devices. It is simulated from the schematic. The CSA and pole-zero core is drawn from the kit's PCells by a KLayout script and signed off alone (DRC, LVS, extraction and its step per femtocoulomb); the channel does not yet simulate the extracted core.
+The channel is hand-written SPICE on the kit's own devices. The CSA and pole-zero core is drawn from the kit's PCells by a KLayout script and signed off alone (DRC, LVS, extraction and its step per femtocoulomb in signoff/core.toml), and the channel simulates that extracted core with the other blocks from their schematics.
 
 ```
  detector          +---------+   +-------------+   +-------+   +-------+   +--------+
@@ -18,28 +18,40 @@ The channel is hand-written SPICE on the kit's own devices. It is simulated from
 
 ## Results
 
-The table below gives every row of the specification at 2 us peaking and 3 pF. The figures come from `signoff run signoff/telcharge.toml` on the commit of 2026-12-22, at the corners tt (3.3 V, 27 C), ss_cold (3.0 V, 0 C), ss_hot (3.0 V, 70 C) and ff_hot (3.6 V, 70 C), from the schematic. Pending rows are listed with their reasons in signoff/pending.
+The table below gives every row of the specification at 2 us peaking and 3 pF, and the rows that the project adds. The figures come from `signoff run signoff/telcharge.toml` on the commit of 2026-12-23, at the corners tt (3.3 V, 27 C), ss_cold (3.0 V, 0 C), ss_hot (3.0 V, 70 C) and ff_hot (3.6 V, 70 C), with the core extracted from its layout and the other blocks from their schematics. Pending rows are listed with their reasons in signoff/pending.
 
-| row | limit | tt | worst corner | status |
+| row | limit | tt | all corners | status |
 |---|---|---|---|---|
-| ENC at 50 pA | at most 150 e- rms | 115.7 | 126.7 (ff_hot) | met on the schematic; the extracted core is pending |
-| charge gain | 80 to 120 mV/fC | 103.5 | 91.8 to 115.2 | met |
-| integral nonlinearity, 0 to 40000 e- | at most 1 % | 0.73 (1 nA) | 0.81 (ss_cold, 1 nA) | met |
-| undershoot, 50 pA to 1 nA | at most 2 % | 0.00003 | 0.00006 | met |
-| undershoot, 20 mismatch samples at 200 pA and 1 nA | at most 2 % | 0.054 | tt only | met |
+| ENC at 50 pA | at most 150 e- rms | 81.4 | 78.1 to 87.5 (ff_hot) | met |
+| charge gain | 80 to 120 mV/fC | 98.6 | 89.1 (ss_hot) to 109.1 | met |
+| charge gain at 1 nA (own row) | 80 to 120 mV/fC | 100.1 | 90.2 to 110.0 (ff_hot) | met |
+| integral nonlinearity, 0 to 40000 e-, 50 pA and 1 nA | at most 1 % | 0.13 (1 nA) | 0.16 (ss_cold, 1 nA) | met |
+| undershoot, 50 pA to 1 nA | at most 2 % | 0.0001 | 0.0002 | met |
+| undershoot, 20 mismatch samples at 200 pA and 1 nA | at most 2 % | 0.11 | tt only | met |
 | peaking time | 1.5 to 2.5 us | 1.93 | 1.59 (ff_hot) to 2.34 | met |
-| power | at most 3.0 mW | 1.58 | tt only | met |
-| channel function at typical | 4 events | 4 | tt only | met |
-| channel function at every corner | 4 events | 4 | 3 (ss_cold) | pending |
-| peaking time, 1 us setting | 0.75 to 1.25 us | 1.14 | tt only | met |
-| peaking time, 6 us setting | 4.5 to 7.5 us | 5.20 | tt only | met |
-| CSA phase margin | at least 60 deg | 79.0 | 78.3 (ff_hot) | met |
-| pole-zero amplifier phase margin | at least 60 deg | 85.2 | 84.2 (ff_hot) | met |
-| Sallen-Key op-amp phase margin | at least 60 deg | 87.2 | 83.9 (ff_hot) | met |
-| bias start-up, 1 us and 1 ms ramps | at most 100 us | 50.8 | 61.4 (ss_hot) | met |
+| power | at most 3.0 mW | 1.65 | tt only | met |
+| channel function, typical and every corner | 4 events | 4 | 4 | met |
+| peaking time, 1 us and 6 us settings | 0.75 to 1.25, 4.5 to 7.5 us | 1.12, 5.31 | tt only | met |
+| CSA, pole-zero and Sallen-Key phase margins | at least 60 deg | 77.3, 83.3, 86.9 | 76.0, 82.1, 82.9 (ff_hot) | met |
+| CSA phase margin, unbonded pixel (own row) | at least 60 deg | 70.3 | 68.6 (ss_cold) | met |
+| bias start-up, 1 us and 1 ms ramps | at most 100 us | 60.6 | 73.7 (ss_cold) | met |
+| bias start-up, 10 ms and 100 ms ramps (own row) | at most 100 us | 0 | 0 | met |
+| channel power-up from 0 V, output settling (own row) | at most 1000 us | 418 | 622 (ss_cold) | met |
+| gain after power-up (own row) | 80 to 120 mV/fC | 98.5 | 89.4 to 110.3 | met |
+| idle output against supply (own row) | at most 2 e- per mV | 0.69 | tt only | met |
 | noise model against .noise | at most 10 % | | | pending: the model is not built |
-| ENC at tt, stretch | at most 100 e- rms | 115.7 | | missed (stretch row) |
-| undershoot at 1 nA, stretch | at most 0.5 % | 0.00003 | | met (stretch row) |
+| ENC at tt, stretch | at most 100 e- rms | 81.4 | | met (stretch row) |
+| undershoot at 1 nA, stretch | at most 0.5 % | 0.0001 | | met (stretch row) |
+
+The drawn core signs off alone with `signoff run signoff/core.toml` (SIGNOFF PASS on the same commit): zero DRC errors, an LVS match and a CSA step of 17.6 to 21.8 mV/fC over the corners. Its area and the estimated areas of the other blocks (from `python3 tools/block_area.py`, which scales each block's device area by the ratio that the drawn core shows) follow. The bias and filter blocks serve a whole array, so a pixel holds the core, the shaper and the buffer.
+
+| block | area | source |
+|---|---|---|
+| core (CSA and pole-zero stage) | 51,033 um2 | drawn, signoff/core.toml |
+| two Sallen-Key sections with op-amps | 28,500 um2 | estimated |
+| buffer | 300 um2 | estimated |
+| bias, one per array | 48,300 um2 | estimated |
+| filter, one per array | 73,500 um2 | estimated |
 
 ## Use
 
@@ -52,13 +64,19 @@ The core's layout in build/gds/core.gds, and its picture in doc/core_layout.png:
     make layout
     make layout-png
 
+Recorded runs outside CI, each written to doc/ with the command and commit that made it:
+
+    make rs-segments
+    make cf-wiring
+    make crossings
+
 The whole check that CI runs (build from source, tests, sign-off of every configuration, pending list):
 
     bash .ci/run
 
 ## Tools
 
-`signoff` is a required tool. It is the project's sign-off, and only its last line `SIGNOFF PASS` means signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list. The build also needs ngspice 45, OpenVAF, GNU make, Python 3 with NumPy and pytest (matplotlib for the plot) and the IHP SG13G2 kit under `$PDK_ROOT`.
+`signoff` is a required tool. It is the project's sign-off, and only its last line `SIGNOFF PASS` means signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list. The build also needs ngspice 45, OpenVAF, KLayout (the core is drawn in the build), GNU make, Python 3.11 or newer with NumPy and pytest (matplotlib for the plot) and the IHP SG13G2 kit under `$PDK_ROOT`.
 
 ## Files
 
@@ -68,6 +86,6 @@ The whole check that CI runs (build from source, tests, sign-off of every config
 | veriloga | the detector's leakage model, compiled by OpenVAF in the build |
 | benches | the ngspice benches and their shared fixture |
 | telcharge | the measurement module that the benches' post scripts run |
-| tools | nodeset generator, pole-zero bank writer, core layout script, plots and the Rs segmentation run |
+| tools | nodeset generator, pole-zero bank writer, core layout script, plots, block areas and the recorded runs (Rs segmentation, Cf wiring, crossings) |
 | signoff | the configuration, the locked limits and the pending list |
 | doc | datasheet, design review table, design failures, recorded runs |
