@@ -650,25 +650,30 @@ def main(argv=None):
     if arguments and bench != "stability":
         print(f"measure {bench}: takes no arguments", file=sys.stderr)
         return 2
+    return report("measure", bench, lambda folder: BENCHES[bench](folder, arguments))
+
+
+def report(tool, bench, measure):
+    """Run one bench's measurement in $SIGNOFF_DIR and print its figures, or
+    say why not and return 1."""
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
-        print(f"measure {bench}: SIGNOFF_DIR is not set", file=sys.stderr)
+        print(f"{tool} {bench}: SIGNOFF_DIR is not set", file=sys.stderr)
         return 1
 
     try:
         check_operating_point(Path(folder))
-        figures = BENCHES[bench](Path(folder), arguments)
+        figures = measure(Path(folder))
         for name, value in figures.items():
             if not math.isfinite(value):
                 raise MeasureError(f"{name} is not finite")
     except MeasureError as error:
-        print(f"measure {bench}: {error}", file=sys.stderr)
+        print(f"{tool} {bench}: {error}", file=sys.stderr)
         return 1
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0
-
 
 if __name__ == "__main__":
     sys.exit(main())

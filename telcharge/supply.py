@@ -2,14 +2,13 @@
 # supply.py : start-up, power-up and baseline figures
 # ------------------------------------------------------------------------------
 import math
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from telcharge.measure import (ELECTRON, FULL_SCALE, PLAIN_NAME, MeasureError, check_operating_point,
-                               injected_charge, need, polarity_of, read_values, read_wave, shaped_pulse)
+from telcharge.measure import (ELECTRON, FULL_SCALE, PLAIN_NAME, MeasureError, injected_charge, need,
+                               polarity_of, read_values, read_wave, report, shaped_pulse)
 
 STARTUP_BAND = 0.02
 POWERUP_BAND = 0.01
@@ -148,25 +147,7 @@ def main(argv=None):
         print(f"usage: python3 -m telcharge.supply {{{','.join(BENCHES)}}}", file=sys.stderr)
         return 2
     bench = argv[0]
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print(f"supply {bench}: SIGNOFF_DIR is not set", file=sys.stderr)
-        return 1
-
-    try:
-        check_operating_point(Path(folder))
-        figures = BENCHES[bench](Path(folder))
-        for name, value in figures.items():
-            if not math.isfinite(value):
-                raise MeasureError(f"{name} is not finite")
-    except MeasureError as error:
-        print(f"supply {bench}: {error}", file=sys.stderr)
-        return 1
-
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
-
+    return report("supply", bench, BENCHES[bench])
 
 if __name__ == "__main__":
     sys.exit(main())
