@@ -108,14 +108,15 @@ def opened_names(net):
     return [f"xchan.{net}"]
 
 
-def core_names(net):
+def core_names(net, drawn):
     """The net in the core step bench, which instantiates bias, filter and core at
-    the top."""
+    the top and always simulates the extracted core; its inner nets are given
+    only when the levels carry their extracted names."""
     if net in ("in", "csa", "pz"):
         return [net]
     if "." not in net and net not in CHANNEL_PORTS and net not in LOOP_NETS and not net.startswith("sk"):
         return [net]
-    if net.startswith(("xbias.", "xfilt.")) or net == "xcore.vg":
+    if net.startswith(("xbias.", "xfilt.")) or net == "xcore.vg" or (drawn and net.startswith("xcore.")):
         return [net]
     return []
 
@@ -181,7 +182,7 @@ def main():
     entries = [f"v({name})={value}" for net, value in levels.items() for name in opened_names(net)]
     write(ROOT / "build" / "nodeset_open.inc", "operating point of the stability bench's opened channel", entries)
 
-    entries = [f"v({name})={value}" for net, value in levels.items() for name in core_names(net)]
+    entries = [f"v({name})={value}" for net, value in levels.items() for name in core_names(net, extracted is not None)]
     write(ROOT / "build" / "nodeset_core.inc", "operating point of the core step bench", entries)
     return 0
 
