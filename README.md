@@ -43,7 +43,7 @@ The table below gives every row of the specification at 2 us peaking and 3 pF, a
 | ENC at tt, stretch | at most 100 e- rms | 81.4 | | met (stretch row) |
 | undershoot at 1 nA, stretch | at most 0.5 % | 0.0001 | | met (stretch row) |
 
-The drawn core signs off alone with `signoff run signoff/core.toml` (SIGNOFF PASS on the same commit): zero DRC errors, an LVS match and a CSA step of 17.6 to 21.8 mV/fC over the corners. Its area and the estimated areas of the other blocks (from `python3 tools/block_area.py`, which scales each block's device area by the ratio that the drawn core shows) follow. The bias and filter blocks serve a whole array, so a pixel holds the core, the shaper and the buffer.
+The drawn core signs off alone with `signoff run signoff/core.toml` (SIGNOFF PASS on the same commit): zero DRC errors, an LVS match and a CSA step of 17.6 to 21.6 mV/fC over the corners. Its area and the estimated areas of the other blocks (from `python3 tools/block_area.py`, which scales each block's device area by the ratio that the drawn core shows) follow. The bias and filter blocks serve a whole array, so a pixel holds the core, the shaper and the buffer.
 
 | block | area | source |
 |---|---|---|

@@ -119,7 +119,7 @@ The table gives the figures of the configuration's run. The CSA step is the step
 |---|---|
 | area | 51,033 um2 (220.6 by 231.4 um) |
 | wiring capacitance | 4,883 fF |
-| CSA step at tt, ss_cold, ss_hot and ff_hot | 19.34, 17.66, 17.59 and 21.81 mV/fC |
+| CSA step at tt, ss_cold, ss_hot and ff_hot | 19.42, 17.64, 17.60 and 21.63 mV/fC |
 
 The schematic core gives 20.9 mV/fC at tt, and the input's wiring (126 fF, of it 1.5 fF to csa and 4.9 fF to vg) accounts for the difference. The area is 1.8 times the plan's 170 um square. The sinks of the noise repair (two devices of 112 um by 12 um) fill seven rows of the stack, the resistors 72 by 110 um and the Metal3 lines about 50 um of the width.
 

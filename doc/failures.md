@@ -42,3 +42,18 @@ On the extracted core the power-up bench never settled: 2 ms after the ramp the 
 
 ## 13. 100 ms start-up ramp stalled at ss_cold
 With the channel's abstol of 10 pA the bias cell's 100 ms ramp at ss_cold stopped on "timestep too small" at node core. The startup deck sets ngspice's default abstol for itself, since it holds none of the MIM units that the larger value is for.
+
+## 14. Core layout: extraction hang and DRC
+Magic hung for 12 minutes in the core's extraction, because a pzfb via stack overlapped the next resistor jumper and gave an infinite coupling capacitance. A smaller stack below the resistor head fixed it. The first DRC runs found pSD, EXTBlock and SalBlock gaps between neighbouring PCells (merged implant boxes over each row), NW.e1 at the taps (0.62 um of well around each tap), TGO.e between the pair and the tail (a larger gap) and LU.a on the pair's 20 um fingers (a second tap row above the pair).
+
+## 15. Core layout: Cpz plates beside Cf
+The extracted core's CSA step was 6 % short of the schematic's. Deleting extracted capacitors one group at a time traced it to Cpz bottom plates (vg) beside Cf's bottom plate (in). The eight slots around Cf were left empty, which took the step at tt from 19.08 to 19.34 mV/fC. The rest of the difference to the schematic's 20.9 mV/fC is the input's wiring (126 fF).
+
+## 16. Core step bench without an operating point
+On the extracted core the core step bench found no operating point at ff_hot, and later at tt once the vref filter changed. The bench ties floating nets through 1e14 ohm, and its nodeset now also holds the extracted core's inner nets under their extracted names.
+
+## 17. Power-up limit cycle and early vref capture
+With the vref bypass held closed after power-up, the pole-zero loop, vgf and the bias lines fell into a 200 kHz limit cycle from rail to rail. 500 kohm between the bypass and vref removed it. The filtered bias lines then took about 0.4 ms to settle and pulled the vref source by up to 7 %, so a release 50 us after the ramp froze vref 2 to 4 % off. A timer now keeps the bypass closed for 1 to 2 ms. The bypass switch moved to the vraw side, where it has the gate drive to charge vref at ss_cold.
+
+## 18. ngspice stalls in the new bias cell
+The hold switch stalled ngspice as hold fell while it sat above its current source, and was swapped below it. A stack of four long PMOS in the timer stalled at ss_cold and became one 0.5 um by 400 um device. The cascode loop of the constant-gm core stalled on a 10 ms ramp until vcn got 1 pF. The power-up deck limits its step to 200 ns with reltol 1e-4. Under uic ngspice starts from the nodesets, so the power-up transient starts from its own operating point at zero supply and the measurement refuses a start above 0.2 V.
