@@ -22,6 +22,7 @@ def add_wire(text):
 
 
 def main():
+    commit = commit_label()
     rows = []
     plain = [("signoff/telcharge.toml", schematic_core)]
     for label, edits in (("schematic", plain), ("1 fF across Cf", plain + [("spice/csa.spice", add_wire)])):
@@ -31,7 +32,7 @@ def main():
         print(rows[-1], flush=True)
     lines = ["# Undershoot with wiring across Cf", "",
              f"Written by tools/cf_wiring.py (`make cf-wiring`) on {datetime.date.today()}, from the commit "
-             f"{commit_label()}, on the schematic core (the netlist is changed) at tt. Figures are listed for 200 pA and 1 nA in that order; "
+             f"{commit}, on the schematic core (the netlist is changed) at tt. Figures are listed for 200 pA and 1 nA in that order; "
              "the specification's limit on undershoot is 2 % of peak.", "",
              "| netlist | undershoot_pct | tail_pct | note |", "|---|---|---|---|"]
     lines += [f"| {label} | {under} | {tail} | {note} |" for label, under, tail, note in rows]

@@ -38,6 +38,7 @@ def corner_table():
 
 
 def main():
+    commit = commit_label()
     target = copy_project("crossings", [("signoff/telcharge.limits.toml", lambda text: text + corner_table())])
     corners = ",".join(name for name, *_ in CROSSINGS)
     sections = []
@@ -51,7 +52,7 @@ def main():
 
     lines = ["# Crossings of the ranges", "",
              f"Written by tools/crossings.py (`make crossings`) on {datetime.date.today()}, from the commit "
-             f"{commit_label()}, with the drawn core extracted and the other blocks from their schematics. Each bench ran once at every crossing below; every line that "
+             f"{commit}, with the drawn core extracted and the other blocks from their schematics. Each bench ran once at every crossing below; every line that "
              "signoff printed for a run or a row is kept, failures too.", "",
              "| crossing | process | supply | temperature | passives | case |", "|---|---|---|---|---|---|"]
     lines += [f"| {name} | {process} | {vdd} V | {temp} C | {rc} | {case} |"

@@ -26,6 +26,7 @@ def rs_chain(segments):
 
 
 def main():
+    commit = commit_label()
     rows = []
     for segments in (1, 8, 16):
         chain = rs_chain(segments)
@@ -41,7 +42,7 @@ def main():
     names = [name for bench in FIGURES.values() for name in bench]
     lines = ["# Rs segmentation at the typical corner", "",
              f"Written by tools/rs_segments.py (`make rs-segments`) on {datetime.date.today()}, "
-             f"from the commit {commit_label()}, on the schematic core. The product netlists Rs as 8 segments. Undershoot is listed for leakages of 50 pA, 200 pA and 1 nA in that order.", "",
+             f"from the commit {commit}, on the schematic core. The product netlists Rs as 8 segments. Undershoot is listed for leakages of 50 pA, 200 pA and 1 nA in that order.", "",
              "| segments | " + " | ".join(names) + " |", "|---" * (len(names) + 1) + "|"]
     lines += [f"| {segments} | " + " | ".join(figures[name] for name in names) + " |" for segments, figures in rows]
     (ROOT / "doc" / "rs_segments.md").write_text("\n".join(lines) + "\n")

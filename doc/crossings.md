@@ -1,6 +1,6 @@
 # Crossings of the ranges
 
-Written by tools/crossings.py (`make crossings`) on 2026-12-23, from the commit 2026-12-23 ba5588c, with the drawn core extracted and the other blocks from their schematics. Each bench ran once at every crossing below; every line that signoff printed for a run or a row is kept, failures too.
+Written by tools/crossings.py (`make crossings`) on 2026-12-23, from the commit 2026-12-23 6cdb5ef with uncommitted changes (before the vref pseudo-resistor was shortened), with the drawn core extracted and the other blocks from their schematics. Each bench ran once at every crossing below; every line that signoff printed for a run or a row is kept, failures too.
 
 | crossing | process | supply | temperature | passives | case |
 |---|---|---|---|---|---|
