@@ -16,6 +16,7 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from telcharge import measure  # noqa: E402
+from tests.waves import crrc4, write_values, write_wave  # noqa: E402
 
 E = 1.602176634e-19
 FULL_SCALE = 40000 * E
@@ -38,24 +39,6 @@ def time_grid(stop, step=10e-9, seed=1, corners=(), edge=EDGE):
     if breakpoints.size:
         t = t[np.min(np.abs(t[:, None] - breakpoints), axis=1) > 1e-9]
     return np.sort(np.concatenate((t, breakpoints, [stop])))
-
-
-def write_wave(folder, t, signals):
-    names = ["time", *signals]
-    columns = np.column_stack([t, *signals.values()])
-    lines = [" " + "".join(f"{name:<16}" for name in names)]
-    lines += [" " + " ".join(f"{x: .8e}" for x in row) for row in columns]
-    (folder / "wave.txt").write_text("\n".join(lines) + "\n")
-
-
-def write_values(folder, **values):
-    text = "".join(f"{name} = {value:.6e}\n" for name, value in values.items())
-    (folder / "values.txt").write_text(text)
-
-
-def crrc4(t, start, tau):
-    x = np.clip((t - start) / tau, 0, None)
-    return x**4 * np.exp(-x) / (256 * math.exp(-4))
 
 
 def bump(t, centre, width):
@@ -319,19 +302,15 @@ def test_noise_summary_drawn_core_known_answer(tmp_path):
     assert shares["pole_zero"] == pytest.approx(math.sqrt(3) * 2e-5)
 
 
-def test_noise_summary_drawn_core_unknown_device_fails(tmp_path):
-    total = drawn_summary(tmp_path, {"n.xchan.xloops.xcore.x99.nsg13_hv_pmos": [("idid", 1e-9)]})
+@pytest.mark.parametrize("device, model, message", [
+    ("x99", "nsg13_hv_pmos", "not in the extracted core"),
+    ("x7", "nsg13_hv_nmos", "cap_cmim"),
+])
+def test_noise_summary_drawn_core_bad_device_fails(tmp_path, device, model, message):
+    total = drawn_summary(tmp_path, {f"n.xchan.xloops.xcore.{device}.{model}": [("idid", 1e-9)]})
     drawn = measure.drawn_core_groups(tmp_path / "core.spice")
     _, devices = measure.read_noise_summary(tmp_path / "parts.txt")
-    with pytest.raises(measure.MeasureError, match="not in the extracted core"):
-        measure.noise_shares(devices, total, drawn)
-
-
-def test_noise_summary_drawn_core_wrong_model_fails(tmp_path):
-    total = drawn_summary(tmp_path, {"n.xchan.xloops.xcore.x7.nsg13_hv_nmos": [("idid", 1e-9)]})
-    drawn = measure.drawn_core_groups(tmp_path / "core.spice")
-    _, devices = measure.read_noise_summary(tmp_path / "parts.txt")
-    with pytest.raises(measure.MeasureError, match="cap_cmim"):
+    with pytest.raises(measure.MeasureError, match=message):
         measure.noise_shares(devices, total, drawn)
 
 

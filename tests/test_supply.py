@@ -13,6 +13,7 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from telcharge import supply  # noqa: E402
+from tests.waves import crrc4, write_values, write_wave  # noqa: E402
 
 E = 1.602176634e-19
 CINJ = 10e-15
@@ -30,24 +31,6 @@ def time_grid(stop, step, start=0.0, seed=1, breakpoints=()):
     t = start + np.concatenate(([0.0], np.cumsum(steps)))
     t = t[t < stop]
     return np.unique(np.concatenate((t, np.asarray(breakpoints, dtype=float), [stop])))
-
-
-def write_wave(folder, t, signals):
-    names = ["time", *signals]
-    columns = np.column_stack([t, *signals.values()])
-    lines = [" " + "".join(f"{name:<16}" for name in names)]
-    lines += [" " + " ".join(f"{x: .10e}" for x in row) for row in columns]
-    (folder / "wave.txt").write_text("\n".join(lines) + "\n")
-
-
-def write_values(folder, **values):
-    text = "".join(f"{name} = {value:.10e}\n" for name, value in values.items())
-    (folder / "values.txt").write_text(text)
-
-
-def crrc4(t, start, tau):
-    x = np.clip((t - start) / tau, 0, None)
-    return x**4 * np.exp(-x) / (256 * math.exp(-4))
 
 
 def injection(t, t_edge, electrons):
