@@ -16,7 +16,7 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from telcharge import measure  # noqa: E402
-from tests.waves import crrc4, write_values, write_wave  # noqa: E402
+from tests.waves import crrc4, post_runner, write_values, write_wave  # noqa: E402
 
 E = 1.602176634e-19
 FULL_SCALE = 40000 * E
@@ -97,17 +97,7 @@ def write_train(folder, electrons, offsets=None, taus=None, ref=None):
 
 @pytest.fixture
 def run(tmp_path, monkeypatch, capsys):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-
-    def call(*argv):
-        code = measure.main(list(argv))
-        out, err = capsys.readouterr()
-        figures = {}
-        for line in out.splitlines():
-            name, _, value = line.partition(" = ")
-            figures[name] = float(value)
-        return code, figures, err
-    return call
+    return post_runner(measure.main, tmp_path, monkeypatch, capsys)
 
 
 # ------------------------------------------------------------------------------

@@ -13,7 +13,7 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from telcharge import supply  # noqa: E402
-from tests.waves import crrc4, write_values, write_wave  # noqa: E402
+from tests.waves import crrc4, post_runner, write_values, write_wave  # noqa: E402
 
 E = 1.602176634e-19
 CINJ = 10e-15
@@ -40,17 +40,7 @@ def injection(t, t_edge, electrons):
 
 @pytest.fixture
 def run(tmp_path, monkeypatch, capsys):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-
-    def call(*argv):
-        code = supply.main(list(argv))
-        out, err = capsys.readouterr()
-        figures = {}
-        for line in out.splitlines():
-            name, _, value = line.partition(" = ")
-            figures[name] = float(value)
-        return code, figures, err
-    return call
+    return post_runner(supply.main, tmp_path, monkeypatch, capsys)
 
 
 # ------------------------------------------------------------------------------

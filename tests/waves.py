@@ -24,3 +24,19 @@ def crrc4(t, start, tau):
     """CR-RC4 pulse of unit peak, peaking 4 tau after start."""
     x = np.clip((t - start) / tau, 0, None)
     return x**4 * np.exp(-x) / (256 * math.exp(-4))
+
+
+def post_runner(main, folder, monkeypatch, capsys):
+    """A call of a measurement module's main in folder, giving its exit code,
+    printed figures and error text."""
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+
+    def call(*argv):
+        code = main(list(argv))
+        out, err = capsys.readouterr()
+        figures = {}
+        for line in out.splitlines():
+            name, _, value = line.partition(" = ")
+            figures[name] = float(value)
+        return code, figures, err
+    return call
