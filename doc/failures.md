@@ -57,3 +57,6 @@ With the vref bypass held closed after power-up, the pole-zero loop, vgf and the
 
 ## 18. ngspice stalls in the new bias cell
 The hold switch stalled ngspice as hold fell while it sat above its current source, and was swapped below it. A stack of four long PMOS in the timer stalled at ss_cold and became one 0.5 um by 400 um device. The cascode loop of the constant-gm core stalled on a 10 ms ramp until vcn got 1 pF. The power-up deck limits its step to 200 ns with reltol 1e-4. Under uic ngspice starts from the nodesets, so the power-up transient starts from its own operating point at zero supply and the measurement refuses a start above 0.2 V.
+
+## 19. 6 us code at 5.3 us
+The 6 us code peaked at 5.31 us at tt. With three switched segments (Ra, Rb, Rc) the 6 us code is the sum of the 2 us and fourth codes' segments, so it cannot move alone, and because tau0 is not switched the peaking grows more slowly than R at long codes. A fourth segment, Rd, now lies inside the span of the Rc short and has its own short on tp0 = 1, so it is in circuit in the 6 us code only and needs no new decode. Rd placed in both chains (2 x 120 um, with a switch the size of the others) gave 6.33 us, but moved the 1 us and fourth codes by 1.9 % and the 2 us code by 0.7 %, because the switch's gate and the shorted segments add capacitance to mid. A switch of a fifth of that size with 2 x 90 um per chain gave 6.06 us and still moved the other codes by 0.35 to 0.85 %. Rd was moved to the first chain alone (3 x 120 um next to in), where the added capacitance sits on a driven node. That gives 6.01 us at tt (4.94 us at ff_hot, 7.29 us at ss_hot) and leaves the other three codes within 0.1 %.
