@@ -1,8 +1,6 @@
 * ------------------------------------------------------------------------------
 * fixture.inc : channel with detector, injection and ADC load
 * ------------------------------------------------------------------------------
-.include ../spice/core.spice
-.include ../spice/filter.spice
 .include ../spice/sk.spice
 .include ../spice/channel.spice
 
