@@ -3,8 +3,9 @@
 # nodeset.py : writes build/nodeset.inc from block operating points
 # ------------------------------------------------------------------------------
 """Solve the channel's operating point block by block at the typical process
-and temperature, at 3.0 and 3.6 V, and write it as one .nodeset for the
-benches, each node a straight line in vdd through its two solutions.
+and temperature, at 3.0 and 3.6 V with 50 pA of leakage and at 3.3 V with
+1 nA, and write it as one .nodeset for the benches, each node a straight line
+in vdd and in the logarithm of the deck's leakage il.
 
 Neither ngspice's DC nor its transient operating point converges for the whole
 channel from scratch: the subthreshold reset loops defeat gmin and source
@@ -13,6 +14,7 @@ each fed with the levels that the previous ones gave, and the merged solution
 is Newton's starting guess. Every bench still solves its own operating point at
 its own corner. Run from the project root.
 """
+import math
 import os
 import pathlib
 import re
@@ -54,13 +56,20 @@ Xamp   vg   vref pz   vbp  vcp  vcn  vdd  vss  pzc_amp
 .ends core_pzc
 """
 SUPPLIES = (3.0, 3.6)
+LEAKAGE = 50e-12
+# The reset transistor sets the CSA output, and every level after it, about
+# n kT/q ln(il) from its 50 pA place. Newton cannot find the operating point from a
+# 50 pA guess at 1 pA or 1 nA in the slow corner, and falls back to gmin stepping
+# at 20 s a solution. il = 0 takes the 1 pA guess.
+HIGH_LEAKAGE = 1e-9
+LOWEST_LEAKAGE = 1e-12
 
 # block name, instance line as in the channel, nets driven from earlier blocks
 BLOCKS = [
     ("bias", "Xbias vbp vcp vcn vbn vref vgf vdd 0 bias", []),
     ("filter", "Xfilt vbp vbpf vcnf vsnf vdd 0 filter", ["vbp"]),
     ("csa", "Xcore in csa vref vgf vbpf vcp vcnf vsnf vdd 0 core_csa\nCdet in 0 3p\n"
-            "Nleak in 0 darkcurrent\n.model darkcurrent leakage il=50p",
+            "Nleak in 0 darkcurrent\n.model darkcurrent leakage il={il}",
      ["vref", "vgf", "vbpf", "vcp", "vcnf", "vsnf"]),
     ("pzc", "Xcore csa pz vref vgf vbp vcp vcn vdd 0 core_pzc", ["csa", "vref", "vgf", "vbp", "vcp", "vcn"]),
     ("sk1", "Xsk1 pz sk1 sk1 0 0 vbn vdd 0 sk c1w=40.55u c1l=40.55u c2w=40.75u c2l=40.75u", ["pz", "vbn"]),
@@ -69,10 +78,10 @@ BLOCKS = [
 ]
 
 
-def solve(name, instance, driven, levels, vdd):
+def solve(name, instance, driven, levels, vdd, il):
     header = HEADER.format(models=MODELS, root=ROOT, vdd=vdd)
     sources = "".join(f"Vset_{net} {net} 0 {levels[net]:.9g}\n" for net in driven)
-    deck = (header + sources + instance + "\n.control\npre_osdi "
+    deck = (header + sources + instance.format(il=f"{il:g}") + "\n.control\npre_osdi "
             f"{ROOT}/build/osdi/leakage.osdi\nset num_threads=1\nop\nprint all > {name}.txt\n.endc\n.end\n")
     (WORK / f"{name}.sp").write_text(deck)
     run = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=WORK, capture_output=True, text=True,
@@ -121,10 +130,10 @@ def core_names(net, drawn):
     return []
 
 
-def block_levels(vdd):
+def block_levels(vdd, il):
     levels = {}
     for name, instance, driven in BLOCKS:
-        solved = solve(name, instance, driven, levels, vdd)
+        solved = solve(name, instance, driven, levels, vdd, il)
         for net, value in solved.items():
             if net.startswith("vset_") or net in driven:
                 continue
@@ -132,10 +141,16 @@ def block_levels(vdd):
     return levels
 
 
-def line(low, high):
-    """The node as a + b vdd through its solutions at the two supplies."""
+def line(low, high, leaky):
+    """The node as a + b vdd + c ln(il / 50 pA), through its solutions at the
+    two supplies and at the middle supply with 1 nA."""
     slope = (high - low) / (SUPPLIES[1] - SUPPLIES[0])
-    return f"{{{low - slope * SUPPLIES[0]:.6f}+{slope:.6f}*vdd}}"
+    middle = sum(SUPPLIES) / 2
+    log_slope = (leaky - (low + slope * (middle - SUPPLIES[0]))) / math.log(HIGH_LEAKAGE / LEAKAGE)
+    text = f"{low - slope * SUPPLIES[0]:.6f}+{slope:.6f}*vdd"
+    if abs(log_slope) >= 1e-4:
+        text += f"{log_slope:+.6f}*ln(max(il,{LOWEST_LEAKAGE:g})/{LEAKAGE:g})"
+    return f"{{{text}}}"
 
 
 def write(path, comment, entries):
@@ -168,14 +183,16 @@ def core_net(net, extracted):
 def main():
     WORK.mkdir(parents=True, exist_ok=True)
     shutil.copy(PDK / "libs.tech" / "ngspice" / ".spiceinit", WORK / ".spiceinit")
-    low, high = (block_levels(vdd) for vdd in SUPPLIES)
+    low, high = (block_levels(vdd, LEAKAGE) for vdd in SUPPLIES)
+    leaky = block_levels(sum(SUPPLIES) / 2, HIGH_LEAKAGE)
 
     # Device-internal nodes (a kit MIM's plate, a resistor's thermal node) are
     # left out. ngspice stops on a nodeset expression for a node that a deck
     # lacks, where a plain number only warns.
-    nets = [net for net in sorted(low) if net in high and net != "vdd" and not re.search(r"\.(dt|\d+)$", net)]
+    nets = [net for net in sorted(low) if net in high and net in leaky and net != "vdd"
+            and not re.search(r"\.(dt|\d+)$", net)]
     extracted = drawn_core_nets()
-    levels = {core_net(net, extracted): line(low[net], high[net]) for net in nets if core_net(net, extracted)}
+    levels = {core_net(net, extracted): line(low[net], high[net], leaky[net]) for net in nets if core_net(net, extracted)}
     write(ROOT / "build" / "nodeset.inc", "channel operating point, typical process, line in vdd",
           [f"v({channel_name(net)})={value}" for net, value in levels.items()])
 
