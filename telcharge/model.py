@@ -262,7 +262,9 @@ def deck(points, header, netlist, root, title):
     return "\n".join(lines) + "\n"
 
 
-FAILED_RUN = ("error", "aborted", "timestep too small", "transient op started", "singular matrix")
+# A singular matrix during gmin stepping is only a warning; a failed operating
+# point ends in a transient one, which is refused.
+FAILED_RUN = ("error", "aborted", "timestep too small", "transient op started")
 
 
 def simulate(points, folder, name):
@@ -456,9 +458,15 @@ def bench_record(folder):
     corner, figures, record = corner_run(folder, drawn)
     points = ([Point(REFERENCE_CODE, cdet, 50) for cdet in RECORD_DETECTOR_PF]
               + [Point(code, NOMINAL_PF, il) for il in RECORD_LEAKAGE_PA for code in CODES])
-    extra = run_points(points, folder, "record", drawn)
+    # one run a point, so a point whose operating point fails is recorded as failed
+    extra, failed = [], []
+    for index, point in enumerate(points):
+        try:
+            extra += run_points([point], folder, f"record_{index}", drawn)
+        except MeasureError as error:
+            failed.append({**asdict(point), "role": "record", "failed": str(error)})
     ctot = NOMINAL_PF + corner.input_pf
-    record["points"] += point_records(corner, extra, "record")
+    record["points"] += point_records(corner, extra, "record") + failed
     record["curves"] = {
         "capacitance_pf": RECORD_CAPACITANCE_PF.tolist(),
         "enc_2us_50pa_e": [corner.enc(REFERENCE_CODE, cdet, 50) for cdet in RECORD_CAPACITANCE_PF],
