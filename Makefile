@@ -6,7 +6,7 @@ PDK_ROOT ?= /opt/pdk
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build layout layout-png test signoff pulse rs-segments cf-wiring crossings clean
+.PHONY: all build layout layout-png test signoff pulse rs-segments cf-wiring crossings model-record clean
 
 all: build test
 
@@ -56,6 +56,10 @@ cf-wiring: build
 # ---- shortest benches at the crossings of the ranges ------------------------------
 crossings: build
 	$(PYTHON) tools/crossings.py
+
+# ---- ENC model at tt, against capacitance and leakage -----------------------------
+model-record: build
+	$(PYTHON) tools/model_record.py
 
 clean:
 	rm -rf build
