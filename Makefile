@@ -6,7 +6,7 @@ PDK_ROOT ?= /opt/pdk
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build layout layout-png test signoff pulse rs-segments cf-wiring crossings clean
+.PHONY: all build layout layout-png test signoff pulse rs-segments cf-wiring crossings linearity-record curves clean
 
 all: build test
 
@@ -56,6 +56,17 @@ cf-wiring: build
 # ---- shortest benches at the crossings of the ranges ------------------------------
 crossings: build
 	$(PYTHON) tools/crossings.py
+
+# ---- 40-charge linearity at tt, 50 pA and 1 nA ------------------------------------
+benches/linearity_long.sp: tools/linearity_deck.py
+	$(PYTHON) tools/linearity_deck.py
+
+linearity-record: build benches/linearity_long.sp
+	$(PYTHON) tools/linearity_record.py
+
+# ---- datasheet curves at tt: pulse in each code, bias start-up --------------------
+curves: build
+	$(PYTHON) tools/curves.py
 
 clean:
 	rm -rf build

@@ -61,3 +61,21 @@ def commit_label():
     label = subprocess.run(["git", "log", "-1", "--format=%cs %h"], cwd=ROOT, capture_output=True, text=True).stdout
     dirty = subprocess.run(["git", "status", "--porcelain"], cwd=ROOT, capture_output=True, text=True).stdout
     return f"{label.strip()}{' with uncommitted changes' if dirty.strip() else ''}"
+
+
+def schematic_blocks(text):
+    """Blocks that a signoff sim printout says it simulated from their schematics."""
+    match = re.search(r"^Not a sign-off\. Schematic of ([^;]+);", text, re.MULTILINE)
+    if not match:
+        raise ValueError("signoff did not say which blocks ran from their schematics")
+    return [name.strip() for name in match[1].split(",")]
+
+
+def core_view(text):
+    """How the core was simulated, in words for a record page, and whether
+    signoff said so; an unknown view fails the record."""
+    try:
+        blocks = schematic_blocks(text)
+    except ValueError as error:
+        return f"not known ({error})", False
+    return ("the schematic" if "core" in blocks else "extracted from its layout"), True
