@@ -59,7 +59,9 @@ def figure(text, name):
 
 def commit_label():
     label = subprocess.run(["git", "log", "-1", "--format=%cs %h"], cwd=ROOT, capture_output=True, text=True).stdout
-    dirty = subprocess.run(["git", "status", "--porcelain"], cwd=ROOT, capture_output=True, text=True).stdout
+    # doc/ holds only what records write, so one record does not mark the next one's commit as changed
+    dirty = subprocess.run(["git", "status", "--porcelain", "--", ".", ":!doc"], cwd=ROOT, capture_output=True,
+                           text=True).stdout
     return f"{label.strip()}{' with uncommitted changes' if dirty.strip() else ''}"
 
 
