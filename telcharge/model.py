@@ -447,8 +447,9 @@ def bench_model(folder):
 # ------------------------------------------------------------------------------
 # Long record: ENC against capacitance, optimum against leakage
 # ------------------------------------------------------------------------------
-RECORD_DETECTOR_PF = (0, 1, 2, 5, 7)
-RECORD_LEAKAGE_PA = (10, 100, 1000, 10000)
+RECORD_DETECTOR_PF = (0, 1, 2, 5, 7, 10)
+RECORD_LEAKAGE_PA = (10, 100, 1000, 3000, 10000)
+RECORD_LEAST_HEIGHT = 0.5
 RECORD_CAPACITANCE_PF = np.arange(0, 10.01, 0.25)
 RECORD_LEAKAGE_CURVE_PA = np.logspace(0, 4, 41)
 
@@ -458,13 +459,22 @@ def bench_record(folder):
     corner, figures, record = corner_run(folder, drawn)
     points = ([Point(REFERENCE_CODE, cdet, 50) for cdet in RECORD_DETECTOR_PF]
               + [Point(code, NOMINAL_PF, il) for il in RECORD_LEAKAGE_PA for code in CODES])
-    # one run a point, so a point whose operating point fails is recorded as failed
+    # One run a point, so a point whose operating point fails is recorded as
+    # failed. So is one whose pulse has lost half its height, where the channel
+    # has left its working range and its ENC means nothing.
     extra, failed = [], []
     for index, point in enumerate(points):
         try:
-            extra += run_points([point], folder, f"record_{index}", drawn)
+            result, = run_points([point], folder, f"record_{index}", drawn)
         except MeasureError as error:
             failed.append({**asdict(point), "role": "record", "failed": str(error)})
+            continue
+        height = result.shape.peak_v_per_e / corner.shapes[point.code].peak_v_per_e
+        if height < RECORD_LEAST_HEIGHT:
+            failed.append({**asdict(point), "role": "record",
+                           "failed": f"pulse at {100 * height:.2g} % of its height at 1 pA, out of range"})
+        else:
+            extra.append(result)
     ctot = NOMINAL_PF + corner.input_pf
     record["points"] += point_records(corner, extra, "record") + failed
     record["curves"] = {
