@@ -96,7 +96,10 @@ run does not yet hold at every corner the row is on the pending list.
      - serious
      - The model must take each code's shape factors from the known shaper
        response and fit one set of coefficients per corner across codes.
-     - not built yet; the model is on the pending list with this rule.
+     - model bench, every corner (row model_agreement, with the optimum
+       peaking time checked on .noise at one leakage); tests/test_model.py
+       (shape factors of CR-RC^n, a synthetic table recovered);
+       ``make model-record`` (doc/model.md).
 
 Review of the first channel
 ===========================

@@ -1,6 +1,6 @@
 # Typical curves
 
-Written by tools/curves.py (`make curves`) on 2026-12-23, from the commit 2026-12-23 e62110d. Each section gives the command that was run and every result and row line that signoff printed for it.
+Written by tools/curves.py (`make curves`) on 2026-12-23, from the commit 2026-12-23 d6dc652. Each section gives the command that was run and every result and row line that signoff printed for it.
 
 ## 1. Pulse in each peaking-time code
 
@@ -8,12 +8,12 @@ The modes bench injects 20000 e- at 50 pA in each of the four codes at tt. The p
 
 ```
 signoff sim signoff/telcharge.toml modes --corner tt --out build/records/modes
-modes tt: qref=-1.0525e-14, peaking_2us_us=1.935, gain_2us_mv_fc=98.57, peaking_1us_us=1.1192, gain_1us_mv_fc=130.34, peaking_6us_us=5.3051, gain_6us_mv_fc=44.408, peaking_5us_us=4.8392, gain_5us_mv_fc=47.639, peaking_1us_fullscale_us=1.127, gain_1us_fullscale_mv_fc=131.23, fullscale_1us_error_pct=0.68244
-row peaking_1us, met on the schematic: 1.11915 us (at least 0.75, at most 1.25) at tt
-row peaking_6us, met on the schematic: 5.30508 us (at least 4.5, at most 7.5) at tt
+modes tt: qref=-1.0525e-14, peaking_2us_us=1.9349, gain_2us_mv_fc=98.573, peaking_1us_us=1.1187, gain_1us_mv_fc=130.41, peaking_6us_us=6.0129, gain_6us_mv_fc=38.707, peaking_5us_us=4.8406, gain_5us_mv_fc=47.623, peaking_1us_fullscale_us=1.1265, gain_1us_fullscale_mv_fc=131.3, fullscale_1us_error_pct=0.68809
+row peaking_1us, met on the schematic: 1.1187 us (at least 0.75, at most 1.25) at tt
+row peaking_6us, met on the schematic: 6.01285 us (at least 4.5, at most 7.5) at tt
 ```
 
-signoff sim exited with 0 after 5.3 min, and these blocks ran from their schematics: bias, filter, buffer, opamp.
+signoff sim exited with 0 after 6.8 min, and these blocks ran from their schematics: bias, filter, buffer, opamp.
 
 ![pulse in each code](codes_tt.png)
 

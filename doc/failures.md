@@ -60,3 +60,15 @@ The hold switch stalled ngspice as hold fell while it sat above its current sour
 
 ## 19. 6 us code at 5.3 us
 The 6 us code peaked at 5.31 us at tt. With three switched segments (Ra, Rb, Rc) the 6 us code is the sum of the 2 us and fourth codes' segments, so it cannot move alone, and because tau0 is not switched the peaking grows more slowly than R at long codes. A fourth segment, Rd, now lies inside the span of the Rc short and has its own short on tp0 = 1, so it is in circuit in the 6 us code only and needs no new decode. Rd placed in both chains (2 x 120 um, with a switch the size of the others) gave 6.33 us, but moved the 1 us and fourth codes by 1.9 % and the 2 us code by 0.7 %, because the switch's gate and the shorted segments add capacitance to mid. A switch of a fifth of that size with 2 x 90 um per chain gave 6.06 us and still moved the other codes by 0.35 to 0.85 %. Rd was moved to the first chain alone (3 x 120 um next to in), where the added capacitance sits on a driven node. That gives 6.01 us at tt (4.94 us at ff_hot, 7.29 us at ss_hot) and leaves the other three codes within 0.1 %.
+
+## 20. Input capacitance read from vref
+The first model bench took the input's own capacitance from the CSA's gain from vref to its output, which gave 0.15 pF at tt. A signal on vref moves both gates of the input pair together, so the pair's gate capacitance carries no current and drops out, while the pair's own noise sees half of it in series through the tail. The model now takes the input capacitance from the input pair's share of the output noise at 0, 1.5 and 10 pF, which grows as Cdet plus 0.70 pF.
+
+## 21. Model bench killed for memory
+The first model bench ran 40 .noise points in one ngspice process, and ngspice kept every point's noise plot with one spectrum per noise source of the extracted core. It reached 11 GB and was killed by the kernel. Each point now ends with `destroy all` after its results are written.
+
+## 22. Slow operating points away from 50 pA
+At ss_cold every operating point at 1 pA or 1 nA took about 20 s of gmin stepping, so the model bench ran 25 minutes there against 3.5 minutes at tt. The nodeset was solved at 50 pA, and the reset transistor moves the CSA output and every level after it by about 40 mV per e-fold of leakage. tools/nodeset.py now also solves the blocks at 1 nA and writes each node as a line in vdd and ln(il), and the operating points converge in about 1.4 s at every leakage. The same nodeset serves every bench, so the 1 nA runs of the other benches gain too.
+
+## 23. Planted slips that did not only move the noise
+Five slips were tried at tt before the replica-lift fault. A sink-gate filter capacitor on the unfiltered side moved the ENC by 0.1 e-, because the sink reference adds little noise. The vref filter capacitors on the unfiltered side left the baseline drifting by 190 mV in 5 us. The pseudo-resistor's gate on vss made the output swing over its whole range after a pulse, and the vref bypass held closed raised the measured gain from 98.6 to 143 mV/fC. A tail reference of four times its width starved the input pair and stopped the CSA. None of these keeps the channel working while it moves the noise, so the planted fault is the Mf replicas' lift resistor. It puts Mf near zero drain-source voltage, which gives the input a parallel noise that does not follow the leakage (ENC 92.6 e-, model error 37.8 % at tt).
