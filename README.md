@@ -48,7 +48,7 @@ The drawn core signs off alone with `signoff run signoff/core.toml` (SIGNOFF PAS
 | block | area | source |
 |---|---|---|
 | core (CSA and pole-zero stage) | 51,033 um2 | drawn, signoff/core.toml |
-| two Sallen-Key sections with op-amps | 28,500 um2 | estimated |
+| two Sallen-Key sections with op-amps | 29,400 um2 | estimated |
 | buffer | 300 um2 | estimated |
 | bias, one per array | 48,300 um2 | estimated |
 | filter, one per array | 73,500 um2 | estimated |
@@ -66,9 +66,12 @@ The core's layout in build/gds/core.gds, and its picture in doc/core_layout.png:
 
 Recorded runs outside CI, each written to doc/ with the command and commit that made it:
 
-    make rs-segments
-    make cf-wiring
-    make crossings
+    make rs-segments          # Rs as 1, 8 and 16 segments (doc/rs_segments.md)
+    make cf-wiring            # 1 fF of wiring across Cf (doc/cf_wiring.md)
+    make crossings            # shortest benches at the crossings of the ranges (doc/crossings.md)
+    make linearity-record     # 40 charges to 40000 e- at tt, 50 pA and 1 nA (doc/linearity.md)
+    make model-record         # ENC model against capacitance and leakage at tt (doc/model.md)
+    make curves               # pulse in each code and bias start-up at tt (doc/curves.md)
 
 The whole check that CI runs (build from source, tests, sign-off of every configuration, pending list):
 
@@ -76,7 +79,7 @@ The whole check that CI runs (build from source, tests, sign-off of every config
 
 ## Tools
 
-`signoff` is a required tool. It is the project's sign-off, and only its last line `SIGNOFF PASS` means signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list. The build also needs ngspice 45, OpenVAF, KLayout (the core is drawn in the build), GNU make, Python 3.11 or newer with NumPy and pytest (matplotlib for the plot) and the IHP SG13G2 kit under `$PDK_ROOT`.
+`signoff` is a required tool. It is the project's sign-off, and only its last line `SIGNOFF PASS` means signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list. The build also needs ngspice 45, OpenVAF, KLayout (the core is drawn in the build), GNU make, Python 3.11 or newer with NumPy, matplotlib and pytest and the IHP SG13G2 kit under `$PDK_ROOT`.
 
 ## Files
 
@@ -85,7 +88,7 @@ The whole check that CI runs (build from source, tests, sign-off of every config
 | spice | the blocks, one hand-written subcircuit file each, and the channel |
 | veriloga | the detector's leakage model, compiled by OpenVAF in the build |
 | benches | the ngspice benches and their shared fixture |
-| telcharge | the measurement module that the benches' post scripts run |
-| tools | nodeset generator, pole-zero bank writer, core layout script, plots, block areas and the recorded runs (Rs segmentation, Cf wiring, crossings) |
+| telcharge | the measurement modules that the benches' post scripts run, and the ENC model with its command bench |
+| tools | nodeset generator, pole-zero bank writer, core layout script, plots, block areas and the recorded runs (Rs segmentation, Cf wiring, crossings, linearity, model, curves) |
 | signoff | the configuration, the locked limits and the pending list |
 | doc | datasheet, design review table, design failures, recorded runs |
