@@ -151,6 +151,10 @@ its worst error over the fit points is {figures['fit_error_pct']:.1f} %.
 |---|---|---|---|---|---|
 {table}
 
+A point that failed is listed with its reason. One whose pulse lost more
+than half its height lies outside the channel's working range, so its ENC
+is left out.
+
 The model leaves out the noise of the pole-zero stage, the shaper and the
 buffer, which does not grow with Ctot. It reads low without a detector (0 pF)
 for that reason, most in the long codes at low leakage.
