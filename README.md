@@ -18,39 +18,39 @@ The channel is hand-written SPICE on the kit's own devices. The CSA and pole-zer
 
 ## Results
 
-The table below gives every row of the specification at 2 us peaking and 3 pF, and the rows that the project adds. The figures come from `signoff run signoff/telcharge.toml` on the commit of 2026-12-23, at the corners tt (3.3 V, 27 C), ss_cold (3.0 V, 0 C), ss_hot (3.0 V, 70 C) and ff_hot (3.6 V, 70 C), with the core extracted from its layout and the other blocks from their schematics. Pending rows are listed with their reasons in signoff/pending.
+The table below gives every row of the specification at 2 us peaking and 3 pF, and the rows that the project adds. The figures come from `signoff run signoff/telcharge.toml` on commit cc839b9 of 2026-12-23 (SIGNOFF PASS, both planted faults caught), at the corners tt (3.3 V, 27 C), ss_cold (3.0 V, 0 C), ss_hot (3.0 V, 70 C) and ff_hot (3.6 V, 70 C), with the core extracted from its layout and the other blocks from their schematics. The datasheet (doc/datasheet.md) gives each figure at every corner. Items still open are listed with their reasons in signoff/pending.
 
 | row | limit | tt | all corners | status |
 |---|---|---|---|---|
 | ENC at 50 pA | at most 150 e- rms | 81.4 | 78.1 to 87.5 (ff_hot) | met |
 | charge gain | 80 to 120 mV/fC | 98.6 | 89.1 (ss_hot) to 109.1 | met |
-| charge gain at 1 nA (own row) | 80 to 120 mV/fC | 100.1 | 90.2 to 110.0 (ff_hot) | met |
+| charge gain at 1 nA (own row) | 80 to 120 mV/fC | 100.5 | 90.2 to 110.5 (ff_hot) | met |
 | integral nonlinearity, 0 to 40000 e-, 50 pA and 1 nA | at most 1 % | 0.13 (1 nA) | 0.16 (ss_cold, 1 nA) | met |
 | undershoot, 50 pA to 1 nA | at most 2 % | 0.0001 | 0.0002 | met |
 | undershoot, 20 mismatch samples at 200 pA and 1 nA | at most 2 % | 0.11 | tt only | met |
 | peaking time | 1.5 to 2.5 us | 1.93 | 1.59 (ff_hot) to 2.34 | met |
 | power | at most 3.0 mW | 1.65 | tt only | met |
 | channel function, typical and every corner | 4 events | 4 | 4 | met |
-| peaking time, 1 us and 6 us settings | 0.75 to 1.25, 4.5 to 7.5 us | 1.12, 5.31 | tt only | met |
-| CSA, pole-zero and Sallen-Key phase margins | at least 60 deg | 77.3, 83.3, 86.9 | 76.0, 82.1, 82.9 (ff_hot) | met |
+| peaking time, 1 us and 6 us settings | 0.75 to 1.25, 4.5 to 7.5 us | 1.12, 6.01 | tt only | met |
+| CSA, pole-zero and Sallen-Key phase margins | at least 60 deg | 77.3, 83.2, 86.2 | 76.0, 81.9, 82.3 (ff_hot) | met |
 | CSA phase margin, unbonded pixel (own row) | at least 60 deg | 70.3 | 68.6 (ss_cold) | met |
 | bias start-up, 1 us and 1 ms ramps | at most 100 us | 60.6 | 73.7 (ss_cold) | met |
 | bias start-up, 10 ms and 100 ms ramps (own row) | at most 100 us | 0 | 0 | met |
-| channel power-up from 0 V, output settling (own row) | at most 1000 us | 418 | 622 (ss_cold) | met |
-| gain after power-up (own row) | 80 to 120 mV/fC | 98.5 | 89.4 to 110.3 | met |
+| channel power-up from 0 V, output settling (own row) | at most 1000 us | 418 | 620 (ss_cold) | met |
+| gain after power-up (own row) | 80 to 120 mV/fC | 98.5 | 89.5 to 110.3 | met |
 | idle output against supply (own row) | at most 2 e- per mV | 0.69 | tt only | met |
-| noise model against .noise | at most 10 % | | | pending: the model is not built |
+| ENC model against transistor .noise | at most 10 % | 3.8 | 6.1 (ss_hot) | met |
 | ENC at tt, stretch | at most 100 e- rms | 81.4 | | met (stretch row) |
 | undershoot at 1 nA, stretch | at most 0.5 % | 0.0001 | | met (stretch row) |
 
-The drawn core signs off alone with `signoff run signoff/core.toml` (SIGNOFF PASS on the same commit): zero DRC errors, an LVS match and a CSA step of 17.6 to 21.6 mV/fC over the corners. Its area and the estimated areas of the other blocks (from `python3 tools/block_area.py`, which scales each block's device area by the ratio that the drawn core shows) follow. The bias and filter blocks serve a whole array, so a pixel holds the core, the shaper and the buffer.
+The drawn core signs off alone with `signoff run signoff/core.toml` (SIGNOFF PASS on commit cae0a67, and unchanged since): zero DRC errors, an LVS match and a CSA step of 17.6 to 21.6 mV/fC over the corners. Its area and the estimated areas of the other blocks (from `python3 tools/block_area.py`, which scales each block's device area by the ratio that the drawn core shows) follow. The bias and filter blocks serve a whole array, so a pixel holds the core, the shaper and the buffer.
 
 | block | area | source |
 |---|---|---|
 | core (CSA and pole-zero stage) | 51,033 um2 | drawn, signoff/core.toml |
 | two Sallen-Key sections with op-amps | 29,400 um2 | estimated |
 | buffer | 300 um2 | estimated |
-| bias, one per array | 48,300 um2 | estimated |
+| bias, one per array | 48,200 um2 | estimated |
 | filter, one per array | 73,500 um2 | estimated |
 
 ## Use

@@ -2,9 +2,11 @@
 
 ## 1. Description
 
-telcharge converts the charge of one CdTe or CdZnTe pixel into a shaped voltage pulse for an ADC. It collects electrons from an anode pixel, so charge arrives as a negative step at the input and the detector's dark current (50 pA to 1 nA) flows out of the input. The output pulse is negative-going from a baseline near 1.41 V. The channel is built on the 3.3 V sg13_hv devices of IHP SG13G2, runs from 3.0 to 3.6 V and 0 to 70 C, and draws 1.65 mW at typical.
+telcharge converts the charge of one CdTe or CdZnTe pixel into a shaped voltage pulse for an ADC. It collects electrons from an anode pixel, so charge arrives as a negative step at the input and the detector's dark current (50 pA to 1 nA) flows out of the input. The output pulse is negative-going from a baseline near 1.46 V. The channel is built on the 3.3 V sg13_hv devices of IHP SG13G2, runs from 3.0 to 3.6 V and 0 to 70 C, and draws 1.65 mW at typical.
 
-Unless a figure names another run, it comes from `signoff run signoff/telcharge.toml` on the commit of 2026-12-23, with the CSA and pole-zero core extracted from its layout and the other blocks from their schematics. Section 7 gives the drawn core's own figures from `signoff run signoff/core.toml` on the same commit. The row-by-row results are in the README.
+A charge-sensitive amplifier with a continuous subthreshold reset is followed by a fully compensated pole-zero stage, a fourth-order Sallen-Key shaper with four peaking-time codes and a source follower. The CSA and the pole-zero stage form one drawn core cell. The other blocks are hand-written SPICE on the kit's devices, and the bias and filter blocks are shared by an array.
+
+Unless a figure names another run, it comes from `signoff run signoff/telcharge.toml` on commit cc839b9 of 2026-12-23 (SIGNOFF PASS), with the core extracted from its layout and the other blocks from their schematics. Section 10 gives the drawn core's own figures from `signoff run signoff/core.toml` on commit cae0a67 of 2026-12-23; the core has not changed since. Figures marked model come from the ENC model of section 7.2, which the same run fits at each corner.
 
 ## 2. Pins
 
@@ -18,36 +20,93 @@ The channel subcircuit (spice/channel.spice) has the following pins.
 | tp1, tp0 | static input | peaking-time code, 3.3 V CMOS levels |
 | vdd, vss | supply | 3.0 to 3.6 V |
 
-## 3. Operation
+## 3. Operating conditions
 
-### 3.1 Charge-sensitive amplifier
+The channel is specified over the conditions below. The corners of sign-off are tt (3.3 V, 27 C), ss_cold (3.0 V, 0 C), ss_hot (3.0 V, 70 C) and ff_hot (3.6 V, 70 C), with the kit's resistors and capacitors at their slow values in the slow corners and their fast values in the fast one.
+
+| parameter | min | typical | max | unit |
+|---|---|---|---|---|
+| supply vdd | 3.0 | 3.3 | 3.6 | V |
+| temperature | 0 | 27 | 70 | C |
+| detector capacitance | | 3 | | pF |
+| detector leakage, specified | 0.05 | | 1 | nA |
+| detector leakage, working (model record at tt) | 0 | | 3 | nA |
+| input charge per event | 0 | | 40000 | e- |
+| output load | | 5 | | pF |
+
+Every figure is specified at 3 pF. The ENC model covers 0 to 10 pF (section 7.2). At 10 nA the pulse collapses, so the channel's working range ends between 3 and 10 nA.
+
+## 4. Electrical characteristics
+
+The table gives every row of the specification and the project's own rows at 2 us peaking, 3 pF and 50 pA unless the row says otherwise, at the four corners. The source is the extracted core with the other blocks from their schematics, except where it says model.
+
+| figure | limit | tt | ss_cold | ss_hot | ff_hot | unit |
+|---|---|---|---|---|---|---|
+| ENC | at most 150 | 81.4 | 78.1 | 86.0 | 87.5 | e- rms |
+| ENC, model | | 82.5 | 78.9 | 87.0 | 89.2 | e- rms |
+| model error against .noise | at most 10 | 3.8 | 5.0 | 6.1 | 3.0 | % |
+| charge gain | 80 to 120 | 98.6 | 89.7 | 89.1 | 109.1 | mV/fC |
+| charge gain at 1 nA | 80 to 120 | 100.5 | 91.2 | 90.2 | 110.5 | mV/fC |
+| peaking time | 1.5 to 2.5 | 1.93 | 2.32 | 2.34 | 1.59 | us |
+| INL, 0 to 40000 e-, 50 pA | at most 1 | 0.08 | 0.02 | 0.12 | 0.11 | % of full scale |
+| INL, 0 to 40000 e-, 1 nA | at most 1 | 0.13 | 0.16 | 0.01 | 0.02 | % of full scale |
+| undershoot after 40000 e-, 50 pA to 1 nA | at most 2 | 0.0001 | 0.0002 | 0.0001 | 0.0001 | % of peak |
+| undershoot, 20 mismatch samples, 200 pA and 1 nA | at most 2 | 0.11 | | | | % of peak |
+| power | at most 3 | 1.65 | | | | mW |
+| four events at 1 nA within 2 % of the line through 20000 e- | 4 | 4 | 4 | 4 | 4 | events |
+| peaking time, 1 us code | 0.75 to 1.25 | 1.12 | | | | us |
+| peaking time, 6 us code | 4.5 to 7.5 | 6.01 | | | | us |
+| CSA phase margin | at least 60 | 77.3 | 78.2 | 78.5 | 76.0 | deg |
+| CSA phase margin, unbonded pixel | at least 60 | 70.3 | 68.6 | 68.9 | 73.8 | deg |
+| pole-zero amplifier phase margin | at least 60 | 83.2 | 83.8 | 83.8 | 81.9 | deg |
+| Sallen-Key op-amp phase margin, worse of two | at least 60 | 86.2 | 88.5 | 88.5 | 82.3 | deg |
+| bias start-up, 1 us ramp | at most 100 | 60.6 | 73.7 | 70.4 | 48.9 | us |
+| bias start-up, 1 ms ramp | at most 100 | 36.2 | 43.6 | 40.1 | 28.7 | us |
+| bias start-up, 10 ms and 100 ms ramps | at most 100 | 0 | 0 | 0 | 0 | us |
+| power-up from 0 V, output settling, 1 us ramp | at most 1000 | 418 | 620 | 501 | 381 | us |
+| gain 2 ms after power-up, 1 us and 10 ms ramps | 80 to 120 | 98.5, 99.7 | 90.0, 91.4 | 89.5, 90.8 | 109.3, 110.3 | mV/fC |
+| idle output against supply | at most 2 | 0.69 | | | | e- per mV |
+| input's own capacitance, model | | 0.70 | 0.69 | 0.69 | 0.73 | pF |
+| white series noise, model | | 3.71 | 3.71 | 4.16 | 3.79 | nV/rtHz |
+| parallel noise, model | | 2.00 | 1.99 | 2.00 | 2.01 | x 2qI |
+| optimum peaking at 50 pA, model | | 4.1 | 4.0 | 4.6 | 4.3 | us |
+
+Power-up settling with a 10 ms ramp is 0 at every corner, because the output has settled by the end of the ramp. The ENC stretch row (at most 100 e- at tt) and the undershoot stretch row (at most 0.5 % at 1 nA) are met.
+
+## 5. Operation
+
+### 5.1 Charge-sensitive amplifier
 
 A PMOS differential folded cascode amplifies the input against vref. The input pair carries 125 uA per device at a gm/Id of 18, and its gate capacitance of 1.05 pF sits near a third of the detector's. Cf is 49.6 fF of MIM, so the CSA step is 20 mV/fC. A PMOS follower inside the loop drives the 10 pF of the pole-zero capacitor, which keeps the CSA's 10-90 % rise at 115 ns at typical. The reset transistor Mf (2 um by 10 um, bulk at its source) runs in weak inversion and carries the detector current, so the CSA output sits 0.15 to 0.27 V above vref from 50 pA to 1 nA.
 
 The folding sinks, the tail and the follower source are biased from low-density references of their own (sink unit 4 um by 12 um, tail unit 4 um by 3 um), so their gm per current is low and their noise small. A replica on 110 kohm sets the NMOS cascode gate so that the sinks keep 0.55 V across them, and the cascodes (96 um by 2 um) stay out of triode when the CSA output sits at vref with no leakage. These gate lines come from a filter block (spice/filter.spice) that low-passes each by 4 Mohm and 20 pF of short-finger MOS capacitor, because their current noise otherwise reaches the floating input through the input device's gate capacitance. One filter block serves a whole array.
 
-### 3.2 Pole-zero stage
+### 5.2 Pole-zero stage
 
 200 separate copies of Mf carry 200 times the CSA's reset current into the virtual ground of an amplifier, and Cpz (200 MIM units identical to Cf) carries the fast part of the step. Both parts add to exactly 200 times the input charge, whatever the leakage and however nonlinear the reset is, so the stage output is a pure exponential of tau0 = Rs Cs = 1.5 us. Cs is 0.98 pF, giving a gain of 10.1. Rs (1.52 Mohm) and Rb (2.17 Mohm) are rppd in eight segments each, and Rb lifts the baseline to 1.7 vref. The amplifier is a PMOS-input two-stage Miller amplifier of 60 uA, compensated for unity feedback because Cpz decouples at high frequency.
 
-### 3.3 Shaper and output
+### 5.3 Shaper and output
 
-Two unity-gain Sallen-Key sections, Q 0.52 first and Q 0.81 second, give a Bessel-like fourth-order response with no undershoot. Each uses a two-stage NMOS-input op-amp of 25 uA. The output is an NMOS source follower of 40 uA with a gain of 0.84.
+Two unity-gain Sallen-Key sections, Q 0.52 first and Q 0.81 second, give a Bessel-like fourth-order response with no undershoot. Each uses a two-stage NMOS-input op-amp of 25 uA, and the peaking time is set by shorting rppd segments in the resistor chains (section 6). The output is an NMOS source follower of 40 uA with a gain of 0.83.
 
-### 3.4 Bias
+### 5.4 Bias
 
 A constant-gm reference with start-up sets a 5 uA unit current and the cascode gates. vref comes from two unit currents through matched rppd and an NMOS VGS multiplier, so it does not follow the supply, and sits at 1.42 to 1.54 V over the corners. It is filtered by a MOS pseudo-resistor of about 5 Gohm and 20.8 pF. A bypass held by the start-up circuit shorts the filter through 500 kohm until vdd clears the Mf replica by about 0.8 V, and a timer keeps it closed for 1 to 2 ms after that, so slow supply ramps cannot release vref early. vgf comes from ten replicas of Mf through a buffer.
 
-The table gives the start-up and power-up figures. Start-up is the bias cell's currents, vref and vgf within 2 % of their operating point after the ramp. Power-up is the whole channel from a 0 V supply with no nodeset, the output within 1 % of full scale of its operating point, and the gain of a 20000 e- event 2 ms after the ramp.
+The table gives the start-up and power-up figures at tt and the worst corner. Start-up is the bias cell's currents, vref and vgf within 2 % of their operating point after the ramp. Power-up is the whole channel from a 0 V supply with no nodeset, the output within 1 % of full scale of its operating point. Section 4 gives the gain of a 20000 e- event 2 ms after the ramp.
 
-| ramp | start-up, tt | start-up, worst | power-up settling, tt | power-up settling, worst | gain after power-up |
-|---|---|---|---|---|---|
-| 1 us | 60.6 us | 73.7 us (ss_cold) | 418 us | 622 us (ss_cold) | 89.4 to 110.3 mV/fC |
-| 1 ms | 36.2 us | 43.6 us (ss_cold) | | | |
-| 10 ms | 0 | 0 | 0 | 0 | |
-| 100 ms | 0 | 0 | | | |
+| ramp | start-up, tt | start-up, worst | power-up settling, tt | power-up settling, worst |
+|---|---|---|---|---|
+| 1 us | 60.6 us | 73.7 us (ss_cold) | 418 us | 620 us (ss_cold) |
+| 1 ms | 36.2 us | 43.6 us (ss_cold) | | |
+| 10 ms | 0 | 0 | 0 | 0 |
+| 100 ms | 0 | 0 | | |
 
-### 3.5 Baseline
+The figure shows the bias cell's unit currents, vref and vgf at tt for the 1 us and 1 ms ramps (`make curves`, doc/curves.md, commit d6dc652). The currents are cut at twice their operating point.
+
+![bias start-up at tt](startup_tt.png)
+
+### 5.5 Baseline
 
 The idle output moves with the supply and the leakage as the table gives, from the baseline bench at tt (dc points of the idle channel from 3.0 to 3.6 V and from 50 pA to 1 nA). Every bench subtracts a pre-pulse baseline, but a peak detector downstream reads absolute levels.
 
@@ -57,9 +116,26 @@ The idle output moves with the supply and the leakage as the table gives, from t
 | the same in input charge | 0.69 e- per mV of supply |
 | output against leakage | -0.25 mV/pA (15.8 e- per pA) |
 
-### 3.6 Noise
+## 6. Peaking-time codes
 
-The noise bench prints each device group's share of the ENC from the .noise summary. The table gives them at tt, 3 pF, 2 us and 50 pA; the shares add up in quadrature to the total.
+The peaking time is selected by shorting segments of the Sallen-Key resistor chains: Ra is always in, Rb is shorted for tp0 = 1, Rc and Rd are shorted for tp1 = 0, and Rd, in the first chain only, is shorted for tp0 = 1. The pole-zero time constant is not switched, so the gain changes with the code. The table gives the modes bench at tt with 20000 e- at 50 pA.
+
+| tp1 tp0 | code | peaking time | gain |
+|---|---|---|---|
+| 0 1 | 1 us | 1.12 us | 130.4 mV/fC |
+| 0 0 | 2 us | 1.93 us | 98.6 mV/fC |
+| 1 1 | fourth code | 4.84 us | 47.6 mV/fC |
+| 1 0 | 6 us | 6.01 us | 38.7 mV/fC |
+
+A full-scale pulse (40000 e-) at 1 nA in the 1 us code reads 0.7 % above the gain at 20000 e-. The figure shows the output in each code (`make curves`, doc/curves.md, commit d6dc652).
+
+![pulse in each code at tt](codes_tt.png)
+
+## 7. Noise
+
+### 7.1 Noise shares
+
+The noise bench prints each device group's share of the ENC from the .noise summary, integrated from 1 Hz to 100 MHz. The table gives them at tt, 3 pF, 2 us and 50 pA, and the shares add up in quadrature to the total.
 
 | group | share |
 |---|---|
@@ -71,28 +147,62 @@ The noise bench prints each device group's share of the ENC from the .noise summ
 | bias | 8.8 e- |
 | total | 81.4 e- |
 
-The schematic core gave 91.3 e- at tt before the gain was centred (`signoff sim signoff/telcharge.toml noise --corner tt`). The extracted input pair reads 66 e- against 75 e- on the schematic, because the pair is drawn as 50 single-finger devices whose bulk, well and gate resistances add far less noise in the kit's model than those of one 50-finger device.
+The extracted input pair reads 66 e- against 75 e- on the schematic, because the pair is drawn as 50 single-finger devices whose bulk, well and gate resistances add far less noise in the kit's model than those of one 50-finger device.
 
-## 4. Peaking-time codes
+### 7.2 ENC model
 
-The peaking time is selected by switching segments of the Sallen-Key resistor chains. The pole-zero time constant is not switched, so the gain changes with the code. The table gives the modes bench at typical with 20000 e- at 50 pA.
+The model (telcharge/model.py) is ENC^2 = Ctot^2 (ad Fv/tau + af Ff) + ail il Fi tau. Fv, Ff and Fi are the series, 1/f and parallel shape factors of each code, computed from the channel's own simulated response from input current to output at 3 pF and 1 pA, and tau is that response's peaking time. One set of ad, af and ail is fitted per corner over all four codes at 1.5 and 10 pF and at 1 pA and 1 nA. Ctot is the detector plus the input's own capacitance, which is read from the input pair's share of the output noise at 0, 1.5 and 10 pF. The model bench runs at every corner in sign-off and compares the model with transistor .noise at points the fit never saw (3 pF at 1 pA and 50 pA in every code, and 3 pF in the 1, 2 and 5 us codes at the leakage where the model puts the optimum at the 2 us code). The transistors gave the 2 us code the lowest ENC at that leakage at every corner.
 
-| tp1 tp0 | peaking time | gain |
+The fitted coefficients at tt read as 3.71 nV/rtHz of white series noise, 1.0 uV/rtHz of 1/f series noise at 1 Hz and a parallel noise of 2.00 times 2qI, which is the detector's and Mf's shot noise. The model leaves out the noise of the pole-zero stage, the shaper and the buffer, which does not grow with the detector capacitance, so it reads low with no detector (10 % in the 2 us code at 50 pA, more in the long codes at low leakage).
+
+The figures below come from `make model-record` (doc/model.md, commit 03a8a98), which runs the model bench at tt with more transistor points. ENC rises with detector capacitance as follows, in the 2 us code at 50 pA.
+
+![ENC against detector capacitance at tt](enc_capacitance.png)
+
+The optimum peaking time at 3 pF falls from 30 us at 1 pA to 2.8 us at 100 pA and 0.78 us at 1 nA. The transistors give the lowest ENC in the 6 us code at 1 pA, the fourth code at 10 and 50 pA, the 2 us code at 100 pA and the 1 us code at 1 and 3 nA.
+
+![ENC against leakage in each code and the optimum peaking time at tt](optimum_peaking.png)
+
+## 8. Linearity
+
+The linearity record (`make linearity-record`, doc/linearity.md, commit d6dc652) injects 40 charges from 1000 to 40000 e- at tt in the 2 us code on the extracted core. The fitted gain is 98.89 mV/fC with an INL of 0.10 % at 50 pA, and 100.5 mV/fC with 0.15 % at 1 nA. The nine-charge linearity bench of sign-off gives 0.08 % and 0.13 % at the same corner.
+
+![INL at tt](inl_tt.png)
+
+## 9. Planted faults
+
+Sign-off plants two circuit faults in a copy of the project and requires the named row to fail. The Sallen-Key op-amp's Miller capacitor returned to vss fails the Sallen-Key phase margin. The Mf replicas' lift resistor drawn 8 um long instead of 80 um puts Mf near zero drain-source voltage, where its noise no longer follows the leakage, and fails the model's agreement row (37.8 to 42.9 % over the corners, against at most 10 %). The Miller fault gave 34.8 to 39.3 deg against at least 60. signoff/core.toml plants pole-zero drain vias that stop one unit short in every row, which fails LVS.
+
+## 10. Area and layout
+
+The bias and filter blocks serve a whole array, so a pixel holds the core, the shaper and the buffer. The core is drawn, and the other areas are estimates from `python3 tools/block_area.py`, which scales each block's device area by the ratio of drawn to device area that the core shows.
+
+| block | area | source |
 |---|---|---|
-| 0 0 | 1.93 us | 98.6 mV/fC |
-| 0 1 | 1.12 us | 130.3 mV/fC |
-| 1 0 | 5.31 us | 44.4 mV/fC |
-| 1 1 | 4.84 us | 47.6 mV/fC |
+| core (CSA and pole-zero stage) | 51,033 um2 | drawn, signoff/core.toml |
+| two Sallen-Key sections with op-amps | 29,400 um2 | estimated |
+| buffer | 300 um2 | estimated |
+| per pixel | 80,700 um2 | core drawn, the rest estimated |
+| bias, one per array | 48,200 um2 | estimated |
+| filter, one per array | 73,500 um2 | estimated |
 
-A full-scale pulse (40000 e-) at 1 nA in the 1 us code reads 0.7 % above the gain at 20000 e-.
+The CSA and pole-zero core (cell core) is drawn from the kit's PCells (pmosHV, nmosHV, rppd and cmim) by a KLayout script with straight wires from Metal1 to TopMetal2, and is checked alone by `signoff run signoff/core.toml`: KLayout DRC, LVS against spice/core.spice, capacitance extraction and one row on the extracted core at the four corners.
 
-## 5. Typical pulse
+The 200 pole-zero transistors and Mf form an array of 11 by 19 slots with Mf in the middle. Mf has a well of its own, because its body is csafb while the units' body is csa, so the eight slots around it stay empty. The 201 MIM units of Cf and Cpz (5.7 um square each) lie above the transistors in a 17 by 13 array with Cf in the middle, so both arrays share one centroid. The eight slots around Cf and three at each corner are left out, which keeps the Cpz bottom plates (vg) away from Cf's bottom plate (in): beside Cf they took 6 % off the CSA step at tt. The input pair is drawn as ten pieces per device in ABBA order between two dummies, on one well with taps above and below, because its 20 um fingers are longer than the latch-up distance. Rs and Rb are 72 straight rppd pieces in series (32 of 92.075 um and 40 of 105.24 um) on a 1 um pitch, with Cs and the pole-zero amplifier's Cc above them. The tail and the sinks are drawn as equal pieces in parallel, and the CSA's cascodes and follower sit below the pole-zero amplifier. Every device's Metal2 rails land on Metal3 lines beside its block, and Metal4 lines along the bottom join the lines of one net.
 
-The figure shows the CSA output and the channel output for 20000 e- at 2 us peaking, 3 pF and 50 pA at the typical corner (`make pulse`, commit of 2026-12-22). The CSA output decays slowly through Mf while the output returns to its baseline with no undershoot.
+The table gives the figures of the core configuration's run on commit cae0a67. The CSA step is the step at the CSA output over the injected charge, with 3 pF, 50 pA and the bias and filter cells, and its row asks for 16 to 24 mV/fC.
 
-![pulse at typical](pulse_tt.png)
+| figure | value |
+|---|---|
+| area | 51,033 um2 (220.6 by 231.4 um) |
+| wiring capacitance | 4,883 fF |
+| CSA step at tt, ss_cold, ss_hot and ff_hot | 19.42, 17.64, 17.60 and 21.63 mV/fC |
 
-## 6. Departures from the published architecture
+The schematic core gives 20.9 mV/fC at tt, and the input's wiring (126 fF, of it 1.5 fF to csa and 4.9 fF to vg) accounts for the difference. The area is 1.8 times the plan's 170 um square, and this stands on the pending list. The sinks of the noise repair (two devices of 112 um by 12 um) fill seven rows of the stack, the resistors 72 by 110 um and the Metal3 lines about 50 um of the width.
+
+![core layout](core_layout.png)
+
+## 11. Departures from the published architecture
 
 The published channel (IDeF-X V1.0, section II and Fig. 1) is in a 0.35 um CMOS process. The differences block by block follow.
 
@@ -102,25 +212,8 @@ The published channel (IDeF-X V1.0, section II and Fig. 1) is in a 0.35 um CMOS 
 | CSA | folded cascode, PMOS input | PMOS differential folded cascode with a follower output, low-density sink and tail references and filtered bias gates | vref defines the input level, the follower drives 10 pF of Cpz with a fast rise, and the references and filters keep bias noise out of the floating input |
 | reset | subthreshold PMOS | the same, bulk at its source | no body effect and no supply coupling into the input through the well |
 | pole-zero | compensated stage after De Geronimo and O'Connor | 200 separate reset copies, Cpz of 200 MIM units identical to Cf | separate copies keep their own mismatch, and identical units hold the capacitor ratio at every corner |
-| shaper | two Sallen-Key sections, eight peaking times | two Sallen-Key sections, four codes (1, 2, about 5 and 6 us) | the specification asks for 1, 2 and 6 us |
+| shaper | two Sallen-Key sections, eight peaking times | two Sallen-Key sections, four codes (1, 2, 4.8 and 6 us), a fourth segment in the first chain for the 6 us code | the specification asks for 1, 2 and 6 us, and tau0 is not switched, so the 6 us code needs a segment of its own |
 | output | buffer | NMOS source follower into 5 pF | drives the ADC input of the pixel chip |
 | bias | per channel | bias and filter blocks shared by an array, vref independent of the supply | area per pixel, and a baseline that does not follow the supply |
 | power | 2.26 mW per channel | 1.65 mW | the pixel chip's budget |
-
-## 7. Core layout
-
-The CSA and pole-zero core (cell core) is drawn from the kit's PCells (pmosHV, nmosHV, rppd and cmim) by a KLayout script with straight wires from Metal1 to TopMetal2, and is checked alone by `signoff run signoff/core.toml`: KLayout DRC, LVS against spice/core.spice, capacitance extraction and one row on the extracted core at the four corners.
-
-The 200 pole-zero transistors and Mf form an array of 11 by 19 slots with Mf in the middle. Mf has a well of its own, because its body is csafb while the units' body is csa, so the eight slots around it stay empty. The 201 MIM units of Cf and Cpz (5.7 um square each) lie above the transistors in a 17 by 13 array with Cf in the middle, so both arrays share one centroid. The eight slots around Cf and three at each corner are left out, which keeps the Cpz bottom plates (vg) away from Cf's bottom plate (in): beside Cf they took 6 % off the CSA step at tt. The input pair is drawn as ten pieces per device in ABBA order between two dummies, on one well with taps above and below, because its 20 um fingers are longer than the latch-up distance. Rs and Rb are 72 straight rppd pieces in series (32 of 92.075 um and 40 of 105.24 um) on a 1 um pitch, with Cs and the pole-zero amplifier's Cc above them. The tail and the sinks are drawn as equal pieces in parallel, and the CSA's cascodes and follower sit below the pole-zero amplifier. Every device's Metal2 rails land on Metal3 lines beside its block, and Metal4 lines along the bottom join the lines of one net.
-
-The table gives the figures of the configuration's run. The CSA step is the step at the CSA output over the injected charge, with 3 pF, 50 pA and the bias and filter cells, and its row asks for 16 to 24 mV/fC.
-
-| figure | value |
-|---|---|
-| area | 51,033 um2 (220.6 by 231.4 um) |
-| wiring capacitance | 4,883 fF |
-| CSA step at tt, ss_cold, ss_hot and ff_hot | 19.42, 17.64, 17.60 and 21.63 mV/fC |
-
-The schematic core gives 20.9 mV/fC at tt, and the input's wiring (126 fF, of it 1.5 fF to csa and 4.9 fF to vg) accounts for the difference. The area is 1.8 times the plan's 170 um square. The sinks of the noise repair (two devices of 112 um by 12 um) fill seven rows of the stack, the resistors 72 by 110 um and the Metal3 lines about 50 um of the width.
-
-![core layout](core_layout.png)
+| noise model | not published | ENC model fitted per corner to transistor .noise over every code (section 7.2) | the datasheet curves against capacitance and leakage come from it |
