@@ -57,10 +57,10 @@ Xamp   vg   vref pz   vbp  vcp  vcn  vdd  vss  pzc_amp
 """
 SUPPLIES = (3.0, 3.6)
 LEAKAGE = 50e-12
-# The reset transistor sets the CSA output, and every level after it, about
-# n kT/q ln(il) from its 50 pA place. Newton cannot find the operating point from a
-# 50 pA guess at 1 pA or 1 nA in the slow corner, and falls back to gmin stepping
-# at 20 s a solution. il = 0 takes the 1 pA guess.
+# The reset transistor moves the CSA output, and every level after it, by about
+# n kT/q per e-fold of leakage. From a 50 pA guess, Newton fails at 1 pA and
+# 1 nA in the slow corner and gmin stepping takes 20 s a solution, so the guess
+# follows ln(il). il = 0 takes the 1 pA guess.
 HIGH_LEAKAGE = 1e-9
 LOWEST_LEAKAGE = 1e-12
 
