@@ -5,29 +5,33 @@ PYTHON  ?= python3
 PDK_ROOT ?= /opt/pdk
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+DRAWN   := $(patsubst tools/draw_%.py,%,$(wildcard tools/draw_*.py))
 
-.PHONY: all build layout layout-png test signoff pulse rs-segments cf-wiring crossings linearity-record curves \
+.PHONY: all build layout layout-png force test signoff pulse rs-segments cf-wiring crossings linearity-record curves \
         model-record clean
 
 all: build test
 
 # ---- build ----------------------------------------------------------------
-build: build/osdi/leakage.osdi layout build/extracted/core.spice build/nodeset.inc
+build: build/osdi/leakage.osdi layout $(DRAWN:%=build/extracted/%.spice) build/nodeset.inc
 
 build/osdi/leakage.osdi: veriloga/leakage.va
 	mkdir -p build/osdi
 	openvaf $< -o $@
 
-build/nodeset.inc build/nodeset_open.inc build/nodeset_core.inc &: build/osdi/leakage.osdi tools/nodeset.py spice/*.spice benches/fixture.inc build/extracted/core.spice signoff/telcharge.toml
+build/nodeset.inc build/nodeset_open.inc build/nodeset_core.inc &: build/osdi/leakage.osdi tools/nodeset.py spice/*.spice benches/fixture.inc $(DRAWN:%=build/extracted/%.spice) signoff/telcharge.toml
 	$(PYTHON) tools/nodeset.py
 
-# ---- core layout ------------------------------------------------------------
-layout:
-	$(KLAYOUT) -zz -r tools/draw_core.py
+# ---- drawn cells --------------------------------------------------------------
+# Each tools/draw_CELL.py writes build/gds/CELL.gds, signed off by signoff/CELL.toml.
+layout: $(DRAWN:%=layout-%)
 
-# the extracted core's net names, for the channel's nodeset
-build/extracted/core.spice: layout
-	signoff extract signoff/core.toml core
+layout-%: force
+	$(KLAYOUT) -zz -r tools/draw_$*.py
+
+# the extracted cells' net names, for the channel's nodeset
+build/extracted/%.spice: layout
+	signoff extract signoff/$*.toml $*
 
 layout-png: layout
 	$(KLAYOUT) -zz -r tools/plot_layout.py
@@ -75,3 +79,5 @@ model-record: build
 
 clean:
 	rm -rf build
+
+force:
