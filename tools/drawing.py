@@ -289,3 +289,47 @@ def write(cell, path):
     options = pya.SaveLayoutOptions()
     options.select_cell(cell.cell_index())
     layout.write(path, options)
+
+
+# ==============================================================================
+# Resistor chains
+# ==============================================================================
+def chain(cell, x0, y0, lengths, w=0.5, pitch=1.0, first_top=True):
+    """rppd pieces in series on a pitch, each metal1 jumper joining two heads at one height.
+
+    Jumper k joins pieces k and k+1, at their top ends when k is even and first_top
+    is set (at their bottom ends otherwise, alternating). Pieces of unequal length
+    are staggered so that the two heads of every jumper line up; the lowest piece
+    starts at y0. Returns the pieces as (x, y, l) and the head centres: "start"
+    (the free end of the first piece), "end" (of the last) and "jumpers" (one a
+    jumper, at the middle of its metal1).
+    """
+    top = [(k % 2 == 0) == first_top for k in range(len(lengths) - 1)]
+    bottoms = [0.0]
+    for k in range(len(lengths) - 1):
+        bottoms.append(bottoms[k] + (lengths[k] - lengths[k + 1] if top[k] else 0.0))
+    low = min(bottoms)
+    pieces = [(x0 + k * pitch, round(y0 + b - low, 4), l) for k, (b, l) in enumerate(zip(bottoms, lengths))]
+
+    jumpers = []
+    for k, (x, y, l) in enumerate(pieces):
+        place(cell, pcell("rppd", w=f"{w:g}u", l=f"{l:g}u", b=0), x, y)
+        if k + 1 < len(pieces):
+            hy = y + l + 0.28 if top[k] else y - 0.28
+            box(cell, "metal1", x + 0.02, hy - 0.15, x + pitch + w - 0.02, hy + 0.15)
+            jumpers.append((x + (pitch + w) / 2, hy))
+            # implant, block and salicide block across the gap, where both pieces stand
+            nx, ny, nl = pieces[k + 1]
+            a, b = max(y, ny) - 0.61, min(y + l, ny + nl) + 0.61
+            for layer, grow in (("psd", 0.18), ("extblock", 0.18)):
+                box(cell, layer, x - grow, a, nx + w + grow, b)
+            box(cell, "salblock", x - 0.2, a + 0.61, nx + w + 0.2, b - 0.61)
+
+    def head(k, at_top):
+        x, y, l = pieces[k]
+        return (x + w / 2, y + l + 0.28 if at_top else y - 0.28)
+
+    first_free_top = not top[0] if len(top) else False
+    last_free_top = not top[-1] if len(top) else True
+    return {"pieces": pieces, "jumpers": jumpers,
+            "start": head(0, first_free_top), "end": head(len(pieces) - 1, last_free_top)}
