@@ -3,7 +3,7 @@ buffer gain bench: small-signal gain of the output buffer into the ADC input
 
 * ---- supply and bias -----------------------------------------------------------
 Vdd    vdd  0    {vdd}
-Xbias  vbp  vcp  vcn  vbn  vref vgf  vdd  0    bias
+Xbias  vbp  vcp  vcn  vbn  vref vrefpz vgf vdd 0    bias
 
 * ---- input at the second Sallen-Key section's level, 1 kohm source ------------
 Vin    src  0    dc 2.4 ac 1

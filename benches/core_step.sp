@@ -10,9 +10,9 @@ core step bench: CSA output step per fC, the core alone with its bias and filter
 
 * ---- supply, bias and the core with both loops closed -----------------------
 Vdd    vdd  0    {vdd}
-Xbias  vbp  vcp  vcn  vbn  vref vgf  vdd  0    bias
+Xbias  vbp  vcp  vcn  vbn  vref vrefpz vgf vdd 0    bias
 Xfilt  vbp  vbpf vcnf vsnf vdd  0    filter
-Xcore  in   csa  csa  pz   pz   vref vgf  vbp  vcp  vcn  vbpf vcnf vsnf vdd  0    core
+Xcore  in   csa  csa  pz   pz   vref vrefpz vgf vbp  vcp  vcn  vbpf vcnf vsnf vdd  0    core
 
 * ---- detector: 3 pF with its dark current and shot noise -------------------
 Cdet   in   0    3p

@@ -1,7 +1,6 @@
 * ------------------------------------------------------------------------------
 * fixture.inc : channel with detector, injection and ADC load
 * ------------------------------------------------------------------------------
-.include ../spice/sk.spice
 .include ../spice/channel.spice
 
 * ---- supply and static peaking-time pins ----------------------------------

@@ -4,7 +4,7 @@ shaper ac bench: gain and -3 dB frequency of each Sallen-Key section, 2 us code
 
 * ---- supply and bias ---------------------------------------------------------------
 Vdd    vdd  0    {vdd}
-Xbias  vbp  vcp  vcn  vbn  vref vgf  vdd  0    bias
+Xbias  vbp  vcp  vcn  vbn  vref vrefpz vgf vdd 0    bias
 
 * ---- code pins: tp1 = tp0 = 0 (2 us) through 1 kohm from vss ------------------------
 Rtp1   tp1  0    1k

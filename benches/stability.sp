@@ -2,7 +2,6 @@ stability bench: each loop broken in place with the others closed
 .param il=50p tp1v=0 tp0v=0 cdet=3p
 .include ../spice/core.spice
 .include ../spice/filter.spice
-.include ../spice/sk.spice
 .include ../spice/channel.spice
 .include $ROOT/build/nodeset_open.inc
 

@@ -7,7 +7,7 @@ startup bench: bias currents, vref and vgf after a supply ramp
 * ---- supply ramp from zero, final level for the operating point -------------
 Vdd    vdd  0    dc {vdd} pwl(0 0 {ramp} {vdd})
 Vramp  rampend 0 {ramp}
-Xbias  vbp  vcp  vcn  vbn  vref vgf  vdd  0    bias
+Xbias  vbp  vcp  vcn  vbn  vref vrefpz vgf vdd 0    bias
 
 * ---- unit devices that read the bias currents --------------------------------
 Vsup   vdp  0    {vdd}

@@ -2,7 +2,7 @@
 * bias.spice : constant-gm bias, cascode gates, vref and vgf
 * ------------------------------------------------------------------------------
 
-.subckt bias vbp vcp vcn vbn vref vgf vdd vss
+.subckt bias vbp vcp vcn vbn vref vrefpz vgf vdd vss
 
 * ------------------------------------------------------------------------------
 * constant-gm core
@@ -80,44 +80,82 @@ XMv    foot     mgate    vss      vss      sg13_hv_nmos w=20u  l=1u   ng=1  $ we
 * vref filter
 * ------------------------------------------------------------------------------
 * The pseudo-resistor is a pmos and an nmos in parallel, each gated from a
-* diode replica, for about 5 GOhm near zero bias at tt. vref's loads draw
-* about 0.5 pA, which leaves 2.6 mV across it; at 100 GOhm that was 41 mV,
-* and vref crept away from its power-up level for seconds. Either one alone leaves
-* vref with a current that saturates on one side of vraw, and ngspice then
-* often fails the operating point.
+* diode replica, for about 1.7 GOhm near zero bias at tt. Either one alone
+* leaves vref with a current that saturates on one side of vraw, and ngspice
+* then often fails the operating point.
 
 * pmos half, n-well at vraw
 XPd    pgate    pgate    vraw     vraw     sg13_hv_pmos w=80u  l=0.5u ng=16
 XPs    pgate    core     vss      vss      sg13_hv_nmos w=0.5u l=50u  ng=1  $ about 2 nA
-XPR    vref     pgate    vraw     vraw     sg13_hv_pmos w=0.5u l=2u   ng=1
+XPR    vref     pgate    vraw     vraw     sg13_hv_pmos w=1.5u l=2u   ng=1
 
 * nmos half
 XNs    ngate    vbp      vdd      vdd      sg13_hv_pmos w=0.5u l=100u ng=1  $ about 9 nA
 XNd    ngate    ngate    vraw     vss      sg13_hv_nmos w=80u  l=0.5u ng=16
-XNR    vref     ngate    vraw     vss      sg13_hv_nmos w=0.5u l=4u   ng=1
+XNR    vref     ngate    vraw     vss      sg13_hv_nmos w=1.5u l=4u   ng=1
 
 * bypass, same n-well as XPR
-* The bypass reaches vref through 500 kohm, so vref settles with a 10 us time
+* The bypass reaches vref through 170 kohm, so vref settles with a 10 us time
 * constant. A stiff vref let the pole-zero loop and the bias lines ring
 * at 200 kHz after power-up. The switch sits on the vraw side, where its
 * source is high enough to turn it fully on.
 XSW    vbyp     open     vraw     vraw     sg13_hv_pmos w=10u  l=0.5u ng=2  $ wide, vraw is low early in the hold
-XRb1   vbyp     byp1     vss      rppd     w=0.5u l=122.5u b=0
-XRb2   byp1     byp2     vss      rppd     w=0.5u l=122.5u b=0
-XRb3   byp2     byp3     vss      rppd     w=0.5u l=122.5u b=0
-XRb4   byp3     byp4     vss      rppd     w=0.5u l=122.5u b=0
-XRb5   byp4     byp5     vss      rppd     w=0.5u l=122.5u b=0
-XRb6   byp5     byp6     vss      rppd     w=0.5u l=122.5u b=0
-XRb7   byp6     byp7     vss      rppd     w=0.5u l=122.5u b=0
-XRb8   byp7     vref     vss      rppd     w=0.5u l=122.5u b=0
+XRb1   vbyp     byp1     vss      rppd     w=0.5u l=40.8u  b=0
+XRb2   byp1     byp2     vss      rppd     w=0.5u l=40.8u  b=0
+XRb3   byp2     byp3     vss      rppd     w=0.5u l=40.8u  b=0
+XRb4   byp3     byp4     vss      rppd     w=0.5u l=40.8u  b=0
+XRb5   byp4     byp5     vss      rppd     w=0.5u l=40.8u  b=0
+XRb6   byp5     byp6     vss      rppd     w=0.5u l=40.8u  b=0
+XRb7   byp6     byp7     vss      rppd     w=0.5u l=40.8u  b=0
+XRb8   byp7     vref     vss      rppd     w=0.5u l=40.8u  b=0
 
-* 20.8 pF
+* 62 pF, because every pixel's input edge reaches vref through its input
+* pair's gate capacitance and moves every other pixel by Ctot/Cf times it
 XCf1   vref     vss      cap_cmim w=48u l=48u
 XCf2   vref     vss      cap_cmim w=48u l=48u
 XCf3   vref     vss      cap_cmim w=48u l=48u
 XCf4   vref     vss      cap_cmim w=48u l=48u
 XCf5   vref     vss      cap_cmim w=48u l=48u
 XCf6   vref     vss      cap_cmim w=48u l=48u
+XCf7   vref     vss      cap_cmim w=48u l=48u
+XCf8   vref     vss      cap_cmim w=48u l=48u
+XCf9   vref     vss      cap_cmim w=48u l=48u
+XCf10  vref     vss      cap_cmim w=48u l=48u
+XCf11  vref     vss      cap_cmim w=48u l=48u
+XCf12  vref     vss      cap_cmim w=48u l=48u
+XCf13  vref     vss      cap_cmim w=48u l=48u
+XCf14  vref     vss      cap_cmim w=48u l=48u
+XCf15  vref     vss      cap_cmim w=48u l=48u
+XCf16  vref     vss      cap_cmim w=48u l=48u
+XCf17  vref     vss      cap_cmim w=48u l=48u
+XCf18  vref     vss      cap_cmim w=48u l=48u
+
+* ------------------------------------------------------------------------------
+* vrefpz filter
+* ------------------------------------------------------------------------------
+* The pole-zero amplifiers take their reference from a line of their own,
+* because their tails and first stages kick their reference on every edge.
+* On vref that kick reached every CSA with a gain of Ctot/Cf; on vrefpz it
+* reaches only the other pole-zero amplifiers, after the CSA's gain.
+XZP    vrefpz   pgate    vraw     vraw     sg13_hv_pmos w=0.5u l=2u   ng=1
+XZN    vrefpz   ngate    vraw     vss      sg13_hv_nmos w=0.5u l=4u   ng=1
+XSWz   vbypz    open     vraw     vraw     sg13_hv_pmos w=10u  l=0.5u ng=2
+XRz1   vbypz    bpz1     vss      rppd     w=0.5u l=122.5u b=0
+XRz2   bpz1     bpz2     vss      rppd     w=0.5u l=122.5u b=0
+XRz3   bpz2     bpz3     vss      rppd     w=0.5u l=122.5u b=0
+XRz4   bpz3     vrefpz   vss      rppd     w=0.5u l=122.5u b=0
+XCz1   vrefpz   vss      cap_cmim w=48u l=48u
+XCz2   vrefpz   vss      cap_cmim w=48u l=48u
+
+* ------------------------------------------------------------------------------
+* bias line decoupling
+* ------------------------------------------------------------------------------
+* Each pixel's buffer sink and op-amp tails kick vbn through their gate-drain
+* capacitance, and the pole-zero amplifier's sources kick vbp. 20 pF on each
+* holds the kick that reaches the other pixels. Both capacitors are in strong
+* inversion, vbn's as a pmos to vdd.
+XCvbn  vdd      vbn      vdd      vdd      sg13_hv_pmos w=1200u l=4u ng=120
+XCvbp  vss      vbp      vss      vss      sg13_hv_nmos w=1200u l=4u ng=120
 
 * ------------------------------------------------------------------------------
 * power-on hold

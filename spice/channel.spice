@@ -3,9 +3,16 @@
 * ------------------------------------------------------------------------------
 .param cinj_side = 2.6u
 
+* One bias cell and one filter block serve a whole array of pixels; a lone
+* channel is one pixel on its own copy of each.
 .subckt channel in inj out tp1 tp0 vdd vss
 Xloops in   inj  out  tp1  tp0  vdd  vss  csa  csa  pz   pz   sk1  sk1  sk2  sk2  channel_loops
 .ends channel
+
+.subckt pixel in inj out tp1 tp0 vbp vcp vcn vbn vref vrefpz vgf vbpf vcnf vsnf vdd vss
+Xloops in   inj  out  tp1  tp0  vbp  vcp  vcn  vbn  vref vrefpz vgf vbpf vcnf vsnf vdd vss
++      csa  csa  pz   pz   sk1  sk1  sk2  sk2  pixel_loops
+.ends pixel
 
 * ==============================================================================
 * Blocks, with each amplifier's output and feedback side as separate ports
@@ -13,28 +20,28 @@ Xloops in   inj  out  tp1  tp0  vdd  vss  csa  csa  pz   pz   sk1  sk1  sk2  sk2
 * Each pair (csa csafb, pz pzfb, sk1d sk1, sk2d sk2) is joined in the channel
 * above and opened by the stability bench.
 .subckt channel_loops in inj out tp1 tp0 vdd vss csa csafb pz pzfb sk1d sk1 sk2d sk2
-Xbias  vbp  vcp  vcn  vbn  vref vgf  vdd  vss  bias
+Xbias  vbp  vcp  vcn  vbn  vref vrefpz vgf vdd vss  bias
 Xfilt  vbp  vbpf vcnf vsnf vdd  vss  filter
-Xcore  in   csa  csafb pz   pzfb vref vgf  vbp  vcp  vcn  vbpf vcnf vsnf vdd  vss  core
-Xsk1   pz   sk1  sk1d tp1  tp0  vbn  vdd  vss  sk c1w=40.55u c1l=40.55u c2w=40.75u c2l=40.75u
-Xsk2   sk1  sk2  sk2d tp1  tp0  vbn  vdd  vss  sk c1w=49.40u c1l=49.40u c2w=29.90u c2l=29.90u
+Xpix   in   inj  out  tp1  tp0  vbp  vcp  vcn  vbn  vref vrefpz vgf vbpf vcnf vsnf vdd vss
++      csa  csafb pz  pzfb sk1d sk1  sk2d sk2  pixel_loops
+.ends channel_loops
+
+.subckt pixel_loops in inj out tp1 tp0 vbp vcp vcn vbn vref vrefpz vgf vbpf vcnf vsnf vdd vss
++       csa csafb pz pzfb sk1d sk1 sk2d sk2
+Xcore  in   csa  csafb pz   pzfb vref vrefpz vgf vbp  vcp  vcn  vbpf vcnf vsnf vdd  vss  core
+Xshp   pz   sk1  sk1d sk2  sk2d tp1  tp0  vbn  vdd  vss  shaper
 Xbuf   sk2  out  vbn  vdd  vss  buffer
 
-* ==============================================================================
-* Test injection
-* ==============================================================================
-* 10.5 fF, so 40000 e- is a 0.61 V step
+* ---- test injection, 10.5 fF, so 40000 e- is a 0.61 V step -------------------
 XCinj  in   inj  cap_cmim w={cinj_side} l={cinj_side}
 
-* ==============================================================================
-* Estimated wire loads
-* ==============================================================================
-* between the blocks only; the drawn core's own wiring comes from its extraction
+* ---- estimated wire loads -------------------------------------------------------
+* between the cells only; the drawn cells' own wiring comes from their extraction
 XWinj  inj  vss  cparasitic c=5f
 XWpz   pz   vss  cparasitic c=40f
-XWsk1  sk1  vss  cparasitic c=30f
 XWsk2  sk2  vss  cparasitic c=30f
 XWout  out  vss  cparasitic c=50f
 XWref  vref vss  cparasitic c=60f
+XWrz   vrefpz vss cparasitic c=60f
 XWgf   vgf  vss  cparasitic c=150f
-.ends channel_loops
+.ends pixel_loops

@@ -276,6 +276,36 @@ def bench_undershoot(folder, arguments):
     }
 
 
+def bench_crosstalk(folder, arguments):
+    """Largest excursion of an idle pixel from its own baseline while a pixel
+    on the same bias and filter takes a pulse, against that pulse."""
+    values = read_values(folder / "values.txt")
+    cinj, t_edge, edge = (need(values, name) for name in ("cinj", "t_edge", "edge"))
+    polarity = polarity_of(values)
+    wave = read_wave(folder / "wave.txt", ["hit", "idle", "qa", "qb"])
+    t = wave["time"]
+
+    charge = abs(injected_charge(t, wave["qa"], wave["qb"], cinj, t_edge, edge))
+    amplitude, _, _ = shaped_pulse(t, wave["hit"], t_edge, polarity, t[-1], "hit")
+    level, drift = baseline(t, wave["idle"], t_edge, "idle")
+    check_drift(drift, amplitude, "idle")
+    excursion = float(np.max(np.abs(wave["idle"][t > t_edge] - level)))
+    return {
+        "crosstalk_pct": 100 * excursion / amplitude,
+        "crosstalk_e": excursion * charge / amplitude / ELECTRON,
+        "idle_mv": excursion * 1e3,
+        "gain_mv_fc": amplitude * 1e3 / (charge * 1e15),
+    }
+
+
+def bench_power(folder, arguments):
+    """The power figure is the deck's own; the post only refuses a run whose
+    operating point fell back to a transient, as every post does."""
+    if not (folder / "run.log").is_file():
+        raise MeasureError("run.log: missing")
+    return {}
+
+
 def bench_core_step(folder, arguments):
     """CSA output step over the injected charge, for the core alone."""
     values = read_values(folder / "values.txt")
@@ -420,7 +450,11 @@ def phase_margin(frequency, loop_gain, what="loop"):
     j = below[0]
     level = np.log10(magnitude[j - 1:j + 1])
     fraction = level[0] / (level[0] - level[1])
-    return float(180 + phase[j - 1] + fraction * (phase[j] - phase[j - 1]))
+    # A loop whose phase turns by a whole cycle below the crossover (the reset
+    # loop with its gate line isolated) unwraps 360 degrees away; the margin is
+    # taken from the phase at the crossover, brought into (-360, 0].
+    crossing = phase[j - 1] + fraction * (phase[j] - phase[j - 1])
+    return float(180 + crossing - 360 * math.ceil(crossing / 360))
 
 
 def bench_stability(folder, arguments):
@@ -480,10 +514,10 @@ def bench_noise(folder, arguments):
 NOISE_LINE = re.compile(r"^onoise_total(?:_(?P<name>.+?))?\s*=\s*(?P<value>\S+)\s*$")
 NOISE_GROUPS = [
     ("pair", re.compile(r"\.xcore\.xcsa\.xm[12]\.")),
-    ("reset_detector", re.compile(r"\.xcore\.xfb\.|^nleak$")),
+    ("reset_detector", re.compile(r"\.xcore\.x(fb|miso)\.|^nleak$")),
     ("csa_other", re.compile(r"\.xcore\.xcsa\.|\.xfilt\.")),
     ("pole_zero", re.compile(r"\.xcore\.x(net|amp)\.")),
-    ("shaper_buffer", re.compile(r"\.x(sk1|sk2|buf)\.")),
+    ("shaper_buffer", re.compile(r"\.x(sk1|sk2|shp|buf)\.")),
     ("bias", re.compile(r"\.xbias\.")),
     # bench sources, and the 1e15 ohm ties that the extraction puts on floating nets
     ("other", re.compile(r"\.xcinj\.|^r\.xcref\.|^(rinj|rcref|rtp[01])$|\.xcore\.rfloat\d+$")),
@@ -631,6 +665,8 @@ def bench_modes(folder, arguments):
 
 BENCHES = {
     "core_step": bench_core_step,
+    "crosstalk": bench_crosstalk,
+    "power": bench_power,
     "modes": bench_modes,
     "noise": bench_noise,
     "pulse": bench_pulse,

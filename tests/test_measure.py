@@ -795,3 +795,111 @@ def test_core_step_missing_inputs_fail(tmp_path, run):
     (tmp_path / "values.txt").unlink()
     code, _, err = run("core_step")
     assert code == 1 and "missing" in err
+
+
+# ------------------------------------------------------------------------------
+# Crosstalk between two pixels
+# ------------------------------------------------------------------------------
+def write_crosstalk(folder, first, second, electrons=40000, t_edge=6e-6, stop=20e-6):
+    """A hit pulse and an idle output with two bumps of the given heights (V)
+    at 1.3 us and 2.7 us after the edge."""
+    t = time_grid(stop, corners=[t_edge])
+    qa, qb = injection(t, [t_edge], [electrons])
+    amplitude = SLOPE * electrons * E
+    idle = 1.45 + first * bump(t, t_edge + 1.3e-6, 0.3e-6) + second * bump(t, t_edge + 2.7e-6, 0.3e-6)
+    write_wave(folder, t, {
+        "hit": 1.45 - amplitude * crrc4(t, t_edge + EDGE / 2, 0.5e-6),
+        "idle": idle,
+        "qa": qa,
+        "qb": qb,
+    })
+    write_values(folder, cinj=CINJ, t_edge=t_edge, edge=EDGE, polarity=-1)
+    return amplitude
+
+
+@pytest.mark.parametrize("first, second", [(-2e-3, 1e-3), (1e-3, -2e-3)])
+def test_crosstalk_takes_larger_excursion_of_either_sign(tmp_path, run, first, second):
+    amplitude = write_crosstalk(tmp_path, first, second)
+    code, figures, err = run("crosstalk")
+    assert code == 0, err
+    assert figures["idle_mv"] == pytest.approx(2.0, rel=0.01)
+    assert figures["crosstalk_pct"] == pytest.approx(100 * 2e-3 / amplitude, rel=0.01)
+    assert figures["crosstalk_e"] == pytest.approx(40000 * 2e-3 / amplitude, rel=0.01)
+    assert figures["gain_mv_fc"] == pytest.approx(GAIN, rel=1e-3)
+
+
+def test_crosstalk_without_idle_output_fails(tmp_path, run):
+    write_crosstalk(tmp_path, 1e-3, -1e-3)
+    path = tmp_path / "wave.txt"
+    lines = path.read_text().splitlines()
+    header = lines[0].split()
+    column = header.index("idle")
+    path.write_text("\n".join(" ".join(f for k, f in enumerate(line.split()) if k != column) for line in lines) + "\n")
+    code, _, err = run("crosstalk")
+    assert code == 1
+    assert "no signal idle" in err
+
+
+def test_crosstalk_garbled_values_fail(tmp_path, run):
+    write_crosstalk(tmp_path, 1e-3, -1e-3)
+    (tmp_path / "values.txt").write_text("cinj = ten femto\n")
+    code, _, _ = run("crosstalk")
+    assert code == 1
+
+
+# ------------------------------------------------------------------------------
+# Power
+# ------------------------------------------------------------------------------
+def test_power_passes_clean_log(tmp_path, run):
+    (tmp_path / "run.log").write_text("power_mw = 1.65\n")
+    code, figures, err = run("power")
+    assert code == 0, err
+    assert figures == {}
+
+
+def test_power_refuses_transient_operating_point(tmp_path, run):
+    (tmp_path / "run.log").write_text("Transient op started\npower_mw = 1.65\n")
+    code, _, err = run("power")
+    assert code == 1
+    assert "fell back to a transient" in err
+
+
+def test_power_without_log_fails(tmp_path, run):
+    code, _, err = run("power")
+    assert code == 1
+    assert "run.log" in err
+
+
+# ------------------------------------------------------------------------------
+# Phase margin of a loop whose phase turns a whole cycle below the crossover
+# ------------------------------------------------------------------------------
+def three_pole_loop(gain, poles, turn=False):
+    frequency = np.logspace(0, 9, 1801)
+    loop = gain + 0j * frequency
+    for pole in poles:
+        loop = loop / (1 + 1j * frequency / pole)
+    if turn:
+        # a full extra cycle between 1 kHz and 10 kHz, where |T| is far above 1
+        share = np.clip(np.log10(frequency / 1e3), 0, 1)
+        loop = loop * np.exp(2j * math.pi * (3 * share**2 - 2 * share**3))
+    return frequency, loop
+
+
+def crossing_margin(frequency, loop):
+    k = np.argmin(np.abs(np.abs(loop) - 1))
+    angle = math.degrees(np.angle(loop[k]))
+    return 180 + (angle - 360 if angle > 0 else angle)
+
+
+@pytest.mark.parametrize("poles", [(100, 1e6, 1e7), (100, 2e4, 3e4)])
+def test_phase_margin_same_after_a_whole_turn(poles):
+    frequency, plain = three_pole_loop(1000, poles)
+    _, turned = three_pole_loop(1000, poles, turn=True)
+    expected = crossing_margin(frequency, plain)
+    assert measure.phase_margin(frequency, plain) == pytest.approx(expected, abs=0.5)
+    assert measure.phase_margin(frequency, turned) == pytest.approx(expected, abs=0.5)
+
+
+def test_phase_margin_negative_stays_negative():
+    frequency, loop = three_pole_loop(1000, (100, 2e4, 3e4))
+    assert measure.phase_margin(frequency, loop) < 0

@@ -24,7 +24,7 @@ CONFIG = """include = "signoff/telcharge.toml"
 [[bench]]
 name = "model_record"
 command = "python3 -m telcharge.model record"
-cell = ["bias", "filter", "core", "opamp", "buffer"]
+cell = ["bias", "filter", "core", "shaper", "buffer"]
 """
 CODE_COLOURS = {"1us": "tab:blue", "2us": "tab:orange", "5us": "tab:green", "6us": "tab:red"}
 

@@ -50,9 +50,9 @@ Vdd vdd 0 {vdd}
 Xcsa   in   csa  vref vbpf vcp  vcnf vsnf vdd  vss  csa_core
 Xfb    in   csa  vgf  csa_fb
 .ends core_csa
-.subckt core_pzc csa pz vref vgf vbp vcp vcn vdd vss
+.subckt core_pzc csa pz vrefpz vgf vbp vcp vcn vdd vss
 Xnet   csa  vgf  vg   pz   vss  pzc_net
-Xamp   vg   vref pz   vbp  vcp  vcn  vdd  vss  pzc_amp
+Xamp   vg   vrefpz pz vbp  vcp  vcn  vdd  vss  pzc_amp
 .ends core_pzc
 """
 SUPPLIES = (3.0, 3.6)
@@ -62,16 +62,17 @@ LEAKAGE = 50e-12
 # 1 nA in the slow corner and gmin stepping takes 20 s a solution, so the guess
 # follows ln(il). il = 0 takes the 1 pA guess.
 HIGH_LEAKAGE = 1e-9
+ARRAYS = (2, 16)
 LOWEST_LEAKAGE = 1e-12
 
 # block name, instance line as in the channel, nets driven from earlier blocks
 BLOCKS = [
-    ("bias", "Xbias vbp vcp vcn vbn vref vgf vdd 0 bias", []),
+    ("bias", "Xbias vbp vcp vcn vbn vref vrefpz vgf vdd 0 bias", []),
     ("filter", "Xfilt vbp vbpf vcnf vsnf vdd 0 filter", ["vbp"]),
     ("csa", "Xcore in csa vref vgf vbpf vcp vcnf vsnf vdd 0 core_csa\nCdet in 0 3p\n"
             "Nleak in 0 darkcurrent\n.model darkcurrent leakage il={il}",
      ["vref", "vgf", "vbpf", "vcp", "vcnf", "vsnf"]),
-    ("pzc", "Xcore csa pz vref vgf vbp vcp vcn vdd 0 core_pzc", ["csa", "vref", "vgf", "vbp", "vcp", "vcn"]),
+    ("pzc", "Xcore csa pz vrefpz vgf vbp vcp vcn vdd 0 core_pzc", ["csa", "vrefpz", "vgf", "vbp", "vcp", "vcn"]),
     ("sk1", "Xsk1 pz sk1 sk1 0 0 vbn vdd 0 sk c1w=40.55u c1l=40.55u c2w=40.75u c2l=40.75u", ["pz", "vbn"]),
     ("sk2", "Xsk2 sk1 sk2 sk2 0 0 vbn vdd 0 sk c1w=49.40u c1l=49.40u c2w=29.90u c2l=29.90u", ["sk1", "vbn"]),
     ("buffer", "Xbuf sk2 out vbn vdd 0 buffer", ["sk2", "vbn"]),
@@ -98,13 +99,25 @@ def solve(name, instance, driven, levels, vdd, il):
     return solved
 
 
-def channel_name(net):
-    """The net in the benches' Xchan, whose channel_loops instance is Xloops."""
+def shared(net):
+    """A line or block that the array shares: the bias cell, the filter block
+    and the lines between them and the pixels."""
+    return "." not in net or net.startswith(("xbias.", "xfilt."))
+
+
+def channel_name(net, instance="xchan", suffix=""):
+    """The net in the benches' Xchan, whose channel_loops instance is Xloops and
+    whose pixel_loops instance is Xpix. The array bench's lone channel is Xlone
+    with ports inl, outl and injl."""
+    if net in ("in", "out", "inj"):
+        return net + suffix
     if net in CHANNEL_PORTS:
         return net
     if net in LOOP_NETS:
-        return f"xchan.{net}"
-    return f"xchan.xloops.{net}"
+        return f"{instance}.{net}"
+    if shared(net):
+        return f"{instance}.xloops.{net}"
+    return f"{instance}.xloops.xpix.{net}"
 
 
 def opened_names(net):
@@ -114,7 +127,23 @@ def opened_names(net):
         return [net]
     if net in LOOP_NETS:
         return [net, LOOP_NETS[net]]
-    return [f"xchan.{net}"]
+    if shared(net):
+        return [f"xchan.{net}"]
+    return [f"xchan.xpix.{net}"]
+
+
+def array_names(net, pixels):
+    """The net in an array bench: bias and filter at the top, pixels Xp0, Xp1 and
+    so on with ports in0, out0, inj0, whose pixel_loops instance is Xloops."""
+    if net in ("in", "out", "inj"):
+        return [f"{net}{k}" for k in range(pixels)]
+    if net in CHANNEL_PORTS:
+        return [net]
+    if net in LOOP_NETS:
+        return [f"xp{k}.{net}" for k in range(pixels)]
+    if shared(net):
+        return [net]
+    return [f"xp{k}.xloops.{net}" for k in range(pixels)]
 
 
 def core_names(net, drawn):
@@ -157,27 +186,41 @@ def write(path, comment, entries):
     path.write_text(f"* written by tools/nodeset.py: {comment}\n" + "".join(f".nodeset {entry}\n" for entry in entries))
 
 
-def drawn_core_nets():
-    """The extracted core's net names when the channel configuration simulates
-    the drawn core, else None. The extraction flattens xcsa.f1 into xcsa_f1."""
+# block solution prefix: the pixel's instance path, and the drawn cell that holds it
+PIXEL_PLACES = {"xcore.": ("xcore.", "core"), "xsk1.": ("xshp.xsk1.", "shaper"),
+                "xsk2.": ("xshp.xsk2.", "shaper"), "xbuf.": ("xbuf.", "buffer")}
+
+
+def drawn_nets():
+    """Each drawn cell that the channel configuration simulates, with the net
+    names of its extracted netlist. The extraction flattens xcsa.f1 into xcsa_f1."""
     with open(ROOT / "signoff" / "telcharge.toml", "rb") as config:
         cells = tomllib.load(config).get("cell", [])
-    if not any(cell.get("name") == "core" and cell.get("layout") for cell in cells):
-        return None
-    netlist = ROOT / "build" / "extracted" / "core.spice"
-    if not netlist.is_file():
-        raise SystemExit("nodeset: the channel simulates the drawn core, but build/extracted/core.spice is missing")
-    return set(re.findall(r"[A-Za-z_][\w]*", netlist.read_text()))
+    drawn = {}
+    for cell in cells:
+        if not cell.get("layout"):
+            continue
+        netlist = ROOT / "build" / "extracted" / f"{cell['name']}.spice"
+        if not netlist.is_file():
+            raise SystemExit(f"nodeset: the channel simulates the drawn {cell['name']}, but {netlist} is missing")
+        drawn[cell["name"]] = set(re.findall(r"[A-Za-z_][\w]*", netlist.read_text()))
+    return drawn
 
 
-def core_net(net, extracted):
-    """A net of the block solutions as the channel's core holds it, or None."""
-    if not net.startswith("xcore.") or net == "xcore.vg":
+def pixel_net(net, drawn):
+    """A net of the block solutions as the pixel holds it, or None for an inner
+    net that the extraction of a drawn cell has not kept."""
+    for prefix, (place, cell) in PIXEL_PLACES.items():
+        if net.startswith(prefix):
+            break
+    else:
         return net
-    if extracted is None:
-        return net
-    flat = net[len("xcore."):].replace(".", "_")
-    return f"xcore.{flat}" if flat in extracted else None
+    inner = place[place.index(".") + 1:] + net[len(prefix):]
+    top = place[:place.index(".") + 1]
+    if cell not in drawn:
+        return top + inner
+    flat = inner.replace(".", "_")
+    return top + flat if flat in drawn[cell] else None
 
 
 def main():
@@ -191,16 +234,24 @@ def main():
     # lacks, where a plain number only warns.
     nets = [net for net in sorted(low) if net in high and net in leaky and net != "vdd"
             and not re.search(r"\.(dt|\d+)$", net)]
-    extracted = drawn_core_nets()
-    levels = {core_net(net, extracted): line(low[net], high[net], leaky[net]) for net in nets if core_net(net, extracted)}
+    drawn = drawn_nets()
+    levels = {pixel_net(net, drawn): line(low[net], high[net], leaky[net]) for net in nets if pixel_net(net, drawn)}
     write(ROOT / "build" / "nodeset.inc", "channel operating point, typical process, line in vdd",
           [f"v({channel_name(net)})={value}" for net, value in levels.items()])
 
     entries = [f"v({name})={value}" for net, value in levels.items() for name in opened_names(net)]
     write(ROOT / "build" / "nodeset_open.inc", "operating point of the stability bench's opened channel", entries)
 
-    entries = [f"v({name})={value}" for net, value in levels.items() for name in core_names(net, extracted is not None)]
+    entries = [f"v({name})={value}" for net, value in levels.items() for name in core_names(net, "core" in drawn)]
     write(ROOT / "build" / "nodeset_core.inc", "operating point of the core step bench", entries)
+
+    write(ROOT / "build" / "nodeset_lone.inc", "the array bench's lone channel",
+          [f"v({channel_name(net, 'xlone', 'l')})={value}" for net, value in levels.items()])
+
+    for pixels in ARRAYS:
+        entries = [f"v({name})={value}" for net, value in levels.items() for name in array_names(net, pixels)]
+        write(ROOT / "build" / f"nodeset_array{pixels}.inc", f"operating point of {pixels} pixels on one bias and filter",
+              entries)
     return 0
 
 
