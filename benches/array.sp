@@ -4,6 +4,10 @@ array bench: sixteen idle pixels on one bias and filter against a lone channel
 .include $ROOT/build/nodeset_array16.inc
 .include $ROOT/build/nodeset_lone.inc
 
+* vref hangs on its source through about a gigaohm, so the default current
+* tolerance of 10 pA would leave its level uncertain by some 10 mV.
+.options abstol=1e-12
+
 * ---- supply and static peaking-time pins ----------------------------------
 Vdd    vdd  0    {vdd}
 Vtp1   tp1s 0    {tp1v*vdd}

@@ -179,3 +179,54 @@ datasheet with the run that made them.
      - The CSA repair of R6 halved the rise; the rest follows the CSA's
        finite speed against the faster reset at 1 nA.
      - pulse bench at 1 nA, row gain_1na, every corner.
+
+The signed-off channel was then reviewed as an array uses it: two pixels on
+one bias cell and filter block with an event in one of them, and the shared
+lines loaded by sixteen pixels. Its findings follow in the same form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - R9
+     - An event of 40000 e- in one pixel moves an idle pixel on the same
+       bias and filter by 2.1 % of its pulse (about 830 e-), through vref
+       and vgf.
+     - serious
+     - The pole-zero amplifier takes its reference from a line of its own
+       (vrefpz), and vref's wiring in the core keeps away from it. Each
+       pixel's reset and pole-zero gates hang on the shared vgf through a
+       10 Mohm PMOS. vref's filter capacitor is 62 pF and vbn and vbp carry
+       20 pF each in the bias cell.
+     - crosstalk bench (two pixels, shared bias and filter, extracted
+       cells), row crosstalk at every corner, at most 0.5 %.
+   * - R10
+     - vref sags 2.6 mV for each channel on it, and the vgf buffer sees
+       about 9 pF a channel.
+     - serious
+     - vref's pseudo-resistor is about 0.9 Gohm with 62 pF, so its time
+       constant stays near 50 ms. The vgf isolation leaves the buffer with
+       the lines and one small device a pixel. A lone channel's drop in
+       the same bench is below 0.1 mV, and much of the earlier figure was
+       the simulator's current tolerance (failure note 27).
+     - array bench (sixteen idle pixels and a lone channel), rows
+       array_vref_drop (at most 1 mV) and array_out_shift (at most 2 mV)
+       at every corner. The vgf buffer's margin with sixteen loads, the
+       power-up with the array's load and the sixteen-pixel transient are
+       on the pending list.
+   * - R11
+     - The pixel does not fit a 250 um pitch, and the shaper and buffer
+       areas are estimates.
+     - serious
+     - The shaper (both sections with their op-amps) and the buffer are
+       drawn from kit PCells and signed off alone, each with its area as a
+       goal. The core is not compacted yet.
+     - signoff/shaper.toml and signoff/buffer.toml (DRC, LVS, extraction,
+       one row each, area goals 25,000 and 1,500 um2); the channel
+       simulates all three extracted cells at every corner. The core's
+       33,000 um2 goal is on the pending list.

@@ -80,19 +80,19 @@ XMv    foot     mgate    vss      vss      sg13_hv_nmos w=20u  l=1u   ng=1  $ we
 * vref filter
 * ------------------------------------------------------------------------------
 * The pseudo-resistor is a pmos and an nmos in parallel, each gated from a
-* diode replica, for about 1.7 GOhm near zero bias at tt. Either one alone
+* diode replica, for about 0.9 GOhm near zero bias at tt. Either one alone
 * leaves vref with a current that saturates on one side of vraw, and ngspice
 * then often fails the operating point.
 
 * pmos half, n-well at vraw
 XPd    pgate    pgate    vraw     vraw     sg13_hv_pmos w=80u  l=0.5u ng=16
 XPs    pgate    core     vss      vss      sg13_hv_nmos w=0.5u l=50u  ng=1  $ about 2 nA
-XPR    vref     pgate    vraw     vraw     sg13_hv_pmos w=1.5u l=2u   ng=1
+XPR    vref     pgate    vraw     vraw     sg13_hv_pmos w=3u   l=2u   ng=1
 
 * nmos half
 XNs    ngate    vbp      vdd      vdd      sg13_hv_pmos w=0.5u l=100u ng=1  $ about 9 nA
 XNd    ngate    ngate    vraw     vss      sg13_hv_nmos w=80u  l=0.5u ng=16
-XNR    vref     ngate    vraw     vss      sg13_hv_nmos w=1.5u l=4u   ng=1
+XNR    vref     ngate    vraw     vss      sg13_hv_nmos w=3u   l=4u   ng=1
 
 * bypass, same n-well as XPR
 * The bypass reaches vref through 170 kohm, so vref settles with a 10 us time

@@ -37,30 +37,11 @@ def subckt_area(path, name):
     raise SystemExit(f"block_area: no subcircuit {name} in {path}")
 
 
-def shaper_capacitors(path):
-    """C1 and C2 of both sections, from the channel's instance parameters."""
-    area = 0.0
-    for line in path.read_text().splitlines():
-        if line.startswith("Xsk"):
-            sizes = dict(re.findall(r"\b(c[12][wl])=([0-9.]+)u", line))
-            area += float(sizes["c1w"]) * float(sizes["c1l"]) + float(sizes["c2w"]) * float(sizes["c2l"])
-    if area == 0:
-        raise SystemExit("block_area: no Sallen-Key capacitors in spice/channel.spice")
-    return area
-
-
 def main():
     spice = ROOT / "spice"
-    sk = subckt_area(spice / "sk.spice", "sk_net")
     sections = {
         "bias": subckt_area(spice / "bias.spice", "bias"),
         "filter": subckt_area(spice / "filter.spice", "filter"),
-        "two Sallen-Key sections with their op-amps": 2 * (sk + subckt_area(spice / "opamp.spice", "opamp"))
-        + shaper_capacitors(spice / "channel.spice"),
-        "buffer": subckt_area(spice / "buffer.spice", "buffer"),
-        "core, devices only": sum(subckt_area(spice / file, name) for file, name in
-                                  [("csa.spice", "csa_core"), ("csa.spice", "csa_fb"), ("pzc.spice", "pzc_net"),
-                                   ("pzc.spice", "pzc_amp")]),
     }
     for name, area in sections.items():
         print(f"{name:45s} devices {area:9.0f} um2   estimated {FACTOR * area:9.0f} um2")

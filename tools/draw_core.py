@@ -57,7 +57,7 @@ def mim_slots():
 
 
 def draw_arrays(cell, ax, ay, banks):
-    """Units from (ax, ay) upwards, landing on the csa, vg and vgf lines of a bank on each side."""
+    """Units from (ax, ay) upwards, landing on the csa, vg and vgfl lines of a bank on each side."""
     left, right = (bank.x for bank in banks)
     width = (UNIT_COLUMNS - 1) * UNIT_DX + UNIT_SPAN
     hole_x = (ax + (CENTRE_COLUMN - 2) * UNIT_DX + UNIT_SPAN + 0.62, ax + (CENTRE_COLUMN + 2) * UNIT_DX - 0.62)
@@ -78,7 +78,7 @@ def draw_arrays(cell, ax, ay, banks):
     box(cell, "nwell", mf.x - 0.62, mf.y - 1.82, mf.right + 0.62, mf.top + 0.62)
     box(cell, "thickgateox", ax - 0.9, ay - 2.1, ax + width + 0.9, ay + (UNIT_ROWS - 1) * UNIT_DY + UNIT_W + 1.3)
 
-    # ---- rows: body tap and sources (csa), drains (vg), gates (vgf) -----------
+    # ---- rows: body tap and sources (csa), drains (vg), gates (vgfl) ----------
     for row in range(UNIT_ROWS):
         y = ay + row * UNIT_DY
         present = sorted(column for column, r in unit_slots() if r == row)
@@ -110,11 +110,11 @@ def draw_arrays(cell, ax, ay, banks):
         else:
             wire(cell, "metal2", left["csa"], y - 0.95, right["csa"], y - 0.95, 0.4)
             wire(cell, "metal2", left["vg"], y + 1.0, right["vg"], y + 1.0, 0.4)
-        wire(cell, "metal2", left["vgf"], y + UNIT_W + 0.55, right["vgf"], y + UNIT_W + 0.55, 0.4)
+        wire(cell, "metal2", left["vgfl"], y + UNIT_W + 0.55, right["vgfl"], y + UNIT_W + 0.55, 0.4)
         for bank in banks:
             bank.land("csa", y - 0.95)
             bank.land("vg", y + 1.0)
-            bank.land("vgf", y + UNIT_W + 0.55)
+            bank.land("vgfl", y + UNIT_W + 0.55)
 
     # ---- Mf: tap and source on csafb, drain on in -----------------------------
     tap_row(cell, "p", mf.x, mf.right, mf.y + TAP_LOW, mf.y + TAP_HIGH)
@@ -212,7 +212,7 @@ CSA_SIDE_ROWS = [["Mc1", "Mc2"], ["Mpc1", "Mpc2"], ["Mfs", "Mf1"]]
 PZC_AMP = {
     "Mt":    ("p", 24, 2, 4, "tc", "vbp", "vdd", "vdd"),
     "Mtc":   ("p", 24, 1, 4, "ptail", "vcp", "tc", "vdd"),
-    "Ma":    ("p", 40, 1, 4, "x", "vref", "ptail", "ptail"),
+    "Ma":    ("p", 40, 1, 4, "x", "vrefpz", "ptail", "ptail"),
     "Mb":    ("p", 40, 1, 4, "db", "vg", "ptail", "ptail"),
     "Mna":   ("n", 4, 2, 2, "sa", "db", "vss", "vss"),
     "Mnb":   ("n", 4, 2, 2, "sb", "db", "vss", "vss"),
@@ -317,6 +317,30 @@ def resistors(cell, x0, y0):
 
 
 # ==============================================================================
+# Gate isolation
+# ==============================================================================
+MISO_W, MISO_L = 0.5, 60
+
+
+def isolation(cell, bank, x0, y):
+    """XMiso in its own well: drain on the vgfl line, gate on vss, source and body on the vgf port."""
+    device = Mos(cell, "p", MISO_W, MISO_L, 1, x0, y)
+    drain, source = device.strips
+
+    # the fingers are too short for two rails, so the drain takes a pad and the source joins the tap
+    strip_via(cell, drain, y + MISO_W / 2)
+    wire(cell, "metal2", drain, y + MISO_W / 2, bank.x["vgfl"], y + MISO_W / 2, 0.4)
+    bank.land("vgfl", y + MISO_W / 2)
+    bank.land("vss", device.terminal("g", bank.x["vss"]))
+    box(cell, "metal1", source - 0.08, y + TAP_HIGH, source + 0.08, y)
+
+    # port on the tap, beside the source
+    px = source - 0.3
+    via(cell, "metal1", "metal3", px, device.tap_y)
+    label(cell, "metal3", "vgf", px - 0.2, device.tap_y - 0.2, px + 0.2, device.tap_y + 0.2)
+
+
+# ==============================================================================
 # Top level
 # ==============================================================================
 def main():
@@ -324,12 +348,12 @@ def main():
     width = (UNIT_COLUMNS - 1) * UNIT_DX + UNIT_SPAN
 
     left = Bank(top, {net: -1.5 - 0.8 * k for k, net in enumerate(
-        ["csa", "vg", "vgf", "tail", "f1", "f2", "o1", "vdd", "vss", "vbpf", "vsnf", "vref", "s1", "d2"])})
+        ["csa", "vg", "vgfl", "tail", "f1", "f2", "o1", "vdd", "vss", "vbpf", "vsnf", "vref", "s1", "d2"])})
     right = Bank(top, {net: width + 1.5 + 0.8 * k for k, net in enumerate(
-        ["csa", "vg", "vgf", "f1", "f2", "vss", "vsnf", "s2", "d2", "vdd"])})
+        ["csa", "vg", "vgfl", "f1", "f2", "vss", "vsnf", "s2", "d2", "vdd"])})
     px = width + 11
     pzc_left = Bank(top, {net: px + 0.8 * k for k, net in enumerate(
-        ["vg", "pz", "vbp", "vdd", "ptail", "vcp", "tc", "x", "vref", "sa", "db", "vss", "vcn",
+        ["vg", "pz", "vbp", "vdd", "ptail", "vcp", "tc", "x", "vrefpz", "sa", "db", "vss", "vcn",
          "o1", "vcnf", "f1", "csa", "vbpf", "s1"])})
     pzc_devices = px + 16
     pzc_width = 42
@@ -342,6 +366,9 @@ def main():
     arrays = draw_arrays(top, 0, ay, (left, right))
     mf = arrays["mf"]
     cx, cy = arrays["cf"]
+
+    # ---- gate isolation, in the gap between the arrays and the input pair --------
+    isolation(top, left, -8, 3.9)
 
     # ---- CSA --------------------------------------------------------------------
     finger = CSA_CORE["M1"][1] / CSA_CORE["M1"][3]
@@ -443,19 +470,25 @@ def main():
     # ---- shared lines --------------------------------------------------------------
     bus = Bus(top, min(csa_bottom, pzc_bottom) - 1.5)
     every = [left, right, pzc_left, pzc_right]
-    for net in ("vdd", "vss", "vcp", "vref", "vcnf", "f1", "f2", "o1", "d2", "s1", "s2", "vsnf", "vbpf"):
+    for net in ("vdd", "vss", "vcp", "vcnf", "f1", "f2", "o1", "d2", "s1", "s2", "vsnf", "vbpf"):
         bus.join(net, every)
     bus.join("csa", [right, pzc_left, pzc_right])
     for net in ("tc", "vbp", "pz", "x", "db", "vg", "ptail", "vcn"):
         bus.join(net, [pzc_left, pzc_right])
 
     # ---- ports -----------------------------------------------------------------------
-    for bank, nets in ((left, ["csa", "vgf", "vdd", "vss", "vbpf", "vsnf", "vref"]),
+    for bank, nets in ((left, ["csa", "vdd", "vss", "vbpf", "vsnf"]),
                        (pzc_left, ["vbp", "vcn", "vcp", "vcnf"])):
         for net in nets:
             x = bank.x[net]
             y = bank.span[net][0] + 0.5
             label(top, "metal3", net, x - 0.25, y, x + 0.25, y + 1.0)
+
+    # Both references end on the gate rails that they feed, so neither runs along
+    # the banks or the bus past the other amplifier's nodes.
+    for bank, net in ((left, "vref"), (pzc_left, "vrefpz")):
+        x, y = bank.x[net], bank.span[net][0]
+        label(top, "metal3", net, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
 
     for bank in (left, right, pzc_left, pzc_right):
         bank.draw()

@@ -2,7 +2,7 @@
 
 telcharge is a one-channel analog readout for pixelated CdTe and CdZnTe X-ray sensors, in IHP SG13G2 on the 3.3 V sg13_hv MOS devices. It follows the published IDeF-X architecture: a charge-sensitive amplifier with continuous subthreshold reset, a fully compensated pole-zero stage, a fourth-order Sallen-Key shaper with three peaking times and a source-follower output for a 5 pF ADC input. An imaging chip tiles it once per pixel, so the design aims at noise per milliwatt.
 
-The channel is hand-written SPICE on the kit's own devices. The CSA and pole-zero core is drawn from the kit's PCells by a KLayout script and signed off alone (DRC, LVS, extraction and its step per femtocoulomb in signoff/core.toml), and the channel simulates that extracted core with the other blocks from their schematics.
+The channel is hand-written SPICE on the kit's own devices. A pixel holds three drawn cells: the CSA and pole-zero core, the shaper (both Sallen-Key sections with their op-amps) and the output buffer. Each is drawn from the kit's PCells by a KLayout script and signed off alone (DRC, LVS, extraction, one row on the cell alone and its area as a goal, in signoff/core.toml, signoff/shaper.toml and signoff/buffer.toml). One bias cell and one filter block serve a whole array, and they stay schematics. The channel configuration (signoff/telcharge.toml) simulates the three extracted cells at every corner.
 
 ```
  detector          +---------+   +-------------+   +-------+   +-------+   +--------+
@@ -43,15 +43,31 @@ The table below gives every row of the specification at 2 us peaking and 3 pF, a
 | ENC at tt, stretch | at most 100 e- rms | 81.4 | | met (stretch row) |
 | undershoot at 1 nA, stretch | at most 0.5 % | 0.0001 | | met (stretch row) |
 
-The drawn core signs off alone with `signoff run signoff/core.toml` (SIGNOFF PASS on commit cae0a67, and unchanged since): zero DRC errors, an LVS match and a CSA step of 17.6 to 21.6 mV/fC over the corners. Its area and the estimated areas of the other blocks (from `python3 tools/block_area.py`, which scales each block's device area by the ratio that the drawn core shows) follow. The bias and filter blocks serve a whole array, so a pixel holds the core, the shaper and the buffer.
+### Array
 
-| block | area | source |
-|---|---|---|
-| core (CSA and pole-zero stage) | 51,033 um2 | drawn, signoff/core.toml |
-| two Sallen-Key sections with op-amps | 29,400 um2 | estimated |
-| buffer | 300 um2 | estimated |
-| bias, one per array | 48,200 um2 | estimated |
-| filter, one per array | 73,500 um2 | estimated |
+An imaging chip puts sixteen pixels on one bias cell and one filter block. Two benches check that the shared lines carry no pixel's signal, on the three extracted cells. The crosstalk bench hits one of two pixels with 40000 e- and prints the other's largest excursion from its own baseline. The array bench solves sixteen idle pixels and a lone channel in one operating point and prints vref's drop below its source and the largest output shift from the lone channel. The figures below come from `signoff sim signoff/telcharge.toml crosstalk --corner C` on the working tree of commit 8380a8b with the drawn core of the following commit, of 2026-12-23.
+
+| row | limit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| crosstalk, % of the hit pulse (own row) | at most 0.5 | 0.149 | 0.131 | 0.122 | 0.170 |
+| the same in input electrons | | 59.8 | 57.8 | 53.8 | 61.5 |
+
+The array rows (vref drop at most 1 mV, output shift at most 2 mV) run in the sign-off at every corner. With the core from its schematic they gave 0.91 and 0.56 mV at tt, 0.65 and 0.71 mV at ss_cold and 0.32 and 0.45 mV at ff_hot (`signoff sim ... array`, same tree). The results table above predates the array repairs (a separate pole-zero reference line, isolated vgf gates, a larger vref filter and decoupled bias lines), which moved the gain by about -2 % (96.6 mV/fC at tt in the crosstalk run). The sign-off run in CI gives every current figure in build/signoff/telcharge/.
+
+### Area
+
+Each drawn cell's area comes from its own configuration. The bias and filter blocks are estimated by `python3 tools/block_area.py`, which scales each block's device area by the ratio that the drawn core shows, and serve a whole array of sixteen pixels.
+
+| block | area | goal | source |
+|---|---|---|---|
+| core (CSA and pole-zero stage) | 51,033 um2 | 33,000 um2, missed | drawn, signoff/core.toml |
+| shaper (two Sallen-Key sections with op-amps) | 22,153 um2 | 25,000 um2, met | drawn, signoff/shaper.toml |
+| buffer | 498 um2 | 1,500 um2, met | drawn, signoff/buffer.toml |
+| pixel, the three cells | 73,684 um2 | 62,500 um2 for a 250 um pitch, with 3,000 um2 of lines | sum |
+| bias, one per array | 147,000 um2 | | estimated |
+| filter, one per array | 73,500 um2 | | estimated |
+
+The pixel is 11,184 um2 over its pitch before the lines between the cells, all of it in the core, which has not been compacted yet (signoff/pending). The pictures of the three cells are doc/core_layout.png, doc/shaper_layout.png and doc/buffer_layout.png.
 
 ## Use
 
@@ -59,7 +75,7 @@ The channel at typical, with a plot of its pulse in build/pulse_tt.png:
 
     make pulse
 
-The core's layout in build/gds/core.gds, and its picture in doc/core_layout.png:
+The drawn cells' layouts in build/gds/, and their pictures in doc/CELL_layout.png:
 
     make layout
     make layout-png

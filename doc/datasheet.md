@@ -116,6 +116,8 @@ The idle output moves with the supply and the leakage as the table gives, from t
 | the same in input charge | 0.69 e- per mV of supply |
 | output against leakage | -0.25 mV/pA (15.8 e- per pA) |
 
+The reset transistor carries the signal's charge as well as the leakage, so the baseline follows the average input current, signal included, by the same -0.25 mV/pA. A stream of 20000 e- events at a rate r adds 20000 q r to the input current, so it moves the baseline by one ENC (81.4 e- at tt) at 5.2 pA, which is about 1.6 thousand events per second per pixel. At 10 thousand events per second (32 pA) the baseline sits about 500 e- low. A peak detector that reads absolute levels must subtract a baseline taken at the pixel's own count rate, or the rate must stay below that figure.
+
 ## 6. Peaking-time codes
 
 The peaking time is selected by shorting segments of the Sallen-Key resistor chains: Ra is always in, Rb is shorted for tp0 = 1, Rc and Rd are shorted for tp1 = 0, and Rd, in the first chain only, is shorted for tp0 = 1. The pole-zero time constant is not switched, so the gain changes with the code. The table gives the modes bench at tt with 20000 e- at 50 pA.
@@ -175,16 +177,20 @@ Sign-off plants two circuit faults in a copy of the project and requires the nam
 
 ## 10. Area and layout
 
-The bias and filter blocks serve a whole array, so a pixel holds the core, the shaper and the buffer. The core is drawn, and the other areas are estimates from `python3 tools/block_area.py`, which scales each block's device area by the ratio of drawn to device area that the core shows.
+The bias and filter blocks serve a whole array of sixteen pixels, so a pixel holds the core, the shaper and the buffer. All three are drawn and signed off alone, each with its area as a goal. The bias and filter areas are estimates from `python3 tools/block_area.py`, which scales each block's device area by the ratio of drawn to device area that the core shows.
 
-| block | area | source |
-|---|---|---|
-| core (CSA and pole-zero stage) | 51,033 um2 | drawn, signoff/core.toml |
-| two Sallen-Key sections with op-amps | 29,400 um2 | estimated |
-| buffer | 300 um2 | estimated |
-| per pixel | 80,700 um2 | core drawn, the rest estimated |
-| bias, one per array | 48,200 um2 | estimated |
-| filter, one per array | 73,500 um2 | estimated |
+| block | area | goal | source |
+|---|---|---|---|
+| core (CSA and pole-zero stage) | 51,033 um2 | 33,000 um2, missed | drawn, signoff/core.toml |
+| shaper (two Sallen-Key sections with op-amps) | 22,153 um2 | 25,000 um2, met | drawn, signoff/shaper.toml |
+| buffer | 498 um2 | 1,500 um2, met | drawn, signoff/buffer.toml |
+| per pixel | 73,684 um2 | 62,500 um2 for a 250 um pitch | the three cells |
+| bias, one per array | 147,000 um2 | | estimated |
+| filter, one per array | 73,500 um2 | | estimated |
+
+The shaper places each section's resistor chains with their switches beside them and the op-amps and decode in a second column, with the sections' MIM capacitors over the lines and devices. Its row holds each section's low-frequency gain (0.98 to 1.02) and -3 dB frequency (190 to 355 kHz for the first, 360 to 665 kHz for the second) on the extracted cell. The buffer's row holds its gain into 5 pF (0.80 to 0.90). The shaper's planted slip, a missing via in one resistor chain, is caught by LVS.
+
+![shaper layout](shaper_layout.png) ![buffer layout](buffer_layout.png)
 
 The CSA and pole-zero core (cell core) is drawn from the kit's PCells (pmosHV, nmosHV, rppd and cmim) by a KLayout script with straight wires from Metal1 to TopMetal2, and is checked alone by `signoff run signoff/core.toml`: KLayout DRC, LVS against spice/core.spice, capacitance extraction and one row on the extracted core at the four corners.
 

@@ -3,7 +3,7 @@
 Each entry gives what failed, its cause and the fix.
 
 ## 1. Transient operating point with the 200 pole-zero capacitors
-The channel's transient never started when Cpz was 200 separate kit MIM cells. Each kit MIM carries a 55 mohm series resistor, and 200 of them on the CSA output defeat ngspice's source stepping and slow every time step. Cpz is now one MIM sized to 200 times Cf at typical. Its smaller perimeter share moves the ratio by -0.21 to +0.14 % at the cap corners, computed from the kit's area and perimeter coefficients. The 200 reset copies stay separate instances for their mismatch.
+The channel's transient never started when Cpz was 200 separate kit MIM cells. Each kit MIM carries a 55 mohm series resistor, and 200 of them on the CSA output defeat ngspice's source stepping and slow every time step. Cpz was then one MIM sized to 200 times Cf. It is now 200 units of Cf's size: the schematic writes them as one kit MIM instance with m = 200, which keeps the transient fast (entry 10), and the drawn core holds 200 separate units in common centroid around Cf, which the extracted core simulates. The 200 reset copies are separate instances for their mismatch.
 
 ## 2. Detector leakage with no dc path
 The dc solution of the channel ran its input to -6 V while the supply stepped up, because the dark current was an ideal source. The leakage model now falls to zero with the detector's bias, as a reverse-biased junction does, and is unchanged above 0.2 V.
@@ -72,3 +72,25 @@ At ss_cold every operating point at 1 pA or 1 nA took about 20 s of gmin steppin
 
 ## 23. Planted slips that did not only move the noise
 Five slips were tried at tt before the replica-lift fault. A sink-gate filter capacitor on the unfiltered side moved the ENC by 0.1 e-, because the sink reference adds little noise. The vref filter capacitors on the unfiltered side left the baseline drifting by 190 mV in 5 us. The pseudo-resistor's gate on vss made the output swing over its whole range after a pulse, and the vref bypass held closed raised the measured gain from 98.6 to 143 mV/fC. A tail reference of four times its width starved the input pair and stopped the CSA. None of these keeps the channel working while it moves the noise, so the planted fault is the Mf replicas' lift resistor. It puts Mf near zero drain-source voltage, which gives the input a parallel noise that does not follow the leakage (ENC 92.6 e-, model error 37.8 % at tt).
+
+## 24. An event in one pixel moved every pixel on the same bias
+Two pixels on one bias cell and filter block, with 40000 e- into the first, gave 2.09 % of its pulse (836 e-) in the idle one at tt on the extracted core, and 1.33 % with the core from its schematic. Giving the idle pixel its own copy of one shared line at a time, in a diagnostic copy of the crosstalk bench, showed the share of each line. The pole-zero amplifier kicked vref on every edge, so it now takes its reference from a line of its own (vrefpz), which took the schematic figure to 0.41 %. vgf followed the hit pixel's CSA output through the reset and pole-zero gates, so each pixel's gates now hang on the shared vgf through about 10 Mohm. The rest came through vref by way of the input pair's gate capacitance, and through vbn and vbp by way of the buffer sinks, the op-amp tails and the pole-zero amplifier. vref's capacitor went from 20.8 to 62 pF and vbn and vbp got 20 pF each, which gave 0.19 to 0.27 % over the corners with the core from its schematic.
+
+## 25. vref slower to start with its larger capacitor
+With 62 pF on vref and the 500 kohm bypass, vref took 133 us to settle after a 1 us supply ramp at tt, against the 100 us of the start-up row. The bypass resistors are a third as long (170 kohm), which keeps the 10 us time constant that was chosen against ringing, and vref settles in 65 us.
+
+## 26. Duplicate device name in the bias cell
+The vrefpz filter's nmos was first named XQN, which the headroom detector already used. ngspice stops with 'device already exists' only when the bias cell is flattened into a deck, so the cell looked sound until the nodeset generator ran. It is now XZN.
+
+## 27. Sixteen-pixel operating point
+With the simulator's current tolerance of 10 pA, the sixteen-pixel operating point took almost 5 minutes at tt and put vref 30.8 mV below its source, against 2.5 mV for a lone channel, while the current into one pixel's vref was 0.1 fA. vref hangs on its source through gigaohms, so that tolerance leaves its level uncertain by tens of millivolts. At 1e-14 A the run did not finish in 30 minutes. The array bench sets 1e-12 A for itself, which took 2 minutes at tt with the core from its schematic.
+
+## 28. CSA phase margin read as 441.8 degrees
+With the reset and pole-zero gates isolated from vgf, the CSA loop's phase turns a whole cycle between 1 and 10 kHz, where the loop gain is about 8 dB, as the gates start to follow the CSA output. The measurement unwrapped the phase from its start and printed 441.8 degrees, which met the 60 degree row for the wrong reason. The phase at the crossover is now brought into (-360, 0] before the margin is taken, with a test that turns a known loop by a whole cycle. Resistances of about 1 and 100 Mohm in place of 10 Mohm gave the same turn.
+
+## 29. Shaper op-amp input wiring
+The first drawn shaper ran each section's op-amp input (opin) down a bank line, across the bottom bus and back, about 85 fF, which made the second section's bandwidth 4.3 % lower than the schematic's. A direct metal4 line from the chain end to the op-amp input, with C2 landing on it, cut it to about 29 fF.
+
+## 30. Layout picture script that could not fail
+A `raise SystemExit` inside a `klayout -zz -r` script ends KLayout with exit code 0 and no message, so a missing layout would have left the old picture in place without a word. The script raises RuntimeError, which KLayout reports with exit code 1.
+
