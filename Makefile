@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DRAWN   := $(patsubst tools/draw_%.py,%,$(wildcard tools/draw_*.py))
 
 .PHONY: all build layout layout-png force test signoff pulse rs-segments cf-wiring crossings linearity-record curves \
-        model-record clean
+        model-record array clean
 
 all: build test
 
@@ -76,6 +76,13 @@ curves: build
 # ---- ENC model at tt, against capacitance and leakage -----------------------------
 model-record: build
 	$(PYTHON) tools/model_record.py
+
+# ---- sixteen idle pixels on one bias and filter against a lone channel ------------
+# Too slow for CI on the extracted cells, so it runs from a configuration of its own.
+array: build
+	mkdir -p build/array
+	printf 'include = "signoff/telcharge.toml"\n\n[[bench]]\nname = "array"\ndeck = "benches/array.sp"\n' > build/array/array.toml
+	signoff sim build/array/array.toml array --corner $(or $(CORNER),tt) --out build/array/$(or $(CORNER),tt)
 
 clean:
 	rm -rf build

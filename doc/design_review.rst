@@ -214,11 +214,12 @@ lines loaded by sixteen pixels. Its findings follow in the same form.
        the lines and one small device a pixel. A lone channel's drop in
        the same bench is below 0.1 mV, and much of the earlier figure was
        the simulator's current tolerance (failure note 27).
-     - array bench (sixteen idle pixels and a lone channel), rows
-       array_vref_drop (at most 1 mV) and array_out_shift (at most 2 mV)
-       at every corner. The vgf buffer's margin with sixteen loads, the
-       power-up with the array's load and the sixteen-pixel transient are
-       on the pending list.
+     - array bench (sixteen idle pixels and a lone channel, ``make array``),
+       vref drop at most 1 mV and output shift at most 2 mV, run with the
+       core from its schematic at tt, ss_cold and ff_hot; too slow on the
+       extracted cells for the sign-off, so both rows, the vgf buffer's
+       margin with sixteen loads, the power-up with the array's load and
+       the sixteen-pixel transient are on the pending list.
    * - R11
      - The pixel does not fit a 250 um pitch, and the shaper and buffer
        areas are estimates.

@@ -45,14 +45,14 @@ The table below gives every row of the specification at 2 us peaking and 3 pF, a
 
 ### Array
 
-An imaging chip puts sixteen pixels on one bias cell and one filter block. Two benches check that the shared lines carry no pixel's signal, on the three extracted cells. The crosstalk bench hits one of two pixels with 40000 e- and prints the other's largest excursion from its own baseline. The array bench solves sixteen idle pixels and a lone channel in one operating point and prints vref's drop below its source and the largest output shift from the lone channel. The figures below come from `signoff sim signoff/telcharge.toml crosstalk --corner C` on the working tree of commit 8380a8b with the drawn core of the following commit, of 2026-12-23.
+An imaging chip puts sixteen pixels on one bias cell and one filter block. Two benches check that the shared lines carry no pixel's signal. The crosstalk bench hits one of two pixels with 40000 e- and prints the other's largest excursion from its own baseline. The array bench solves sixteen idle pixels and a lone channel in one operating point and prints vref's drop below its source and the largest output shift from the lone channel. The figures below come from `signoff sim signoff/telcharge.toml crosstalk --corner C` on the working tree of commit 8380a8b with the drawn core of the following commit, of 2026-12-23.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
 | crosstalk, % of the hit pulse (own row) | at most 0.5 | 0.149 | 0.131 | 0.122 | 0.170 |
 | the same in input electrons | | 59.8 | 57.8 | 53.8 | 61.5 |
 
-The array rows (vref drop at most 1 mV, output shift at most 2 mV) run in the sign-off at every corner. With the core from its schematic they gave 0.91 and 0.56 mV at tt, 0.65 and 0.71 mV at ss_cold and 0.32 and 0.45 mV at ff_hot (`signoff sim ... array`, same tree). The results table above predates the array repairs (a separate pole-zero reference line, isolated vgf gates, a larger vref filter and decoupled bias lines), which moved the gain by about -2 % (96.6 mV/fC at tt in the crosstalk run). The sign-off run in CI gives every current figure in build/signoff/telcharge/.
+The array rows (vref drop at most 1 mV, output shift at most 2 mV) are not in the sign-off yet, because the sixteen-pixel operating point on the extracted cells had not finished after 20 CPU-minutes a corner; they stand in signoff/pending and run with `make array CORNER=tt`. With the core from its schematic they gave 0.91 and 0.56 mV at tt, 0.65 and 0.71 mV at ss_cold and 0.32 and 0.45 mV at ff_hot (`signoff sim ... array`, same tree). The results table above predates the array repairs (a separate pole-zero reference line, isolated vgf gates, a larger vref filter and decoupled bias lines), which moved the gain by about -2 % (96.6 mV/fC at tt in the crosstalk run). The sign-off run in CI gives every current figure in build/signoff/telcharge/.
 
 ### Area
 
@@ -88,6 +88,7 @@ Recorded runs outside CI, each written to doc/ with the command and commit that 
     make linearity-record     # 40 charges to 40000 e- at tt, 50 pA and 1 nA (doc/linearity.md)
     make model-record         # ENC model against capacitance and leakage at tt (doc/model.md)
     make curves               # pulse in each code and bias start-up at tt (doc/curves.md)
+    make array CORNER=tt      # sixteen idle pixels on one bias and filter against a lone channel
 
 The whole check that CI runs (build from source, tests, sign-off of every configuration, pending list):
 
