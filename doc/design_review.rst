@@ -201,7 +201,7 @@ lines loaded by sixteen pixels. Its findings follow in the same form.
      - The pole-zero amplifier takes its reference from a line of its own
        (vrefpz), and vref's wiring in the core keeps away from it. Each
        pixel's reset and pole-zero gates hang on the shared vgf through a
-       10 Mohm PMOS. vref's filter capacitor is 62 pF and vbn and vbp carry
+       100 kohm PMOS. vref's filter capacitor is 62 pF and vbn and vbp carry
        20 pF each in the bias cell.
      - crosstalk bench (two pixels, shared bias and filter, extracted
        cells), row crosstalk at every corner, at most 0.5 %.
@@ -210,8 +210,8 @@ lines loaded by sixteen pixels. Its findings follow in the same form.
        about 9 pF a channel.
      - serious
      - vref's pseudo-resistor is about 0.9 Gohm with 62 pF, so its time
-       constant stays near 50 ms. The vgf isolation leaves the buffer with
-       the lines and one small device a pixel. A lone channel's drop in
+       constant stays near 50 ms. Above about 200 kHz the vgf isolation
+       hides each pixel's gates from the buffer. A lone channel's drop in
        the same bench is below 0.1 mV, and much of the earlier figure was
        the simulator's current tolerance (failure note 27).
      - array bench (sixteen idle pixels and a lone channel, ``make array``),

@@ -74,7 +74,7 @@ At ss_cold every operating point at 1 pA or 1 nA took about 20 s of gmin steppin
 Five slips were tried at tt before the replica-lift fault. A sink-gate filter capacitor on the unfiltered side moved the ENC by 0.1 e-, because the sink reference adds little noise. The vref filter capacitors on the unfiltered side left the baseline drifting by 190 mV in 5 us. The pseudo-resistor's gate on vss made the output swing over its whole range after a pulse, and the vref bypass held closed raised the measured gain from 98.6 to 143 mV/fC. A tail reference of four times its width starved the input pair and stopped the CSA. None of these keeps the channel working while it moves the noise, so the planted fault is the Mf replicas' lift resistor. It puts Mf near zero drain-source voltage, which gives the input a parallel noise that does not follow the leakage (ENC 92.6 e-, model error 37.8 % at tt).
 
 ## 24. An event in one pixel moved every pixel on the same bias
-Two pixels on one bias cell and filter block, with 40000 e- into the first, gave 2.09 % of its pulse (836 e-) in the idle one at tt on the extracted core, and 1.33 % with the core from its schematic. Giving the idle pixel its own copy of one shared line at a time, in a diagnostic copy of the crosstalk bench, showed the share of each line. The pole-zero amplifier kicked vref on every edge, so it now takes its reference from a line of its own (vrefpz), which took the schematic figure to 0.41 %. vgf followed the hit pixel's CSA output through the reset and pole-zero gates, so each pixel's gates now hang on the shared vgf through about 10 Mohm. The rest came through vref by way of the input pair's gate capacitance, and through vbn and vbp by way of the buffer sinks, the op-amp tails and the pole-zero amplifier. vref's capacitor went from 20.8 to 62 pF and vbn and vbp got 20 pF each, which gave 0.19 to 0.27 % over the corners with the core from its schematic.
+Two pixels on one bias cell and filter block, with 40000 e- into the first, gave 2.09 % of its pulse (836 e-) in the idle one at tt on the extracted core, and 1.33 % with the core from its schematic. Giving the idle pixel its own copy of one shared line at a time, in a diagnostic copy of the crosstalk bench, showed the share of each line. The pole-zero amplifier kicked vref on every edge, so it now takes its reference from a line of its own (vrefpz), which took the schematic figure to 0.41 %. vgf followed the hit pixel's CSA output through the reset and pole-zero gates, so each pixel's gates now hang on the shared vgf through a PMOS of their own (entry 31). The rest came through vref by way of the input pair's gate capacitance, and through vbn and vbp by way of the buffer sinks, the op-amp tails and the pole-zero amplifier. vref's capacitor went from 20.8 to 62 pF and vbn and vbp got 20 pF each, which gave 0.19 to 0.27 % over the corners with the core from its schematic.
 
 ## 25. vref slower to start with its larger capacitor
 With 62 pF on vref and the 500 kohm bypass, vref took 133 us to settle after a 1 us supply ramp at tt, against the 100 us of the start-up row. The bypass resistors are a third as long (170 kohm), which keeps the 10 us time constant that was chosen against ringing, and vref settles in 65 us.
@@ -86,7 +86,7 @@ The vrefpz filter's nmos was first named XQN, which the headroom detector alread
 With the simulator's current tolerance of 10 pA, the sixteen-pixel operating point took almost 5 minutes at tt and put vref 30.8 mV below its source, against 2.5 mV for a lone channel, while the current into one pixel's vref was 0.1 fA. vref hangs on its source through gigaohms, so that tolerance leaves its level uncertain by tens of millivolts. At 1e-14 A the run did not finish in 30 minutes. The array bench sets 1e-12 A for itself, which took 2 minutes at tt with the core from its schematic.
 
 ## 28. CSA phase margin read as 441.8 degrees
-With the reset and pole-zero gates isolated from vgf, the CSA loop's phase turns a whole cycle between 1 and 10 kHz, where the loop gain is about 8 dB, as the gates start to follow the CSA output. The measurement unwrapped the phase from its start and printed 441.8 degrees, which met the 60 degree row for the wrong reason. The phase at the crossover is now brought into (-360, 0] before the margin is taken, with a test that turns a known loop by a whole cycle. Resistances of about 1 and 100 Mohm in place of 10 Mohm gave the same turn.
+With the reset and pole-zero gates isolated from vgf, the CSA loop's phase turns a whole cycle between 1 and 10 kHz, where the loop gain is about 8 dB, as the gates start to follow the CSA output. The measurement unwrapped the phase from its start and printed 441.8 degrees, which met the 60 degree row for the wrong reason. The phase at the crossover is now brought into (-360, 0] before the margin is taken, with a test that turns a known loop by a whole cycle. Resistances of about 1 and 100 Mohm in place of 10 Mohm gave the same turn, and the 100 kohm isolation of entry 31 has none (86.9 degrees at tt).
 
 ## 29. Shaper op-amp input wiring
 The first drawn shaper ran each section's op-amp input (opin) down a bank line, across the bottom bus and back, about 85 fF, which made the second section's bandwidth 4.3 % lower than the schematic's. A direct metal4 line from the chain end to the op-amp input, with C2 landing on it, cut it to about 29 fF.
@@ -94,3 +94,5 @@ The first drawn shaper ran each section's op-amp input (opin) down a bank line, 
 ## 30. Layout picture script that could not fail
 A `raise SystemExit` inside a `klayout -zz -r` script ends KLayout with exit code 0 and no message, so a missing layout would have left the old picture in place without a word. The script raises RuntimeError, which KLayout reports with exit code 1.
 
+## 31. Isolated reset gates that moved the reset
+With each pixel's reset and pole-zero gates on the shared vgf through 10 Mohm, the sign-off's channel bench failed at every corner: the baseline before the third of four events at 1 nA moved 0.74 mV in 5 us against a 0.12 mV limit, and the undershoot at 1 nA rose from 0.0001 to 0.28 % at tt. The 9 pF of gates followed the CSA output for about 90 us after each event, so the reset was no longer one exponential that the pole-zero bank could copy. The isolation PMOS is now 0.6 um long (about 100 kohm, a 0.9 us time constant), which keeps the CSA's edges off the shared line and leaves the reset as it was. The crosstalk at tt moved from 0.149 to 0.160 %.
