@@ -45,12 +45,12 @@ The table below gives every row of the specification at 2 us peaking and 3 pF, a
 
 ### Array
 
-An imaging chip puts sixteen pixels on one bias cell and one filter block. Two benches check that the shared lines carry no pixel's signal. The crosstalk bench hits one of two pixels with 40000 e- and prints the other's largest excursion from its own baseline. The array bench solves sixteen idle pixels and a lone channel in one operating point and prints vref's drop below its source and the largest output shift from the lone channel. The figures below come from `signoff sim signoff/telcharge.toml crosstalk --corner C` of 2026-12-23: tt on the final design, and the other corners on commit f234d9b, whose vgf isolation was 10 Mohm instead of the final 100 kohm (doc/failures.md, entry 31), which read 0.149 % at tt.
+An imaging chip puts sixteen pixels on one bias cell and one filter block. Two benches check that the shared lines carry no pixel's signal. The crosstalk bench hits one of two pixels with 40000 e- and prints the other's largest excursion from its own baseline. The array bench solves sixteen idle pixels and a lone channel in one operating point and prints vref's drop below its source and the largest output shift from the lone channel. The figures below come from `signoff sim signoff/telcharge.toml crosstalk --corner C` at each corner on commit 18997cc of 2026-12-23.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| crosstalk, % of the hit pulse (own row) | at most 0.5 | 0.160 | 0.131 | 0.122 | 0.170 |
-| the same in input electrons | | 64.3 | 57.8 | 53.8 | 61.5 |
+| crosstalk, % of the hit pulse (own row) | at most 0.5 | 0.160 | 0.132 | 0.154 | 0.187 |
+| the same in input electrons | | 64.3 | 58.0 | 68.0 | 67.3 |
 
 The array rows (vref drop at most 1 mV, output shift at most 2 mV) are not in the sign-off yet, because the sixteen-pixel operating point on the extracted cells had not finished after 20 CPU-minutes a corner; they stand in signoff/pending and run with `make array CORNER=tt`. With the core from its schematic they gave 0.91 and 0.56 mV at tt, 0.65 and 0.71 mV at ss_cold and 0.32 and 0.45 mV at ff_hot (`signoff sim ... array`, same tree). The results table above predates the array repairs (a separate pole-zero reference line, isolated vgf gates, a larger vref filter and decoupled bias lines), which moved the gain by about -1 % (97.4 mV/fC at tt in the crosstalk run). The sign-off run in CI gives every current figure in build/signoff/telcharge/.
 
