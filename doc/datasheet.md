@@ -177,7 +177,7 @@ Sign-off plants two circuit faults in a copy of the project and requires the nam
 
 ## 10. Area and layout
 
-The bias and filter blocks serve a whole array of sixteen pixels, so a pixel holds the core, the shaper and the buffer. All three are drawn and signed off alone, each with its area as a goal. The bias and filter areas are estimates from `python3 tools/block_area.py`, which scales each block's device area by the ratio of drawn to device area that the core shows.
+The bias and filter blocks serve a whole array of sixteen pixels, so a pixel holds the core, the shaper and the buffer. All three are drawn and signed off alone, each with its area as a goal. The drawn areas and the shaper and buffer rows come from `bash .ci/run` on commit 14d720e of 2026-12-23, and the core's area is unchanged on commit 18997cc. The bias and filter areas are estimates from `python3 tools/block_area.py`, which scales each block's device area by the ratio of drawn to device area that the core shows.
 
 | block | area | goal | source |
 |---|---|---|---|
