@@ -112,8 +112,8 @@ Rinj15  inj15 0    50
 .control
 set num_threads=1
 op
-let vref_drop_mv = (v(xbias.vraw) - v(vref)) * 1e3
-let lone_drop_mv = (v(xlone.xloops.xbias.vraw) - v(xlone.xloops.vref)) * 1e3
+let vref_drop_mv = (v(xbias.xloops.vraw) - v(vref)) * 1e3
+let lone_drop_mv = (v(xlone.xloops.xbias.xloops.vraw) - v(xlone.xloops.vref)) * 1e3
 let shifts = vector(16)
 let shifts[0] = abs(v(out0) - v(outl))
 let shifts[1] = abs(v(out1) - v(outl))

@@ -2,7 +2,13 @@
 * bias.spice : constant-gm bias, cascode gates, vref and vgf
 * ------------------------------------------------------------------------------
 
+* vgffb is the vgf buffer's feedback side, joined to vgf here and opened by
+* the stability bench.
 .subckt bias vbp vcp vcn vbn vref vrefpz vgf vdd vss
+Xloops vbp      vcp      vcn      vbn      vref     vrefpz   vgf      vgf      vdd      vss      bias_loops
+.ends bias
+
+.subckt bias_loops vbp vcp vcn vbn vref vrefpz vgf vgffb vdd vss
 
 * ------------------------------------------------------------------------------
 * constant-gm core
@@ -226,8 +232,8 @@ XFhs   mid10    hold     vss      vss      sg13_hv_nmos w=1u   l=1u   ng=1
 XBt1   mid11    vbp      vdd      vdd      sg13_hv_pmos w=6u   l=2u   ng=1
 XBt2   tail     vbp      mid11    vdd      sg13_hv_pmos w=6u   l=2u   ng=1
 XBi1   mirror   mfgate   tail     tail     sg13_hv_pmos w=10u  l=2u   ng=2  $ 46 dB, 86 to 90 deg margin from 0.5 to 20 pF
-XBi2   vgf      vgf      tail     tail     sg13_hv_pmos w=10u  l=2u   ng=2
+XBi2   vgf      vgffb    tail     tail     sg13_hv_pmos w=10u  l=2u   ng=2
 XBm1   mirror   mirror   vss      vss      sg13_hv_nmos w=2u   l=2u   ng=1
 XBm2   vgf      mirror   vss      vss      sg13_hv_nmos w=2u   l=2u   ng=1
 
-.ends bias
+.ends bias_loops

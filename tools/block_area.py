@@ -40,7 +40,7 @@ def subckt_area(path, name):
 def main():
     spice = ROOT / "spice"
     sections = {
-        "bias": subckt_area(spice / "bias.spice", "bias"),
+        "bias": subckt_area(spice / "bias.spice", "bias_loops"),
         "filter": subckt_area(spice / "filter.spice", "filter"),
     }
     for name, area in sections.items():
