@@ -436,25 +436,57 @@ def read_loop(path):
     return frequency, loop_gain
 
 
+# Largest phase step between two sweep points that unwrapping can follow
+# without guessing which way the phase went.
+PHASE_STEP_DEG = 90
+
+
 def phase_margin(frequency, loop_gain, what="loop"):
+    """180 degrees plus the unwrapped phase of T where |T| falls through 1, the
+    worst over every such crossover. By Nyquist's criterion a loop whose phase
+    passes -180 degrees (mod 360) while |T| is above 1 encircles -1, so it is
+    refused as unstable, or at best conditionally stable, whatever the phase
+    at the crossover."""
+    frequency = np.asarray(frequency, dtype=float)
+    loop_gain = np.asarray(loop_gain, dtype=complex)
+    if frequency.size < 2 or frequency.shape != loop_gain.shape:
+        raise MeasureError(f"{what}: needs a frequency and a loop gain of equal length, at least two points")
     magnitude = np.abs(loop_gain)
     phase = np.degrees(np.unwrap(np.angle(loop_gain)))
     if magnitude[0] <= 1:
         raise MeasureError(f"{what}: |T| = {magnitude[0]:.4g} at {frequency[0]:.4g} Hz, already below 1")
     if phase[0] > 120:
         raise MeasureError(f"{what}: T starts at {phase[0]:.4g} deg, positive feedback or a reversed probe")
-    below = np.flatnonzero(magnitude < 1)
-    if below.size == 0:
-        raise MeasureError(f"{what}: |T| never falls through 1 up to {frequency[-1]:.4g} Hz")
+    if magnitude[-1] >= 1:
+        raise MeasureError(f"{what}: |T| never falls through 1 for good up to {frequency[-1]:.4g} Hz")
 
-    j = below[0]
-    level = np.log10(magnitude[j - 1:j + 1])
-    fraction = level[0] / (level[0] - level[1])
-    # A loop whose phase turns by a whole cycle below the crossover (the reset
-    # loop with its gate line isolated) unwraps 360 degrees away; the margin is
-    # taken from the phase at the crossover, brought into (-360, 0].
-    crossing = phase[j - 1] + fraction * (phase[j] - phase[j - 1])
-    return float(180 + crossing - 360 * math.ceil(crossing / 360))
+    above = magnitude >= 1
+    last = np.flatnonzero(above)[-1] + 1
+    steps = np.abs(np.diff(phase[:last + 1]))
+    if np.any(steps > PHASE_STEP_DEG):
+        k = int(np.argmax(steps))
+        raise MeasureError(f"{what}: the phase moves {steps[k]:.4g} deg between {frequency[k]:.4g} and "
+                           f"{frequency[k + 1]:.4g} Hz, too coarse a sweep to unwrap")
+
+    # Each stretch with |T| above 1 runs to where |T| falls through 1, with the
+    # phase there interpolated on log |T|.
+    margins = []
+    for k in range(last):
+        if not above[k]:
+            continue
+        if above[k + 1]:
+            ends = phase[k], phase[k + 1]
+        else:
+            level = np.log10(magnitude[k:k + 2])
+            crossing = phase[k] + level[0] / (level[0] - level[1]) * (phase[k + 1] - phase[k])
+            ends = phase[k], crossing
+            margins.append(180 + crossing)
+        turns = [math.floor((end + 180) / 360) for end in ends]
+        if turns[0] != 0 or turns[1] != 0:
+            bad = ends[1] if turns[1] != 0 else ends[0]
+            raise MeasureError(f"{what}: the phase reaches {bad:.4g} deg near {frequency[k]:.4g} Hz while |T| is "
+                               f"above 1, so the loop is unstable or only conditionally stable")
+    return float(min(margins))
 
 
 def bench_stability(folder, arguments):

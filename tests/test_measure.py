@@ -871,35 +871,102 @@ def test_power_without_log_fails(tmp_path, run):
 
 
 # ------------------------------------------------------------------------------
-# Phase margin of a loop whose phase turns a whole cycle below the crossover
+# Phase margin against Nyquist: turns, unstable and conditionally stable loops
 # ------------------------------------------------------------------------------
-def three_pole_loop(gain, poles, turn=False):
-    frequency = np.logspace(0, 9, 1801)
+def pole_loop(gain, poles, frequency=None):
+    frequency = np.logspace(0, 9, 1801) if frequency is None else frequency
     loop = gain + 0j * frequency
     for pole in poles:
         loop = loop / (1 + 1j * frequency / pole)
-    if turn:
-        # a full extra cycle between 1 kHz and 10 kHz, where |T| is far above 1
-        share = np.clip(np.log10(frequency / 1e3), 0, 1)
-        loop = loop * np.exp(2j * math.pi * (3 * share**2 - 2 * share**3))
     return frequency, loop
 
 
-def crossing_margin(frequency, loop):
+def smooth_turn(frequency, start, stop, degrees):
+    """A phase that moves by the given angle between two frequencies, at unit gain."""
+    share = np.clip(np.log10(frequency / start) / math.log10(stop / start), 0, 1)
+    return np.exp(1j * math.radians(degrees) * (3 * share**2 - 2 * share**3))
+
+
+def right_half_plane_poles(gain, poles):
+    """Closed-loop poles of gain / ((1 + s/p1) ... (1 + s/pn)) with s in rad/s."""
+    polynomial = np.poly1d([1.0])
+    for pole in poles:
+        polynomial = polynomial * np.poly1d([1 / (2 * math.pi * pole), 1])
+    return sum(root.real > 0 for root in (polynomial + gain).r)
+
+
+@pytest.mark.parametrize("gain, poles", [(1e4, (100, 2e4, 3e4, 3e4, 3e4, 3e4)), (1e5, (100, 1e4, 1e4, 1e4, 1e4, 1e4))])
+def test_phase_margin_refuses_loops_unstable_beyond_a_turn(gain, poles):
+    frequency, loop = pole_loop(gain, poles)
+    # both close with two right-half-plane poles, and a fold of the crossover
+    # phase into (-360, 0] once read them as +163 and +91.5 degrees
+    assert right_half_plane_poles(gain, poles) == 2
     k = np.argmin(np.abs(np.abs(loop) - 1))
-    angle = math.degrees(np.angle(loop[k]))
-    return 180 + (angle - 360 if angle > 0 else angle)
+    assert np.degrees(np.unwrap(np.angle(loop)))[k] < -270
+    with pytest.raises(measure.MeasureError, match="unstable"):
+        measure.phase_margin(frequency, loop)
 
 
-@pytest.mark.parametrize("poles", [(100, 1e6, 1e7), (100, 2e4, 3e4)])
-def test_phase_margin_same_after_a_whole_turn(poles):
-    frequency, plain = three_pole_loop(1000, poles)
-    _, turned = three_pole_loop(1000, poles, turn=True)
-    expected = crossing_margin(frequency, plain)
-    assert measure.phase_margin(frequency, plain) == pytest.approx(expected, abs=0.5)
-    assert measure.phase_margin(frequency, turned) == pytest.approx(expected, abs=0.5)
+def test_phase_margin_refuses_negative_margin():
+    frequency, loop = pole_loop(1000, (100, 2e4, 3e4))
+    assert right_half_plane_poles(1000, (100, 2e4, 3e4)) == 2
+    with pytest.raises(measure.MeasureError, match="unstable"):
+        measure.phase_margin(frequency, loop)
 
 
-def test_phase_margin_negative_stays_negative():
-    frequency, loop = three_pole_loop(1000, (100, 2e4, 3e4))
-    assert measure.phase_margin(frequency, loop) < 0
+@pytest.mark.parametrize("gain, poles", [(1000, (100, 1e6, 1e7)), (1000, (100, 2e5, 1e7)), (300, (1e3, 1e6))])
+def test_phase_margin_stable_pole_loops(gain, poles):
+    frequency, loop = pole_loop(gain, poles)
+    k = np.argmin(np.abs(np.abs(loop) - 1))
+    expected = 180 + math.degrees(np.angle(loop[k]))
+    assert right_half_plane_poles(gain, poles) == 0
+    assert measure.phase_margin(frequency, loop) == pytest.approx(expected, abs=0.5)
+
+
+def test_phase_margin_refuses_a_whole_turn_above_unity():
+    frequency, loop = pole_loop(1000, (100, 1e6, 1e7))
+    turned = loop * smooth_turn(frequency, 1e3, 1e4, -360)
+    with pytest.raises(measure.MeasureError, match="unstable"):
+        measure.phase_margin(frequency, turned)
+
+
+def test_phase_margin_refuses_conditionally_stable_loop():
+    # the phase dips to about -200 degrees near 10 kHz, where |T| is near 10,
+    # and is back near -95 degrees by the crossover
+    frequency, loop = pole_loop(1000, (100, 1e6, 1e7))
+    dipped = loop * smooth_turn(frequency, 2e3, 1e4, -110) * smooth_turn(frequency, 1e4, 5e4, 110)
+    k = np.argmin(np.abs(np.abs(dipped) - 1))
+    assert 180 + math.degrees(np.angle(dipped[k])) > 60
+    with pytest.raises(measure.MeasureError, match="conditionally"):
+        measure.phase_margin(frequency, dipped)
+
+
+def test_phase_margin_ignores_turns_below_unity():
+    frequency, loop = pole_loop(1000, (100, 1e6, 1e7))
+    turned = loop * smooth_turn(frequency, 1e8, 5e8, -720)
+    assert measure.phase_margin(frequency, turned) == pytest.approx(measure.phase_margin(frequency, loop), abs=0.01)
+
+
+@pytest.mark.parametrize("order", [(70, 40), (40, 70)])
+def test_phase_margin_worst_crossover(order):
+    """|T| falls through 1 near 300 kHz, rises above 1 again between 2 and
+    3 MHz and falls for good; the worse crossover is the figure, whichever
+    comes first."""
+    frequency = np.logspace(0, 9, 1801)
+    first, second = order
+    magnitude = 3e5 / frequency
+    magnitude = np.where((frequency > 2e6) & (frequency < 3e6), 2.0, magnitude)
+    phase = np.where(frequency < 1e6, first - 180, second - 180)
+    loop = magnitude * np.exp(1j * np.radians(phase))
+    assert measure.phase_margin(frequency, loop) == pytest.approx(min(order), abs=0.01)
+
+
+def test_phase_margin_refuses_garbled_sweeps():
+    frequency, loop = pole_loop(1000, (100, 1e6, 1e7), np.logspace(0, 9, 10))
+    with pytest.raises(measure.MeasureError, match="coarse"):
+        measure.phase_margin(frequency, loop * smooth_turn(frequency, 1e3, 1e5, -170))
+    with pytest.raises(measure.MeasureError, match="equal length"):
+        measure.phase_margin(frequency[:-1], loop)
+    frequency, loop = pole_loop(1000, (100,), np.logspace(0, 4, 81))
+    with pytest.raises(measure.MeasureError, match="for good"):
+        measure.phase_margin(frequency, loop)
