@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DRAWN   := $(patsubst tools/draw_%.py,%,$(wildcard tools/draw_*.py))
 
 .PHONY: all build layout layout-png force test signoff pulse rs-segments cf-wiring crossings linearity-record curves \
-        model-record array clean
+        model-record array isolation clean
 
 all: build test
 
@@ -83,6 +83,12 @@ array: build
 	mkdir -p build/array
 	printf 'include = "signoff/telcharge.toml"\n\n[[bench]]\nname = "array"\ndeck = "benches/array.sp"\n' > build/array/array.toml
 	signoff sim build/array/array.toml array --corner $(or $(CORNER),tt) --out build/array/$(or $(CORNER),tt)
+
+# ---- the vgf isolation pmos's resistance at every corner ----------------------------
+isolation: build
+	mkdir -p build/isolation
+	printf 'include = "signoff/telcharge.toml"\n\n[[bench]]\nname = "isolation"\ndeck = "benches/isolation.sp"\n' > build/isolation/isolation.toml
+	signoff sim build/isolation/isolation.toml isolation --corner tt,ss_cold,ss_hot,ff_hot --out build/isolation/run
 
 clean:
 	rm -rf build

@@ -19,10 +19,11 @@ let supply = v(final)
 let t_edge = v(waitend)
 let t_fall = t_edge + 20n
 let stop = t_edge + 30u
-* Steps of 1 us or more across the bias cell's logic edges on a slow ramp
-* stalled ngspice, and so did reltol 2e-4 as the CSA left its start-up swing
-* at ss_cold, so the step limit stays at 200 ns and reltol is 1e-4.
-let limit = 200n
+* The step limit of 1 us gives the figures of a 200 ns limit to four digits
+* (98.847 mV/fC at tt after a 10 ms ramp, 569.3 us of settling at ss_cold
+* after a 1 us ramp) in a fifth of the time. reltol 2e-4 stalled as the CSA
+* left its start-up swing at ss_cold, so it is 1e-4.
+let limit = 1u
 option reltol=1e-4
 
 * ---- ramp from zero, then the event -------------------------------------------

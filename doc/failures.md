@@ -96,3 +96,6 @@ A `raise SystemExit` inside a `klayout -zz -r` script ends KLayout with exit cod
 
 ## 31. Isolated reset gates that moved the reset
 With each pixel's reset and pole-zero gates on the shared vgf through 10 Mohm, the sign-off's channel bench failed at every corner: the baseline before the third of four events at 1 nA moved 0.74 mV in 5 us against a 0.12 mV limit, and the undershoot at 1 nA rose from 0.0001 to 0.28 % at tt. The 9 pF of gates followed the CSA output for about 90 us after each event, so the reset was no longer one exponential that the pole-zero bank could copy. The isolation PMOS is now 0.6 um long (about 100 kohm, a 0.9 us time constant), which keeps the CSA's edges off the shared line and leaves the reset as it was. The crosstalk at tt moved from 0.149 to 0.160 %.
+
+## 32. A phase margin that passed unstable loops
+The fold of entry 28 brought the crossover phase into (-360, 0] before the margin was taken. A loop of 1e4 with poles at 100 Hz, 20 kHz and four at 30 kHz has -377 degrees at its crossover, and the fold read it as a margin of +163 degrees. A loop of 1e5 with poles at 100 Hz and five at 10 kHz read +91.5 degrees. Both close with two right-half-plane poles. The whole turn of entry 28 happened while the loop gain was about 8 dB, so by Nyquist's criterion it was an encirclement of -1 and not a harmless offset. The margin is now taken from the unwrapped phase at every crossover, the worst one counts, and a loop whose phase passes -180 degrees (mod 360) anywhere that |T| is above 1 is refused as unstable or only conditionally stable. The product's loops read the same as before (86.9, 88.0, 84.1 and 88.0 degrees at tt), and the planted Miller slip still gives 37.5 degrees in the second Sallen-Key section.
