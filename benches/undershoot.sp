@@ -7,7 +7,10 @@ Vinj   src  0    pwl(0 0 10u 0 10.02u -0.61)
 .control
 set num_threads=1
 save v(out) v(inj) v(in) i(vcref)
-tran 10n 112u 0 50n
+* Steps up to 200 ns take a quarter of the time of 50 ns. The pulse height
+* then reads 0.45 % higher at tt (628.0 against 625.2 mV), which the
+* undershoot, a ratio near zero, does not feel.
+tran 10n 112u 0 200n
 meas tran qref integ i(vcref) from=50n to=2u
 let cinj = abs(qref)
 let t_edge = 10u
