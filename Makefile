@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DRAWN   := $(patsubst tools/draw_%.py,%,$(wildcard tools/draw_*.py))
 
 .PHONY: all build layout layout-png force test signoff pulse rs-segments cf-wiring crossings linearity-record curves \
-        model-record array isolation clean
+        model-record array isolation ripple-plot clean
 
 all: build test
 
@@ -89,6 +89,13 @@ isolation: build
 	mkdir -p build/isolation
 	printf 'include = "signoff/telcharge.toml"\n\n[[bench]]\nname = "isolation"\ndeck = "benches/isolation.sp"\n' > build/isolation/isolation.toml
 	signoff sim build/isolation/isolation.toml isolation --corner tt,ss_cold,ss_hot,ff_hot --out build/isolation/run
+
+# ---- supply rejection at tt, with a plot --------------------------------------
+# signoff sim exits non-zero while the row is missed, so its status is ignored;
+# the plot script fails by itself when the run left no sweep.
+ripple-plot: build
+	-signoff sim signoff/telcharge.toml ripple --corner tt --out build/ripple
+	$(PYTHON) tools/plot_ripple.py build/ripple/spec/ripple/tt/ripple.txt doc/ripple_tt.png
 
 clean:
 	rm -rf build

@@ -158,10 +158,12 @@ XCz2   vrefpz   vss      cap_cmim w=48u l=48u
 * ------------------------------------------------------------------------------
 * Each pixel's buffer sink and op-amp tails kick vbn through their gate-drain
 * capacitance, and the pole-zero amplifier's sources kick vbp. 20 pF on each
-* holds the kick that reaches the other pixels. Both capacitors are in strong
-* inversion, vbn's as a pmos to vdd.
-XCvbn  vdd      vbn      vdd      vdd      sg13_hv_pmos w=1200u l=4u ng=120
-XCvbp  vss      vbp      vss      vss      sg13_hv_nmos w=1200u l=4u ng=120
+* holds the kick that reaches the other pixels. Each line is decoupled to the
+* rail its devices' sources sit on, so supply ripple leaves their gate-source
+* voltage alone. All three capacitors are gates in strong inversion.
+XCvbn  vss      vbn      vss      vss      sg13_hv_nmos w=1200u l=4u ng=120
+XCvbp  vdd      vbp      vdd      vdd      sg13_hv_pmos w=1200u l=4u ng=120
+XCvcp  vdd      vcp      vdd      vdd      sg13_hv_pmos w=1200u l=4u ng=120
 
 * ------------------------------------------------------------------------------
 * power-on hold

@@ -26,20 +26,32 @@ XMcr   vcn   vcn   cs    vss   sg13_hv_nmos w=32u   l=2u   ng=4          $ match
 XRcs   cs    vss   vss   rppd  w=0.5u l=212u                           $ 110 kohm, 0.55 V
 
 * ==============================================================================
-* Filters, 4 Mohm and 20 pF
+* Filters, 80 us
 * ==============================================================================
-* ---- tail gate ------------------------------------------------------------------
-XRbp1  pb    bp1   vss  rppd w=0.5u l=960u
-XRbp2  bp1   bp2   vss  rppd w=0.5u l=960u
-XRbp3  bp2   bp3   vss  rppd w=0.5u l=960u
-XRbp4  bp3   bp4   vss  rppd w=0.5u l=960u
-XRbp5  bp4   bp5   vss  rppd w=0.5u l=960u
-XRbp6  bp5   bp6   vss  rppd w=0.5u l=960u
-XRbp7  bp6   bp7   vss  rppd w=0.5u l=960u
-XRbp8  bp7   vbpf  vss  rppd w=0.5u l=960u
-XCbp   vdd   vbpf  vdd   vdd   sg13_hv_pmos w=1600u l=4u ng=160   $ short fingers, no channel resistance in band
+* ---- tail gate, 1 Mohm and 80 pF ------------------------------------------------
+* The CSA output moves about 9 V/V with the tail's gate-source voltage, so vbpf
+* must follow vdd closely. The resistors sit over an n-well tied to vdd, so their
+* body capacitance follows the supply too, and the large capacitor outweighs each
+* pixel's gate-drain load. On the substrate the 4 Mohm chain lost 1.4 %.
+XRbp1  pb    bp1   vdd  rppd w=0.5u l=240u
+XRbp2  bp1   bp2   vdd  rppd w=0.5u l=240u
+XRbp3  bp2   bp3   vdd  rppd w=0.5u l=240u
+XRbp4  bp3   bp4   vdd  rppd w=0.5u l=240u
+XRbp5  bp4   bp5   vdd  rppd w=0.5u l=240u
+XRbp6  bp5   bp6   vdd  rppd w=0.5u l=240u
+XRbp7  bp6   bp7   vdd  rppd w=0.5u l=240u
+XRbp8  bp7   vbpf  vdd  rppd w=0.5u l=240u
+XCbp   vdd   vbpf  vdd   vdd   sg13_hv_pmos w=6400u l=4u ng=640   $ short fingers, no channel resistance in band
 
-* ---- NMOS cascode gate ------------------------------------------------------------
+* ---- tail-gate bypass at power-up ---------------------------------------------------
+* The supply ramp leaves vbpf at vdd, which holds every CSA tail off for several
+* filter time constants and kept the output low for 250 us. The bypass ties vbpf to
+* pb until the bias cell runs, and opens once its current has charged pon.
+XSb    vbpf  pon   pb    vdd   sg13_hv_pmos w=1u    l=0.5u
+XSu    pon   vbp   vdd   vdd   sg13_hv_pmos w=0.5u  l=33u
+XCo    pon   vss   cap_cmim w=26u l=26u                                     $ 1 pF
+
+* ---- NMOS cascode gate, 4 Mohm and 20 pF -----------------------------------------
 XRcn1  vcn   cn1   vss  rppd w=0.5u l=960u
 XRcn2  cn1   cn2   vss  rppd w=0.5u l=960u
 XRcn3  cn2   cn3   vss  rppd w=0.5u l=960u
@@ -50,7 +62,7 @@ XRcn7  cn6   cn7   vss  rppd w=0.5u l=960u
 XRcn8  cn7   vcnf  vss  rppd w=0.5u l=960u
 XCcn   vss   vcnf  vss   vss   sg13_hv_nmos w=1600u l=4u ng=160
 
-* ---- sink gate ---------------------------------------------------------------------
+* ---- sink gate, 4 Mohm and 20 pF ----------------------------------------------------
 XRnb1  nb    nr1   vss  rppd w=0.5u l=960u
 XRnb2  nr1   nr2   vss  rppd w=0.5u l=960u
 XRnb3  nr2   nr3   vss  rppd w=0.5u l=960u
