@@ -238,4 +238,14 @@ XBi2   vgf      vgffb    tail     tail     sg13_hv_pmos w=10u  l=2u   ng=2
 XBm1   mirror   mirror   vss      vss      sg13_hv_nmos w=2u   l=2u   ng=1
 XBm2   vgf      mirror   vss      vss      sg13_hv_nmos w=2u   l=2u   ng=1
 
+* 21 pF to vss. A hit pixel's reset and pole-zero gates push their charge
+* onto vgf faster than the buffer's tail current can take it back, and every
+* idle pixel follows the line.
+XCgf1  vgf      vss      cap_cmim w=48u l=48u
+XCgf2  vgf      vss      cap_cmim w=48u l=48u
+XCgf3  vgf      vss      cap_cmim w=48u l=48u
+XCgf4  vgf      vss      cap_cmim w=48u l=48u
+XCgf5  vgf      vss      cap_cmim w=48u l=48u
+XCgf6  vgf      vss      cap_cmim w=48u l=48u
+
 .ends bias_loops

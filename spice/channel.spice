@@ -2,6 +2,7 @@
 * channel.spice : telcharge readout channel, CSA to ADC driver
 * ------------------------------------------------------------------------------
 .param cinj_side = 2.6u
+.param rzl_seg = 484.5u czl_side = 57.7u
 
 * One bias cell and one filter block serve a whole array of pixels; a lone
 * channel is one pixel on its own copy of each.
@@ -28,12 +29,23 @@ Xpix   in   inj  out  tp1  tp0  vbp  vcp  vcn  vbn  vref vrefpz vgf vbpf vcnf vs
 
 .subckt pixel_loops in inj out tp1 tp0 vbp vcp vcn vbn vref vrefpz vgf vbpf vcnf vsnf vdd vss
 +       csa csafb pz pzfb sk1d sk1 sk2d sk2
-Xcore  in   csa  csafb pz   pzfb vref vrefpz vgf vbp  vcp  vcn  vbpf vcnf vsnf vdd  vss  core
+Xcore  in   csa  csafb pz   pzfb vref vrefpzl vgf vbp vcp  vcn  vbpf vcnf vsnf vdd  vss  core
 Xshp   pz   sk1  sk1d sk2  sk2d tp1  tp0  vbn  vdd  vss  shaper
 Xbuf   sk2  out  vbn  vdd  vss  buffer
 
 * ---- test injection, 10.5 fF, so 40000 e- is a 0.61 V step -------------------
 XCinj  in   inj  cap_cmim w={cinj_side} l={cinj_side}
+
+* ---- local vrefpz filter, 1 Mohm and 5 pF -------------------------------------
+* An overloaded pole-zero amplifier leaves its linear range and kicks its
+* reference input. The kick stays on this capacitor instead of the shared
+* line, and what the line brings from other pixels is filtered again here.
+* Both matter because the pole-zero stage multiplies its reference by about 11.
+XRzl1  vrefpz  rzl1    vss  rppd w=0.5u l={rzl_seg}
+XRzl2  rzl1    rzl2    vss  rppd w=0.5u l={rzl_seg}
+XRzl3  rzl2    rzl3    vss  rppd w=0.5u l={rzl_seg}
+XRzl4  rzl3    vrefpzl vss  rppd w=0.5u l={rzl_seg}
+XCzl   vrefpzl vss     cap_cmim w={czl_side} l={czl_side}
 
 * ---- estimated wire loads -------------------------------------------------------
 * between the cells only; the drawn cells' own wiring comes from their extraction
