@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DRAWN   := $(patsubst tools/draw_%.py,%,$(wildcard tools/draw_*.py))
 
 .PHONY: all build layout layout-png force test signoff pulse rs-segments cf-wiring crossings linearity-record curves \
-        model-record array isolation ripple-plot clean
+        model-record array-powerup array-transient isolation ripple-plot clean
 
 all: build test
 
@@ -19,7 +19,7 @@ build/osdi/leakage.osdi: veriloga/leakage.va
 	mkdir -p build/osdi
 	openvaf $< -o $@
 
-build/nodeset.inc build/nodeset_open.inc build/nodeset_core.inc build/nodeset_array2.inc build/nodeset_array4.inc build/nodeset_array16.inc build/nodeset_lone.inc &: build/osdi/leakage.osdi tools/nodeset.py spice/*.spice benches/fixture.inc $(DRAWN:%=build/extracted/%.spice) signoff/telcharge.toml
+build/nodeset.inc build/nodeset_open.inc build/nodeset_core.inc build/nodeset_array2.inc build/nodeset_array4.inc build/nodeset_array16.inc &: build/osdi/leakage.osdi tools/nodeset.py spice/*.spice benches/fixture.inc $(DRAWN:%=build/extracted/%.spice) signoff/telcharge.toml
 	$(PYTHON) tools/nodeset.py
 
 # ---- drawn cells --------------------------------------------------------------
@@ -77,12 +77,13 @@ curves: build
 model-record: build
 	$(PYTHON) tools/model_record.py
 
-# ---- sixteen idle pixels on one bias and filter against a lone channel ------------
-# Too slow for CI on the extracted cells, so it runs from a configuration of its own.
-array: build
-	mkdir -p build/array
-	printf 'include = "signoff/telcharge.toml"\n\n[[bench]]\nname = "array"\ndeck = "benches/array.sp"\n' > build/array/array.toml
-	signoff sim build/array/array.toml array --corner $(or $(CORNER),tt) --out build/array/$(or $(CORNER),tt)
+# ---- sixteen pixels on one bias and filter, records at tt ------------------------
+# Too slow for CI on the extracted cells; each writes its page in doc/.
+array-powerup: build
+	$(PYTHON) tools/array_record.py powerup
+
+array-transient: build
+	$(PYTHON) tools/array_record.py transient
 
 # ---- the vgf isolation pmos's resistance at every corner ----------------------------
 isolation: build

@@ -12,6 +12,7 @@ for folder in (ROOT, ROOT / "tools"):
     if str(folder) not in sys.path:
         sys.path.insert(0, str(folder))
 
+import array_record  # noqa: E402
 import curves  # noqa: E402
 import linearity_deck  # noqa: E402
 import linearity_record  # noqa: E402
@@ -198,3 +199,39 @@ def test_startup_plot_garbled_input_fails(tmp_path):
     (folders["1 us ramp"] / "values.txt").write_text("t_ramp_end = soon\n")
     with pytest.raises(MeasureError, match="not a number"):
         curves.plot_startup(folders, tmp_path / "startup.png")
+
+
+# ------------------------------------------------------------------------------
+# Array records
+# ------------------------------------------------------------------------------
+def test_array_record_cells():
+    text = "array_transient tt: crosstalk_pct=0.12\nNot a sign-off. Schematic of bias, filter; runs in build/x\n"
+    assert array_record.extracted_cells(text) == (["core", "shaper", "buffer"], ["bias", "filter"])
+    text = text.replace("bias, filter", "bias, filter, core, shaper, buffer")
+    assert array_record.extracted_cells(text) == ([], ["bias", "filter", "core", "shaper", "buffer"])
+    with pytest.raises(ValueError):
+        array_record.extracted_cells("array_transient tt: crosstalk_pct=0.12\n")
+
+
+def test_array_record_checks_printed_figures(tmp_path):
+    text = "array_transient tt: crosstalk_pct=0.12, crosstalk_e=48.1 and 4 more\n"
+    assert array_record.printed(text, "array_transient", "crosstalk_e") == 48.1
+    assert array_record.printed(text, "array_transient", "gain_mv_fc") is None
+    assert array_record.measured(tmp_path, lambda folder: {"crosstalk_pct": 0.12, "gain_mv_fc": 97.0},
+                                 text, "array_transient") == {"crosstalk_pct": 0.12, "gain_mv_fc": 97.0}
+    with pytest.raises(MeasureError, match="signoff printed"):
+        array_record.measured(tmp_path, lambda folder: {"crosstalk_pct": 0.24}, text, "array_transient")
+
+
+def test_array_record_page():
+    record = array_record.RECORDS["powerup"]
+    figures = {"settle_us": 412.0, "slowest_pixel": 3.0, "gain_mv_fc": 97.2, "band_mv": 6.2,
+               "settle_out0_us": 400.0, "settle_out1_us": 412.0}
+    text = array_record.page(record, "signoff sim x", "2026-12-23 abc1234", (["core"], ["bias"]), figures, None, 42)
+    assert "| slowest output's settling after the ramp | 412 | us |" in text
+    assert "| 1 | 412 |" in text and "| 2 |" not in text
+    assert "The drawn core ran from its extracted netlist, and the bias from its schematic." in text
+    assert array_record.views_text(["core", "shaper", "buffer"], ["bias", "filter"]) == (
+        "The drawn core, shaper and buffer ran from their extracted netlists, and the bias and filter from their schematics.")
+    failed = array_record.page(record, "signoff sim x", "2026-12-23 abc1234", (["core"], []), {}, ["no wave"], 3)
+    assert "The run gave no figures" in failed and "no wave" in failed

@@ -105,12 +105,9 @@ def shared(net):
     return "." not in net or net.startswith(("xbias.", "xfilt."))
 
 
-def channel_name(net, instance="xchan", suffix=""):
+def channel_name(net, instance="xchan"):
     """The net in the benches' Xchan, whose channel_loops instance is Xloops and
-    whose pixel_loops instance is Xpix. The array bench's lone channel is Xlone
-    with ports inl, outl and injl."""
-    if net in ("in", "out", "inj"):
-        return net + suffix
+    whose pixel_loops instance is Xpix."""
     if net in CHANNEL_PORTS:
         return net
     if net in LOOP_NETS:
@@ -223,6 +220,23 @@ def pixel_net(net, drawn):
     return top + flat if flat in drawn[cell] else None
 
 
+def resistor_nets():
+    """Nets of the bias and filter schematics that only rppd segments touch,
+    under their names in the block solutions."""
+    nets = {}
+    for path, prefix in ((ROOT / "spice" / "bias.spice", "xbias.xloops."), (ROOT / "spice" / "filter.spice", "xfilt.")):
+        for line in path.read_text().splitlines():
+            words = line.split("$")[0].split()
+            if not words or not words[0].upper().startswith("X") or words[0].startswith("*"):
+                continue
+            model = next((word for word in words if word in ("rppd", "sg13_hv_nmos", "sg13_hv_pmos", "cap_cmim")), None)
+            terminals = words[1:3] if model in ("rppd", "cap_cmim") else words[1:-1]
+            for net in terminals:
+                only = nets.get(prefix + net, True)
+                nets[prefix + net] = only and model == "rppd"
+    return {net for net, only in nets.items() if only}
+
+
 def main():
     WORK.mkdir(parents=True, exist_ok=True)
     shutil.copy(PDK / "libs.tech" / "ngspice" / ".spiceinit", WORK / ".spiceinit")
@@ -245,11 +259,12 @@ def main():
     entries = [f"v({name})={value}" for net, value in levels.items() for name in core_names(net, "core" in drawn)]
     write(ROOT / "build" / "nodeset_core.inc", "operating point of the core step bench", entries)
 
-    write(ROOT / "build" / "nodeset_lone.inc", "the array bench's lone channel",
-          [f"v({channel_name(net, 'xlone', 'l')})={value}" for net, value in levels.items()])
-
+    # The sixteen-pixel benches solve with KLU, which holds no matrix entry for
+    # a net between two rppd segments and then stops on its nodeset.
+    between = resistor_nets()
     for pixels in ARRAYS:
-        entries = [f"v({name})={value}" for net, value in levels.items() for name in array_names(net, pixels)]
+        entries = [f"v({name})={value}" for net, value in levels.items() for name in array_names(net, pixels)
+                   if pixels < 16 or net not in between]
         write(ROOT / "build" / f"nodeset_array{pixels}.inc", f"operating point of {pixels} pixels on one bias and filter",
               entries)
     return 0
