@@ -28,20 +28,21 @@ XRcs   cs    vss   vss   rppd  w=0.5u l=212u                           $ 110 koh
 * ==============================================================================
 * Filters, 80 us
 * ==============================================================================
-* ---- tail gate, 1 Mohm and 80 pF ------------------------------------------------
+* ---- tail gate, 4 Mohm and 20 pF --------------------------------------------------
 * The CSA output moves about 9 V/V with the tail's gate-source voltage, so vbpf
 * must follow vdd closely. The resistors sit over an n-well tied to vdd, so their
-* body capacitance follows the supply too, and the large capacitor outweighs each
-* pixel's gate-drain load. On the substrate the 4 Mohm chain lost 1.4 %.
-XRbp1  pb    bp1   vdd  rppd w=0.5u l=240u
-XRbp2  bp1   bp2   vdd  rppd w=0.5u l=240u
-XRbp3  bp2   bp3   vdd  rppd w=0.5u l=240u
-XRbp4  bp3   bp4   vdd  rppd w=0.5u l=240u
-XRbp5  bp4   bp5   vdd  rppd w=0.5u l=240u
-XRbp6  bp5   bp6   vdd  rppd w=0.5u l=240u
-XRbp7  bp6   bp7   vdd  rppd w=0.5u l=240u
-XRbp8  bp7   vbpf  vdd  rppd w=0.5u l=240u
-XCbp   vdd   vbpf  vdd   vdd   sg13_hv_pmos w=6400u l=4u ng=640   $ short fingers, no channel resistance in band
+* body capacitance follows the supply too; on the substrate the chain lost 1.4 %.
+* 1 Mohm with 80 pF gained 0.01 V/V of supply rejection and doubled the crosstalk
+* between pixels, so the chain stays at 4 Mohm.
+XRbp1  pb    bp1   vdd  rppd w=0.5u l=960u
+XRbp2  bp1   bp2   vdd  rppd w=0.5u l=960u
+XRbp3  bp2   bp3   vdd  rppd w=0.5u l=960u
+XRbp4  bp3   bp4   vdd  rppd w=0.5u l=960u
+XRbp5  bp4   bp5   vdd  rppd w=0.5u l=960u
+XRbp6  bp5   bp6   vdd  rppd w=0.5u l=960u
+XRbp7  bp6   bp7   vdd  rppd w=0.5u l=960u
+XRbp8  bp7   vbpf  vdd  rppd w=0.5u l=960u
+XCbp   vdd   vbpf  vdd   vdd   sg13_hv_pmos w=1600u l=4u ng=160   $ short fingers, no channel resistance in band
 
 * ---- tail-gate bypass at power-up ---------------------------------------------------
 * The supply ramp leaves vbpf at vdd, which holds every CSA tail off for several
