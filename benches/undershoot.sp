@@ -7,10 +7,11 @@ Vinj   src  0    pwl(0 0 10u 0 10.02u -0.61)
 .control
 set num_threads=1
 save v(out) v(inj) v(in) i(vcref)
-* Steps up to 200 ns take a quarter of the time of 50 ns. The pulse height
-* then reads 0.45 % higher at tt (628.0 against 625.2 mV), which the
-* undershoot, a ratio near zero, does not feel.
-tran 10n 112u 0 200n
+* Steps up to 100 ns take a third of the time of 50 ns, and the pulse height
+* reads 0.35 % higher at tt (627.4 against 625.2 mV), which the undershoot,
+* a ratio near zero, does not feel. At 200 ns the charge of the lone Cinj
+* copy read 3 % off in one run of three.
+tran 10n 112u 0 100n
 meas tran qref integ i(vcref) from=50n to=2u
 let cinj = abs(qref)
 let t_edge = 10u

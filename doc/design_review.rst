@@ -201,8 +201,8 @@ lines loaded by sixteen pixels. Its findings follow in the same form.
      - The pole-zero amplifier takes its reference from a line of its own
        (vrefpz), and vref's wiring in the core keeps away from it. Each
        pixel's reset and pole-zero gates hang on the shared vgf through a
-       100 kohm PMOS. vref's filter capacitor is 62 pF and vbn and vbp carry
-       20 pF each in the bias cell.
+       PMOS of 41 kohm at tt. vref's filter capacitor is 62 pF and vbn and
+       vbp carry 20 pF each in the bias cell.
      - crosstalk bench (two pixels, shared bias and filter, extracted
        cells), row crosstalk at every corner, at most 0.5 %.
    * - R10
@@ -214,12 +214,14 @@ lines loaded by sixteen pixels. Its findings follow in the same form.
        hides each pixel's gates from the buffer. A lone channel's drop in
        the same bench is below 0.1 mV, and much of the earlier figure was
        the simulator's current tolerance (failure note 27).
-     - array bench (sixteen idle pixels and a lone channel, ``make array``),
-       vref drop at most 1 mV and output shift at most 2 mV, run with the
-       core from its schematic at tt, ss_cold and ff_hot; too slow on the
-       extracted cells for the sign-off, so both rows, the vgf buffer's
-       margin with sixteen loads, the power-up with the array's load and
-       the sixteen-pixel transient are on the pending list.
+     - lines bench (one pixel's current into vref and vrefpz through
+       zero-volt sources, times sixteen, through each pseudo-resistor's
+       measured current-voltage curve), rows array_vref_drop,
+       array_vrefpz_drop and array_out_shift at every corner at 50 pA and
+       1 nA; vgf_buffer bench (the buffer's loop opened in the bias cell with
+       sixteen extracted pixels on vgf), row vgf_buffer_phase_margin at every
+       corner; ``make array-transient`` (doc/array_transient.md). The
+       sixteen-pixel power-up record is on the pending list.
    * - R11
      - The pixel does not fit a 250 um pitch, and the shaper and buffer
        areas are estimates.
@@ -231,3 +233,89 @@ lines loaded by sixteen pixels. Its findings follow in the same form.
        one row each, area goals 25,000 and 1,500 um2); the channel
        simulates all three extracted cells at every corner. The core's
        33,000 um2 goal is on the pending list.
+
+The array-ready pixel was then read as a chip uses it: a supply shared with
+digital logic, events above full scale, several pixels hit at once and
+sixteen pixels on the lines. Its findings follow. The covering runs are the
+sign-off of signoff/telcharge.toml in ``bash .ci/run`` on commit COMMIT.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - R12
+     - Ripple on vdd reaches the output at 1.05 V/V at 100 kHz and
+       1.18 V/V in the shaper's band, because vbn was decoupled to vdd and
+       vbp to vss.
+     - serious
+     - Every bias line is decoupled to the rail its devices sit on (vbn to
+       vss, vbp and vcp to vdd). The CSA tail-gate filter's resistors lie
+       over an n-well on vdd, so vbpf follows the supply, with a bypass
+       that ties vbpf to its reference at power-up. The output follows vdd
+       by about 0.17 V/V, most of it from the shaper op-amps' PMOS output
+       devices between 400 and 600 kHz.
+     - ripple bench (lone channel, ac source on vdd, 1 kHz to 1 MHz), row
+       supply_rejection at every corner, at most 0.1 V/V; missed after four
+       recorded attempts and on the pending list with its best figure;
+       doc/ripple_tt.png.
+   * - R13
+     - 150000 e- into one pixel moves its neighbour by about 1400 e-, and
+       three of four pixels hit by 40000 e- move the fourth by 0.38 %.
+     - serious
+     - The overloaded pole-zero amplifier kicked vrefpz, which the idle
+       pixel's pole-zero stage multiplies by 11. Each pixel reaches vrefpz
+       through 1 Mohm and 5 pF of its own. vgf has 21 pF to vss, so the hit
+       pixels' gate charge stays off the line.
+     - overload bench (two pixels, 150000 e-, the idle pixel's gain from a
+       later pulse), row overload at every corner, at most 400 e-;
+       simultaneous bench (four pixels, three hit at once), row
+       simultaneous at every corner, at most 0.5 %.
+   * - R14
+     - The sixteen-pixel vref figure is the operating point's current
+       tolerance times a gigaohm, and vrefpz has no row.
+     - serious
+     - None in the circuit. Each pixel draws less than 1e-17 A from vref
+       and vrefpz, so the drops are a microvolt or less.
+     - lines and vgf_buffer benches as under R10; ``make array-transient``;
+       ``make crossings`` (doc/crossings.md).
+   * - R15
+     - The phase margin folds the crossover phase into (-360, 0], so loops
+       unstable beyond a full turn read +163 and +91.5 degrees.
+     - serious
+     - The margin comes from the unwrapped phase at every crossover, and a
+       loop whose phase passes -180 degrees (mod 360) while its gain is
+       above one is refused as unstable.
+     - tests/test_measure.py (two-pole loops with known margins, the two
+       loops of the finding and a third with two right-half-plane poles,
+       a whole turn above unity gain, a conditionally stable loop, turns
+       below unity gain, the worse of two crossovers in both orders,
+       garbled sweeps).
+   * - minor
+     - The isolation pmos on each pixel's vgf tap is about 41 kohm at tt,
+       not 100 kohm.
+     - minor
+     - Comments and notes give the measured value.
+     - ``make isolation``: 41.2, 54.1, 42.5 and 33.2 kohm at tt, ss_cold,
+       ss_hot and ff_hot.
+   * - minor
+     - The shaper op-amps' input pairs are drawn in separate rows.
+     - minor
+     - Not changed. Their offset moves the baseline, which every bench
+       subtracts; the idle output's level is not a row.
+     - none
+   * - minor
+     - No run shows the shared lines with the pixels at 1 nA.
+     - minor
+     - None needed.
+     - lines bench at 50 pA and 1 nA, every corner.
+   * - minor
+     - CI takes 219 CPU-minutes, past the 180 that a 2-core machine allows.
+     - minor
+     - The power-up bench steps up to 1 us and the undershoot bench up to
+       100 ns, with the same figures.
+     - the CPU time that ``bash .ci/run`` prints.

@@ -15,8 +15,9 @@ Xamp   vg   vrefpz pz vbp  vcp  vcn  vdd  vss  pzc_amp
 
 * The reset and pole-zero gates follow the CSA output through their 9 pF of
 * gate capacitance, so each pixel's vgfl hangs on the shared vgf through
-* about 100 kohm, which keeps the CSA's edges off the shared line. At
-* 10 Mohm the gates followed the output for tens of microseconds, and the
-* reset left a 0.28 % undershoot at 1 nA.
+* this pmos, 41 kohm at tt and 54 kohm at ss_cold (make isolation), which
+* keeps the CSA's edges off the shared line. At 10 Mohm the gates followed
+* the output for tens of microseconds, and the reset left a 0.28 %
+* undershoot at 1 nA.
 XMiso  vgfl vss  vgf  vgf  sg13_hv_pmos w=0.5u l=0.6u
 .ends core

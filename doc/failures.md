@@ -86,7 +86,7 @@ The vrefpz filter's nmos was first named XQN, which the headroom detector alread
 With the simulator's current tolerance of 10 pA, the sixteen-pixel operating point took almost 5 minutes at tt and put vref 30.8 mV below its source, against 2.5 mV for a lone channel, while the current into one pixel's vref was 0.1 fA. vref hangs on its source through gigaohms, so that tolerance leaves its level uncertain by tens of millivolts. At 1e-14 A the run did not finish in 30 minutes. The array bench sets 1e-12 A for itself, which took 2 minutes at tt with the core from its schematic.
 
 ## 28. CSA phase margin read as 441.8 degrees
-With the reset and pole-zero gates isolated from vgf, the CSA loop's phase turns a whole cycle between 1 and 10 kHz, where the loop gain is about 8 dB, as the gates start to follow the CSA output. The measurement unwrapped the phase from its start and printed 441.8 degrees, which met the 60 degree row for the wrong reason. The phase at the crossover is now brought into (-360, 0] before the margin is taken, with a test that turns a known loop by a whole cycle. Resistances of about 1 and 100 Mohm in place of 10 Mohm gave the same turn, and the 100 kohm isolation of entry 31 has none (86.9 degrees at tt).
+With the reset and pole-zero gates isolated from vgf, the CSA loop's phase turns a whole cycle between 1 and 10 kHz, where the loop gain is about 8 dB, as the gates start to follow the CSA output. The measurement unwrapped the phase from its start and printed 441.8 degrees, which met the 60 degree row for the wrong reason. The phase at the crossover is now brought into (-360, 0] before the margin is taken, with a test that turns a known loop by a whole cycle. Resistances of about 1 and 100 Mohm in place of 10 Mohm gave the same turn, and the 41 kohm isolation of entry 31 has none (86.9 degrees at tt).
 
 ## 29. Shaper op-amp input wiring
 The first drawn shaper ran each section's op-amp input (opin) down a bank line, across the bottom bus and back, about 85 fF, which made the second section's bandwidth 4.3 % lower than the schematic's. A direct metal4 line from the chain end to the op-amp input, with C2 landing on it, cut it to about 29 fF.
@@ -95,7 +95,28 @@ The first drawn shaper ran each section's op-amp input (opin) down a bank line, 
 A `raise SystemExit` inside a `klayout -zz -r` script ends KLayout with exit code 0 and no message, so a missing layout would have left the old picture in place without a word. The script raises RuntimeError, which KLayout reports with exit code 1.
 
 ## 31. Isolated reset gates that moved the reset
-With each pixel's reset and pole-zero gates on the shared vgf through 10 Mohm, the sign-off's channel bench failed at every corner: the baseline before the third of four events at 1 nA moved 0.74 mV in 5 us against a 0.12 mV limit, and the undershoot at 1 nA rose from 0.0001 to 0.28 % at tt. The 9 pF of gates followed the CSA output for about 90 us after each event, so the reset was no longer one exponential that the pole-zero bank could copy. The isolation PMOS is now 0.6 um long (about 100 kohm, a 0.9 us time constant), which keeps the CSA's edges off the shared line and leaves the reset as it was. The crosstalk at tt moved from 0.149 to 0.160 %.
+With each pixel's reset and pole-zero gates on the shared vgf through 10 Mohm, the sign-off's channel bench failed at every corner: the baseline before the third of four events at 1 nA moved 0.74 mV in 5 us against a 0.12 mV limit, and the undershoot at 1 nA rose from 0.0001 to 0.28 % at tt. The 9 pF of gates followed the CSA output for about 90 us after each event, so the reset was no longer one exponential that the pole-zero bank could copy. The isolation PMOS is now 0.6 um long (41 kohm at tt and 54 kohm at ss_cold, measured by `make isolation`, a 0.4 to 0.5 us time constant), which keeps the CSA's edges off the shared line and leaves the reset as it was. The crosstalk at tt moved from 0.149 to 0.160 %.
 
 ## 32. A phase margin that passed unstable loops
 The fold of entry 28 brought the crossover phase into (-360, 0] before the margin was taken. A loop of 1e4 with poles at 100 Hz, 20 kHz and four at 30 kHz has -377 degrees at its crossover, and the fold read it as a margin of +163 degrees. A loop of 1e5 with poles at 100 Hz and five at 10 kHz read +91.5 degrees. Both close with two right-half-plane poles. The whole turn of entry 28 happened while the loop gain was about 8 dB, so by Nyquist's criterion it was an encirclement of -1 and not a harmless offset. The margin is now taken from the unwrapped phase at every crossover, the worst one counts, and a loop whose phase passes -180 degrees (mod 360) anywhere that |T| is above 1 is refused as unstable or only conditionally stable. The product's loops read the same as before (86.9, 88.0, 84.1 and 88.0 degrees at tt), and the planted Miller slip still gives 37.5 degrees in the second Sallen-Key section.
+
+## 33. Bias lines decoupled to the wrong rail
+vbn, an nmos gate line, was held by a capacitor to vdd, and vbp, a pmos gate line, by one to vss. A ripple on vdd then reached vbn at 1.04 V/V and vgf at 2.9 V/V at 100 kHz, and the lone channel's output followed the supply by 1.18 V/V in the shaper's band. Each capacitor now goes to the rail that its devices' sources sit on, and vcp got 20 pF to vdd. That alone took the output to 0.64 V/V at tt.
+
+## 34. A tail-gate filter that could not follow the supply
+The CSA output moves about 9 V/V with the input tail's gate-source voltage. The tail-gate filter's rppd chain sat on the substrate, and its body capacitance (about 0.7 pF against 20 pF) kept 1.4 % of the ripple off vbpf, which gave 0.12 V/V at the CSA output and about 1 V/V after the pole-zero stage. The chain now lies over an n-well tied to vdd, and the output follows the supply by 0.175 V/V at tt. A 1 Mohm chain with 80 pF gave 0.164 V/V but doubled the crosstalk between pixels (0.160 to 0.328 % at tt, and three hit pixels moved the fourth by 0.52 %), so it was not kept. Its mechanism was not found.
+
+## 35. Power-up held off by the tail-gate filter
+With the chain's body on vdd, vbpf ends a fast supply ramp at vdd, so every CSA tail stays off for several filter time constants. The output sat at 0 V for about 250 us and power-up settling at tt grew from 424 to 650 us. Without a bypass the 1 us power-up run also stopped on a time step too small at 4.2 us. A pmos switch (XSb) now ties vbpf to its reference until the bias cell runs and a small current from vbp has charged a 1 pF node.
+
+## 36. An overloaded pole-zero amplifier kicked the shared vrefpz
+150000 e- drove one pixel's pole-zero output to its rail for about 2.5 us. The amplifier's input pair then moved its tail and drain and kicked vrefpz by 4.0 mV, which the idle pixel's pole-zero stage multiplied by about 11 (1367 e- at tt). Holding the idle pixel's vrefpz still, in a diagnostic copy, took its excursion from 21.8 to 3.6 mV. The hit pixel's reset and pole-zero gates also followed its CSA output and lifted vgf by 181 mV, which was the larger part when three pixels were hit at once. Each pixel now reaches vrefpz through 1 Mohm of rppd and 5 pF of MIM of its own, and vgf has 21 pF to vss in the bias cell. The overload figure went to 137 e- at tt and three hits of four to 0.17 %.
+
+## 37. Diagnostic line holds that held every pixel
+The first diagnostic runs held one pixel's line with 1 kohm into 1 uF, which also held the line for every other pixel and pointed at the wrong cause. A voltage-controlled copy of the line, filtered by 1 Gohm into 1 uF, holds one pixel's tap without loading the line.
+
+## 38. Four- and sixteen-pixel operating points
+The four-pixel operating point at ss_cold on the extracted cells fell into gmin stepping, with singular-matrix warnings on floating extracted nets, and had not finished after 15 CPU-minutes. `.options rshunt=1e14`, as in the core step bench, solves it in 28 iterations. With sixteen pixels ngspice's default sparse solver reached 1.0 million fill-in entries at eight pixels and had not finished after 28 CPU-minutes at sixteen. KLU solves eight pixels with 54 thousand and the same margin to 0.001 degree, but it stops with "cannot create a new element" on a nodeset for a net between two rppd segments, so the sixteen-pixel nodeset leaves those nets out, and its operating point needs `rshunt=1e13`, which moves vref and vrefpz by less than 1 mV. KLU is used only in the sixteen-pixel operating-point, ac and transient benches, because it breaks .noise.
+
+## 39. vref's array drop was the simulator's tolerance
+The sixteen-pixel operating point read vref 30 mV above its source on the extracted cells and 0.4 to 0.9 mV below it on the schematic core, depending on the starting guess. A gigaohm node resolves only to the current tolerance times its resistance. Read through zero-volt sources in a pixel's taps, each pixel draws less than 1e-17 A from vref and vrefpz at every corner and leakage, so the lines bench now turns sixteen times that current into a drop through each pseudo-resistor's measured current-voltage curve, and the drops come out at a microvolt or less.
