@@ -21,10 +21,13 @@ let t_fall = t_edge + 20n
 let stop = t_edge + 30u
 * The step limit of 1 us gives the figures of a 200 ns limit to four digits
 * (98.847 mV/fC at tt after a 10 ms ramp, 569.3 us of settling at ss_cold
-* after a 1 us ramp) in a fifth of the time. reltol 2e-4 stalled as the CSA
-* left its start-up swing at ss_cold, so it is 1e-4.
+* after a 1 us ramp) in a fifth of the time. With the tail-gate bypass in the
+* filter block, steps of 0.5 and 1 us stopped on a time step too small near
+* 0.5 ms at tt or ss_cold, and a truncation tolerance of 1 instead of 7 runs
+* every corner. reltol 2e-4 stalled as the CSA left its start-up swing at
+* ss_cold, so it is 1e-4.
 let limit = 1u
-option reltol=1e-4
+option reltol=1e-4 trtol=1
 
 * ---- ramp from zero, then the event -------------------------------------------
 * The supply and the injection become ramps only after the operating point,

@@ -88,7 +88,10 @@ Recorded runs outside CI, each written to doc/ with the command and commit that 
     make linearity-record     # 40 charges to 40000 e- at tt, 50 pA and 1 nA (doc/linearity.md)
     make model-record         # ENC model against capacitance and leakage at tt (doc/model.md)
     make curves               # pulse in each code and bias start-up at tt (doc/curves.md)
-    make array CORNER=tt      # sixteen idle pixels on one bias and filter against a lone channel
+    make array-transient      # sixteen pixels at tt, one hit by 40000 e- (doc/array_transient.md)
+    make array-powerup        # sixteen pixels from a 0 V supply at tt (doc/array_powerup.md)
+    make isolation            # the vgf isolation pmos's resistance at every corner
+    make ripple-plot          # supply rejection at tt (doc/ripple_tt.png)
 
 The whole check that CI runs (build from source, tests, sign-off of every configuration, pending list):
 
@@ -106,6 +109,6 @@ The whole check that CI runs (build from source, tests, sign-off of every config
 | veriloga | the detector's leakage model, compiled by OpenVAF in the build |
 | benches | the ngspice benches and their shared fixture |
 | telcharge | the measurement modules that the benches' post scripts run, and the ENC model with its command bench |
-| tools | nodeset generator, pole-zero bank writer, core layout script, plots, block areas and the recorded runs (Rs segmentation, Cf wiring, crossings, linearity, model, curves) |
+| tools | nodeset generator, pole-zero bank writer, layout scripts, plots, block areas and the recorded runs (Rs segmentation, Cf wiring, crossings, linearity, model, curves, sixteen-pixel array) |
 | signoff | the configuration, the locked limits and the pending list |
 | doc | datasheet, design review table, design failures, recorded runs |
