@@ -7,7 +7,7 @@ import sys
 import numpy as np
 
 from telcharge.measure import (ELECTRON, FULL_SCALE, MeasureError, baseline, check_drift, injected_charge, need,
-                               polarity_of, read_values, read_wave, report, shaped_pulse)
+                               polarity_of, read_values, read_wave, command_line, shaped_pulse)
 from telcharge.supply import POWERUP_BAND, START_LIMIT, event_gain, settle_time
 
 IDLE = re.compile(r"^idle(\d+)$")
@@ -108,11 +108,7 @@ BENCHES = {
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else list(argv)
-    if len(argv) != 1 or argv[0] not in BENCHES:
-        print(f"usage: python3 -m telcharge.array {{{','.join(BENCHES)}}}", file=sys.stderr)
-        return 2
-    return report("array", argv[0], BENCHES[argv[0]])
+    return command_line("array", BENCHES, argv)
 
 
 if __name__ == "__main__":

@@ -6,7 +6,7 @@ import sys
 import numpy as np
 
 from telcharge.measure import (ELECTRON, MeasureError, injected_charge, need, polarity_of, read_values,
-                               read_wave, refined_peak, report, window_mean)
+                               read_wave, refined_peak, command_line, window_mean)
 
 QUIET_SPAN = 1e-6
 
@@ -107,12 +107,7 @@ BENCHES = {"overload": bench_overload, "simultaneous": bench_simultaneous}
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else list(argv)
-    if len(argv) != 1 or argv[0] not in BENCHES:
-        print(f"usage: python3 -m telcharge.events {{{','.join(BENCHES)}}}", file=sys.stderr)
-        return 2
-    bench = argv[0]
-    return report("events", bench, BENCHES[bench])
+    return command_line("events", BENCHES, argv)
 
 
 if __name__ == "__main__":

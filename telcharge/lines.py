@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from telcharge.measure import MeasureError, need, read_table, read_values, report
+from telcharge.measure import MeasureError, need, read_table, read_values, command_line
 
 PIXELS = 16
 SWEEP = "v-sweep"
@@ -100,11 +100,7 @@ def bench_lines(folder):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else list(argv)
-    if argv:
-        print("usage: python3 -m telcharge.lines", file=sys.stderr)
-        return 2
-    return report("lines", "lines", bench_lines)
+    return command_line("lines", {"lines": bench_lines}, argv)
 
 
 if __name__ == "__main__":

@@ -743,5 +743,19 @@ def report(tool, bench, measure):
         print(f"{name} = {value:.6g}")
     return 0
 
+
+def command_line(tool, benches, argv=None):
+    """python3 -m telcharge.TOOL [BENCH]: the bench's figures from $SIGNOFF_DIR.
+    A tool with one bench takes no name."""
+    argv = sys.argv[1:] if argv is None else list(argv)
+    if len(benches) == 1 and not argv:
+        argv = list(benches)
+    if len(argv) != 1 or argv[0] not in benches:
+        names = "" if len(benches) == 1 else f" {{{','.join(benches)}}}"
+        print(f"usage: python3 -m telcharge.{tool}{names}", file=sys.stderr)
+        return 2
+    return report(tool, argv[0], benches[argv[0]])
+
+
 if __name__ == "__main__":
     sys.exit(main())

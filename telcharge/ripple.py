@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from telcharge.measure import MeasureError, read_table, report
+from telcharge.measure import MeasureError, read_table, command_line
 
 BAND = (1e3, 1e6)
 POINTS_PER_DECADE = 20
@@ -80,11 +80,7 @@ def bench_ripple(folder):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else list(argv)
-    if argv:
-        print("usage: python3 -m telcharge.ripple", file=sys.stderr)
-        return 2
-    return report("ripple", "ripple", bench_ripple)
+    return command_line("ripple", {"ripple": bench_ripple}, argv)
 
 
 if __name__ == "__main__":

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from telcharge.measure import (ELECTRON, FULL_SCALE, PLAIN_NAME, MeasureError, injected_charge, need,
-                               polarity_of, read_values, read_wave, report, shaped_pulse)
+                               polarity_of, read_values, read_wave, command_line, shaped_pulse)
 
 STARTUP_BAND = 0.02
 POWERUP_BAND = 0.01
@@ -142,12 +142,8 @@ BENCHES = {
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else list(argv)
-    if len(argv) != 1 or argv[0] not in BENCHES:
-        print(f"usage: python3 -m telcharge.supply {{{','.join(BENCHES)}}}", file=sys.stderr)
-        return 2
-    bench = argv[0]
-    return report("supply", bench, BENCHES[bench])
+    return command_line("supply", BENCHES, argv)
+
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -91,7 +91,25 @@ Two unity-gain Sallen-Key sections, Q 0.52 first and Q 0.81 second, give a Besse
 
 ### 5.4 Bias
 
-A constant-gm reference with start-up sets a 5 uA unit current and the cascode gates. vref comes from two unit currents through matched rppd and an NMOS VGS multiplier, so it does not follow the supply, and sits at 1.42 to 1.54 V over the corners. It is filtered by a MOS pseudo-resistor of about 5 Gohm and 20.8 pF. A bypass held by the start-up circuit shorts the filter through 500 kohm until vdd clears the Mf replica by about 0.8 V, and a timer keeps it closed for 1 to 2 ms after that, so slow supply ramps cannot release vref early. vgf comes from ten replicas of Mf through a buffer.
+A constant-gm reference with start-up sets a 5 uA unit current and the cascode gates. vref comes from two unit currents through matched rppd and an NMOS VGS multiplier, so it does not follow the supply, and sits at 1.42 to 1.54 V over the corners. It is filtered by a MOS pseudo-resistor of about 1.2 Gohm at tt (0.7 to 1.5 Gohm over the corners) and 62 pF. The pole-zero amplifiers take their reference from a line of their own, vrefpz, with a pseudo-resistor of about 5.5 Gohm and 6.9 pF. A bypass held by the start-up circuit shorts both filters through rppd (170 kohm on vref) until vdd clears the Mf replica by about 0.8 V, and a timer keeps it closed for 1 to 2 ms after that, so slow supply ramps cannot release vref early. vgf comes from ten replicas of Mf through a five-transistor buffer, and each pixel's reset and pole-zero gates reach it through an isolation PMOS of their own.
+
+Each bias line is decoupled to the rail that its devices sit on, so a ripple on the supply leaves their gate-source voltages alone. The table gives the capacitor on each line in the bias cell and the filter block.
+
+| line | devices | capacitor | to |
+|---|---|---|---|
+| vbn | NMOS sinks of the shaper and buffer | 20 pF NMOS | vss |
+| vbp | PMOS sources of the pole-zero amplifier | 20 pF PMOS | vdd |
+| vcp | PMOS cascodes | 20 pF PMOS | vdd |
+| vcn | NMOS cascodes | 1 pF MIM | vss |
+| vbpf | CSA tail and follower source, through 4 Mohm over an n-well on vdd | 20 pF PMOS | vdd |
+| vcnf, vsnf | CSA cascodes and sinks, through 4 Mohm | 20 pF NMOS each | vss |
+| vref | CSA input pair | 62 pF MIM | vss |
+| vrefpz | pole-zero amplifier inputs | 6.9 pF MIM, and 5 pF behind 1 Mohm in each pixel | vss |
+| vgf | reset and pole-zero gates, through 41 kohm in each pixel | 21 pF MIM | vss |
+
+The CSA output moves about 9 V/V with the input tail's gate-source voltage, so vbpf must follow vdd closely. Its filter's resistors lie over an n-well tied to vdd, and at power-up a PMOS switch ties vbpf to its reference until the bias cell runs, because otherwise the ramp leaves vbpf at vdd and the CSA tails off for several filter time constants.
+
+The isolation PMOS measures 41.2, 54.1, 42.5 and 33.2 kohm at tt, ss_cold, ss_hot and ff_hot at the vgf level (`make isolation`, commit 3df8771).
 
 The table gives the start-up and power-up figures at tt and the worst corner. Start-up is the bias cell's currents, vref and vgf within 2 % of their operating point after the ramp. Power-up is the whole channel from a 0 V supply with no nodeset, the output within 1 % of full scale of its operating point. Section 4 gives the gain of a 20000 e- event 2 ms after the ramp.
 
