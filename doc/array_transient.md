@@ -1,6 +1,6 @@
 # Array transient
 
-Written by tools/array_record.py on 2026-12-23, from the commit 2026-12-23 5dc9b45, at the tt corner. The run took 20 min.
+Written by tools/array_record.py on 2026-12-23, from the commit 2026-12-23 1404267 with uncommitted changes to benches/powerup.sp and README.md only, which this run does not use, at the tt corner. The run took 21 min.
 
 ## 1. Run
 
@@ -18,8 +18,8 @@ The run gave the following figures. The two-pixel crosstalk row allows 0.5 % of 
 
 | figure | value | unit |
 |---|---|---|
-| worst idle pixel's excursion | 0.1707 | % of the hit pulse |
-| the same in input electrons | 68.39 | e- |
-| the same at the output | 1.068 | mV |
-| worst idle pixel | 8 |  |
-| gain of the hit pixel | 97.49 | mV/fC |
+| worst idle pixel's excursion | 0.05081 | % of the hit pulse |
+| the same in input electrons | 20.36 | e- |
+| the same at the output | 0.3178 | mV |
+| worst idle pixel | 4 |  |
+| gain of the hit pixel | 97.43 | mV/fC |
