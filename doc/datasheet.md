@@ -136,6 +136,27 @@ The idle output moves with the supply and the leakage as the table gives, from t
 
 The reset transistor carries the signal's charge as well as the leakage, so the baseline follows the average input current, signal included, by the same -0.25 mV/pA. A stream of 20000 e- events at a rate r adds 20000 q r to the input current, so it moves the baseline by one ENC (81.4 e- at tt) at 5.2 pA, which is about 1.6 thousand events per second per pixel. At 10 thousand events per second (32 pA) the baseline sits about 500 e- low. A peak detector that reads absolute levels must subtract a baseline taken at the pixel's own count rate, or the rate must stay below that figure.
 
+### 5.6 Array
+
+An imaging chip puts sixteen pixels on one bias cell and one filter block, so the shared lines must carry no pixel's signal and no supply ripple. Each pixel's pole-zero amplifier reaches vrefpz through 1 Mohm of rppd and 5 pF of MIM of its own, because an overloaded amplifier kicks its reference and every other pixel's pole-zero stage multiplies that kick by about 11. Each pixel's reset and pole-zero gates reach vgf through the isolation PMOS, and the line carries 21 pF, so the gates of a hit pixel, which follow its CSA output, move the line little. The table gives the array rows of the sign-off (section 1) at each corner.
+
+| figure | limit | tt | ss_cold | ss_hot | ff_hot | unit |
+|---|---|---|---|---|---|---|
+| idle pixel of two, 40000 e- into the other | at most 0.5 | 0.085 | 0.082 | 0.077 | 0.096 | % of the hit pulse |
+| idle pixel of two, 150000 e- into the other | at most 400 | 135 | 146 | 125 | 141 | e- |
+| idle pixel of four, three hit by 40000 e- at once | at most 0.5 | 0.178 | 0.179 | 0.173 | 0.190 | % of one hit pulse |
+| vref drop with sixteen pixels, 50 pA and 1 nA | at most 1 | 0.00003 | 0.00007 | 0.00004 | 0.00005 | mV |
+| vrefpz drop with sixteen pixels, 50 pA and 1 nA | at most 1 | 0.046 | 0.059 | 0.028 | 0.033 | mV |
+| idle output shift from both drops | at most 2 | 0.065 | 0.083 | 0.040 | 0.047 | mV |
+| vgf buffer phase margin, sixteen pixels | at least 60 | VGF_TT | VGF_SC | VGF_SH | VGF_FH | deg |
+| output against ripple on vdd, 1 kHz to 1 MHz | at most 0.1, missed | 0.175 | 0.180 | 0.190 | 0.180 | V/V |
+
+The drops come from the current that one pixel draws from each line through zero-volt sources (less than 1e-17 A at every corner), sixteen times over, through each pseudo-resistor's current-voltage curve measured on the bias cell, because an operating point resolves a gigaohm node only to its current tolerance times a gigaohm. The sixteen-pixel transient at tt (`make array-transient`, doc/array_transient.md) puts 40000 e- into one pixel and moves the worst of the other fifteen by 0.051 % (20 e-).
+
+The output follows a ripple on vdd by 0.17 to 0.19 V/V, worst near 530 kHz, against 0.1 V/V. Most of it comes from the shaper op-amps' output devices, PMOS common-source stages whose sources sit on vdd, and this row stands on the pending list. Below 200 kHz the CSA tail's residual gate-source ripple gives about 0.17 V/V at 100 kHz. The figure shows the response at tt (`make ripple-plot`, commit 831338b of 2026-12-23).
+
+![supply rejection at tt](ripple_tt.png)
+
 ## 6. Peaking-time codes
 
 The peaking time is selected by shorting segments of the Sallen-Key resistor chains: Ra is always in, Rb is shorted for tp0 = 1, Rc and Rd are shorted for tp1 = 0, and Rd, in the first chain only, is shorted for tp0 = 1. The pole-zero time constant is not switched, so the gain changes with the code. The table gives the modes bench at tt with 20000 e- at 50 pA.
