@@ -237,7 +237,7 @@ lines loaded by sixteen pixels. Its findings follow in the same form.
 The array-ready pixel was then read as a chip uses it: a supply shared with
 digital logic, events above full scale, several pixels hit at once and
 sixteen pixels on the lines. Its findings follow. The covering runs are the
-sign-off of signoff/telcharge.toml in ``bash .ci/run`` on commit COMMIT.
+sign-off of signoff/telcharge.toml in ``bash .ci/run`` on commit 3df8771 of 2026-12-23.
 
 .. list-table::
    :header-rows: 1

@@ -18,41 +18,47 @@ The channel is hand-written SPICE on the kit's own devices. A pixel holds three 
 
 ## Results
 
-The table below gives every row of the specification at 2 us peaking and 3 pF, and the rows that the project adds. The figures come from `signoff run signoff/telcharge.toml` on commit cc839b9 of 2026-12-23 (SIGNOFF PASS, both planted faults caught), at the corners tt (3.3 V, 27 C), ss_cold (3.0 V, 0 C), ss_hot (3.0 V, 70 C) and ff_hot (3.6 V, 70 C), with the core extracted from its layout and the other blocks from their schematics. The datasheet (doc/datasheet.md) gives each figure at every corner. Items still open are listed with their reasons in signoff/pending.
+The table below gives every row of the specification at 2 us peaking and 3 pF, and the rows that the project adds. The figures come from the sign-off of signoff/telcharge.toml in `bash .ci/run` on a clean clone of commit 3df8771 of 2026-12-23, read from the runs' own post logs, at the corners tt (3.3 V, 27 C), ss_cold (3.0 V, 0 C), ss_hot (3.0 V, 70 C) and ff_hot (3.6 V, 70 C), with the core, shaper and buffer extracted from their layouts and the bias and filter blocks from their schematics. Later commits change documents, the pending list and the measurement modules' command-line entry only. Items still open are listed with their reasons in signoff/pending.
 
 | row | limit | tt | all corners | status |
 |---|---|---|---|---|
-| ENC at 50 pA | at most 150 e- rms | 81.4 | 78.1 to 87.5 (ff_hot) | met |
-| charge gain | 80 to 120 mV/fC | 98.6 | 89.1 (ss_hot) to 109.1 | met |
-| charge gain at 1 nA (own row) | 80 to 120 mV/fC | 100.5 | 90.2 to 110.5 (ff_hot) | met |
-| integral nonlinearity, 0 to 40000 e-, 50 pA and 1 nA | at most 1 % | 0.13 (1 nA) | 0.16 (ss_cold, 1 nA) | met |
-| undershoot, 50 pA to 1 nA | at most 2 % | 0.0001 | 0.0002 | met |
-| undershoot, 20 mismatch samples at 200 pA and 1 nA | at most 2 % | 0.11 | tt only | met |
-| peaking time | 1.5 to 2.5 us | 1.93 | 1.59 (ff_hot) to 2.34 | met |
+| ENC at 50 pA | at most 150 e- rms | 80.5 | 77.4 to 86.2 (ff_hot) | met |
+| charge gain | 80 to 120 mV/fC | 98.0 | 88.6 (ss_hot) to 108.3 | met |
+| charge gain at 1 nA (own row) | 80 to 120 mV/fC | 99.1 | 89.8 to 110.1 (ff_hot) | met |
+| integral nonlinearity, 0 to 40000 e-, 50 pA and 1 nA | at most 1 % | 0.12 (1 nA) | 0.12 (tt, 1 nA) | met |
+| undershoot, 50 pA to 1 nA | at most 2 % | 0.0001 | 0.011 (ff_hot, 1 nA) | met |
+| undershoot, 20 mismatch samples at 200 pA and 1 nA | at most 2 % | 0.32 | tt only | met |
+| peaking time | 1.5 to 2.5 us | 1.98 | 1.64 (ff_hot) to 2.38 | met |
 | power | at most 3.0 mW | 1.65 | tt only | met |
 | channel function, typical and every corner | 4 events | 4 | 4 | met |
-| peaking time, 1 us and 6 us settings | 0.75 to 1.25, 4.5 to 7.5 us | 1.12, 6.01 | tt only | met |
-| CSA, pole-zero and Sallen-Key phase margins | at least 60 deg | 77.3, 83.2, 86.2 | 76.0, 81.9, 82.3 (ff_hot) | met |
-| CSA phase margin, unbonded pixel (own row) | at least 60 deg | 70.3 | 68.6 (ss_cold) | met |
-| bias start-up, 1 us and 1 ms ramps | at most 100 us | 60.6 | 73.7 (ss_cold) | met |
+| peaking time, 1 us and 6 us settings | 0.75 to 1.25, 4.5 to 7.5 us | 1.16, 6.08 | tt only | met |
+| CSA, pole-zero and Sallen-Key phase margins | at least 60 deg | 86.6, 88.0, 84.1 | 86.2, 87.6, 80.0 (ff_hot) | met |
+| CSA phase margin, unbonded pixel (own row) | at least 60 deg | 72.4 | 70.6 (ss_cold) | met |
+| bias start-up, 1 us and 1 ms ramps | at most 100 us | 73.3 | 96.1 (ss_cold) | met |
 | bias start-up, 10 ms and 100 ms ramps (own row) | at most 100 us | 0 | 0 | met |
-| channel power-up from 0 V, output settling (own row) | at most 1000 us | 418 | 620 (ss_cold) | met |
-| gain after power-up (own row) | 80 to 120 mV/fC | 98.5 | 89.5 to 110.3 | met |
-| idle output against supply (own row) | at most 2 e- per mV | 0.69 | tt only | met |
-| ENC model against transistor .noise | at most 10 % | 3.8 | 6.1 (ss_hot) | met |
-| ENC at tt, stretch | at most 100 e- rms | 81.4 | | met (stretch row) |
+| channel power-up from 0 V, output settling (own row) | at most 1000 us | 594 | 636 (ss_cold) | met |
+| gain after power-up (own row) | 80 to 120 mV/fC | 97.9 | 88.7 to 108.0 | met |
+| idle output against supply (own row) | at most 2 e- per mV | 0.70 | tt only | met |
+| ENC model against transistor .noise | at most 10 % | 3.7 | 6.0 (ss_hot) | met |
+| ENC at tt, stretch | at most 100 e- rms | 80.5 | | met (stretch row) |
 | undershoot at 1 nA, stretch | at most 0.5 % | 0.0001 | | met (stretch row) |
 
 ### Array
 
-An imaging chip puts sixteen pixels on one bias cell and one filter block. Two benches check that the shared lines carry no pixel's signal. The crosstalk bench hits one of two pixels with 40000 e- and prints the other's largest excursion from its own baseline. The array bench solves sixteen idle pixels and a lone channel in one operating point and prints vref's drop below its source and the largest output shift from the lone channel. The figures below come from `signoff sim signoff/telcharge.toml crosstalk --corner C` at each corner on commit 18997cc of 2026-12-23.
+An imaging chip puts sixteen pixels on one bias cell and one filter block, so the shared lines must carry no pixel's signal and no supply ripple. The rows below come from the same run. The crosstalk, overload and simultaneous benches hit pixels on one bias and filter and print the idle pixel's largest excursion from its own baseline. The lines bench finds vref's and vrefpz's drops with sixteen pixels from one pixel's line current and each pseudo-resistor's measured current-voltage curve, and the idle output's shift that they cause. The vgf buffer bench opens the buffer's loop in the bias cell with sixteen extracted pixels on vgf.
 
-| row | limit | tt | ss_cold | ss_hot | ff_hot |
-|---|---|---|---|---|---|
-| crosstalk, % of the hit pulse (own row) | at most 0.5 | 0.160 | 0.132 | 0.154 | 0.187 |
-| the same in input electrons | | 64.3 | 58.0 | 68.0 | 67.3 |
+| row (own rows) | limit | tt | ss_cold | ss_hot | ff_hot | status |
+|---|---|---|---|---|---|---|
+| crosstalk, 40000 e- into one of two pixels | at most 0.5 % | 0.085 | 0.082 | 0.077 | 0.096 | met |
+| overload, 150000 e- into one of two pixels | at most 400 e- | 135 | 146 | 125 | 141 | met |
+| three of four pixels hit by 40000 e- | at most 0.5 % | 0.178 | 0.179 | 0.173 | 0.190 | met |
+| vref drop, sixteen pixels, 50 pA and 1 nA | at most 1 mV | 0.00003 | 0.00007 | 0.00004 | 0.00005 | met |
+| vrefpz drop, sixteen pixels, 50 pA and 1 nA | at most 1 mV | 0.046 | 0.059 | 0.028 | 0.033 | met |
+| idle output shift from both drops | at most 2 mV | 0.065 | 0.083 | 0.040 | 0.047 | met |
+| vgf buffer phase margin, sixteen pixels | at least 60 deg | 77.1 | no value | 78.7 | 78.1 | pending at ss_cold |
+| output against ripple on vdd, 1 kHz to 1 MHz | at most 0.1 V/V | 0.175 | 0.180 | 0.190 | 0.180 | missed, pending |
 
-The array rows (vref drop at most 1 mV, output shift at most 2 mV) are not in the sign-off yet, because the sixteen-pixel operating point on the extracted cells had not finished after 20 CPU-minutes a corner; they stand in signoff/pending and run with `make array CORNER=tt`. With the core from its schematic they gave 0.91 and 0.56 mV at tt, 0.65 and 0.71 mV at ss_cold and 0.32 and 0.45 mV at ff_hot (`signoff sim ... array`, same tree). The results table above predates the array repairs (a separate pole-zero reference line, isolated vgf gates, a larger vref filter and decoupled bias lines), which moved the gain by about -1 % (97.4 mV/fC at tt in the crosstalk run). The sign-off run in CI gives every current figure in build/signoff/telcharge/.
+At ss_cold the sixteen-pixel operating point of the vgf buffer bench did not converge and fell back to a transient, which the measurement refuses, so that corner has no value. The supply rejection is missed after four recorded attempts, mostly through the shaper op-amps' PMOS output devices between 400 and 600 kHz. The sixteen-pixel transient at tt (`make array-transient`, doc/array_transient.md) moves the worst of fifteen idle pixels by 0.051 % of the hit pulse. The sixteen-pixel power-up target is built but not yet recorded.
 
 ### Area
 
@@ -64,8 +70,9 @@ Each drawn cell's area comes from its own configuration, as `bash .ci/run` on co
 | shaper (two Sallen-Key sections with op-amps) | 22,153 um2 | 25,000 um2, met | drawn, signoff/shaper.toml |
 | buffer | 498 um2 | 1,500 um2, met | drawn, signoff/buffer.toml |
 | pixel, the three cells | 73,684 um2 | 62,500 um2 for a 250 um pitch, with 3,000 um2 of lines | sum |
-| bias, one per array | 147,000 um2 | | estimated |
-| filter, one per array | 73,500 um2 | | estimated |
+| local vrefpz filter, per pixel | 969 um2 of rppd and 3,329 um2 of MIM | inside the 3,000 um2 of lines, with the MIM over devices | devices only |
+| bias, one per array | 191,000 um2 | | estimated |
+| filter, one per array | 75,000 um2 | | estimated |
 
 The pixel is 11,184 um2 over its pitch before the lines between the cells, all of it in the core, which has not been compacted yet (signoff/pending). The pictures of the three cells are doc/core_layout.png, doc/shaper_layout.png and doc/buffer_layout.png.
 

@@ -1,6 +1,6 @@
 # Crossings of the ranges
 
-Written by tools/crossings.py (`make crossings`) on 2026-12-23, from the commit 2026-12-23 6cdb5ef with uncommitted changes (before the vref pseudo-resistor was shortened), with the drawn core extracted and the other blocks from their schematics. Each bench ran once at every crossing below; every line that signoff printed for a run or a row is kept, failures too.
+Written by tools/crossings.py (`make crossings`) on 2026-12-23, from the commit 2026-12-23 1404267 with uncommitted changes to benches/powerup.sp and README.md only, which this run does not use, with the drawn core extracted and the other blocks from their schematics. Each bench ran once at every crossing below; every line that signoff printed for a run or a row is kept, failures too.
 
 | crossing | process | supply | temperature | passives | case |
 |---|---|---|---|---|---|
@@ -13,58 +13,58 @@ Written by tools/crossings.py (`make crossings`) on 2026-12-23, from the commit 
 
 ## startup: bias cell
 
-signoff sim exited with 0.
+signoff sim exited with 1.
 
 ```
-startup ss_cold_high ramp=1u: settle_unit_n_us=1.578, settle_unit_p_us=1.565, settle_vref_us=76.043, settle_vgf_us=62.381, settle_us=76.043
-startup ss_cold_high ramp=1m: settle_unit_n_us=0, settle_unit_p_us=0, settle_vref_us=0, settle_vgf_us=47.454, settle_us=47.454
-startup ff_hot_low ramp=1u: settle_unit_n_us=1.5396, settle_unit_p_us=1.5212, settle_vref_us=52.892, settle_vgf_us=42.447, settle_us=52.892
-startup ff_hot_low ramp=1m: settle_unit_n_us=0, settle_unit_p_us=0, settle_vref_us=0, settle_vgf_us=24.291, settle_us=24.291
-startup ff_cold_low ramp=1u: settle_unit_n_us=0.82383, settle_unit_p_us=0.80468, settle_vref_us=57.758, settle_vgf_us=43.642, settle_us=57.758
-startup ff_cold_low ramp=1m: settle_unit_n_us=0, settle_unit_p_us=0, settle_vref_us=0, settle_vgf_us=28.113, settle_us=28.113
-startup ss_hot_fastrc ramp=1u: settle_unit_n_us=1.7068, settle_unit_p_us=1.6929, settle_vref_us=53.311, settle_vgf_us=41.847, settle_us=53.311
-startup ss_hot_fastrc ramp=1m: settle_unit_n_us=0, settle_unit_p_us=0, settle_vref_us=0, settle_vgf_us=23.048, settle_us=23.048
-startup ss_cold_fastrc ramp=1u: settle_unit_n_us=0.77241, settle_unit_p_us=0.68717, settle_vref_us=58.598, settle_vgf_us=43.532, settle_us=58.598
-startup ss_cold_fastrc ramp=1m: settle_unit_n_us=0, settle_unit_p_us=0, settle_vref_us=0, settle_vgf_us=26.944, settle_us=26.944
-startup ff_hot_slowrc ramp=1u: settle_unit_n_us=0.75714, settle_unit_p_us=0.72981, settle_vref_us=74.253, settle_vgf_us=62.128, settle_us=74.253
-startup ff_hot_slowrc ramp=1m: settle_unit_n_us=0, settle_unit_p_us=0, settle_vref_us=0, settle_vgf_us=46.509, settle_us=46.509
+startup ss_cold_high ramp=1u: settle_unit_n_us=16.094, settle_unit_p_us=14.346, settle_vref_us=93.874, settle_vgf_us=82.197, settle_us=93.874
+startup ss_cold_high ramp=1m: settle_unit_n_us=0, settle_unit_p_us=0, settle_vref_us=0, settle_vgf_us=49.712, settle_us=49.712
+startup ff_hot_low ramp=1u: settle_unit_n_us=13.998, settle_unit_p_us=12.389, settle_vref_us=58.543, settle_vgf_us=49.145, settle_us=58.543
+startup ff_hot_low ramp=1m: settle_unit_n_us=0, settle_unit_p_us=0, settle_vref_us=0, settle_vgf_us=25.799, settle_us=25.799
+startup ff_cold_low ramp=1u: the post of bench startup exited with 1: supply startup: run.log: the operating point failed and fell back to a transient; see build/signoff/telcharge.sim.startup/spec/startup/ff_cold_low_ramp_1u/post.log
+startup ff_cold_low ramp=1m: the post of bench startup exited with 1: supply startup: run.log: the operating point failed and fell back to a transient; see build/signoff/telcharge.sim.startup/spec/startup/ff_cold_low_ramp_1m/post.log
+startup ss_hot_fastrc ramp=1u: settle_unit_n_us=14.013, settle_unit_p_us=12.481, settle_vref_us=60.509, settle_vgf_us=50.816, settle_us=60.509
+startup ss_hot_fastrc ramp=1m: settle_unit_n_us=0, settle_unit_p_us=0, settle_vref_us=0, settle_vgf_us=24.628, settle_us=24.628
+startup ss_cold_fastrc ramp=1u: settle_unit_n_us=14.637, settle_unit_p_us=13.103, settle_vref_us=64.647, settle_vgf_us=56.889, settle_us=64.647
+startup ss_cold_fastrc ramp=1m: settle_unit_n_us=0, settle_unit_p_us=0, settle_vref_us=0, settle_vgf_us=28.411, settle_us=28.411
+startup ff_hot_slowrc ramp=1u: settle_unit_n_us=15.674, settle_unit_p_us=13.886, settle_vref_us=83.725, settle_vgf_us=70.442, settle_us=83.725
+startup ff_hot_slowrc ramp=1m: settle_unit_n_us=0, settle_unit_p_us=0, settle_vref_us=0, settle_vgf_us=48.686, settle_us=48.686
 startup ss_cold_high ramp=10m: settle_unit_n_us=0, settle_unit_p_us=0, settle_vref_us=0, settle_vgf_us=0, settle_us=0
 startup ss_cold_high ramp=100m: settle_unit_n_us=0, settle_unit_p_us=0, settle_vref_us=0, settle_vgf_us=0, settle_us=0
 startup ff_hot_low ramp=10m: settle_unit_n_us=0, settle_unit_p_us=0, settle_vref_us=0, settle_vgf_us=0, settle_us=0
 startup ff_hot_low ramp=100m: settle_unit_n_us=0, settle_unit_p_us=0, settle_vref_us=0, settle_vgf_us=0, settle_us=0
-startup ff_cold_low ramp=10m: settle_unit_n_us=0, settle_unit_p_us=0, settle_vref_us=0, settle_vgf_us=0, settle_us=0
-startup ff_cold_low ramp=100m: settle_unit_n_us=0, settle_unit_p_us=0, settle_vref_us=0, settle_vgf_us=0, settle_us=0
+startup ff_cold_low ramp=10m: the post of bench startup exited with 1: supply startup: run.log: the operating point failed and fell back to a transient; see build/signoff/telcharge.sim.startup/spec/startup/ff_cold_low_ramp_10m/post.log
+startup ff_cold_low ramp=100m: the post of bench startup exited with 1: supply startup: run.log: the operating point failed and fell back to a transient; see build/signoff/telcharge.sim.startup/spec/startup/ff_cold_low_ramp_100m/post.log
 startup ss_hot_fastrc ramp=10m: settle_unit_n_us=0, settle_unit_p_us=0, settle_vref_us=0, settle_vgf_us=0, settle_us=0
 startup ss_hot_fastrc ramp=100m: settle_unit_n_us=0, settle_unit_p_us=0, settle_vref_us=0, settle_vgf_us=0, settle_us=0
 startup ss_cold_fastrc ramp=10m: settle_unit_n_us=0, settle_unit_p_us=0, settle_vref_us=0, settle_vgf_us=0, settle_us=0
 startup ss_cold_fastrc ramp=100m: settle_unit_n_us=0, settle_unit_p_us=0, settle_vref_us=0, settle_vgf_us=0, settle_us=0
 startup ff_hot_slowrc ramp=10m: settle_unit_n_us=0, settle_unit_p_us=0, settle_vref_us=0, settle_vgf_us=0, settle_us=0
 startup ff_hot_slowrc ramp=100m: settle_unit_n_us=0, settle_unit_p_us=0, settle_vref_us=0, settle_vgf_us=0, settle_us=0
-row startup, met on the schematic: 76.0425 us (at most 100) at ss_cold_high ramp=1u; 12 values from 23.048 to 76.043
-row startup_slow, met on the schematic: 0 us (at most 100) at ss_cold_high ramp=10m; 12 values from 0 to 0
+row startup, not measured: 2 of 12 runs gave no value: at ff_cold_low ramp=1u, the post of bench startup exited with 1: supply startup: run.log: the operating point failed and fell back to a transient; see build/signoff/telcharge.sim.startup/spec/startup/ff_cold_low_ramp_1u/post.log
+row startup_slow, not measured: 2 of 12 runs gave no value: at ff_cold_low ramp=10m, the post of bench startup exited with 1: supply startup: run.log: the operating point failed and fell back to a transient; see build/signoff/telcharge.sim.startup/spec/startup/ff_cold_low_ramp_10m/post.log
 ```
 
 ## stability: every feedback loop
 
-signoff sim exited with 1.
+signoff sim exited with 0.
 
 ```
-stability ss_cold_high: csa_pm_deg=78.293, pzc_pm_deg=84.027, sk1_pm_deg=89.355, sk2_pm_deg=93.203, sk_pm_deg=89.355
-stability ff_hot_low: csa_pm_deg=75.877, pzc_pm_deg=81.982, sk1_pm_deg=83.298, sk2_pm_deg=86.873, sk_pm_deg=83.298
-stability ff_cold_low: csa_pm_deg=75.487, pzc_pm_deg=81.872, sk1_pm_deg=83.423, sk2_pm_deg=87.013, sk_pm_deg=83.423
-stability ss_hot_fastrc: csa_pm_deg=75.728, pzc_pm_deg=80.882, sk1_pm_deg=82.208, sk2_pm_deg=85.919, sk_pm_deg=82.208
-stability ss_cold_fastrc: csa_pm_deg=75.518, pzc_pm_deg=81.397, sk1_pm_deg=82.385, sk2_pm_deg=86.097, sk_pm_deg=82.385
-stability ff_hot_slowrc: csa_pm_deg=78.506, pzc_pm_deg=84.494, sk1_pm_deg=90.211, sk2_pm_deg=94.162, sk_pm_deg=90.211
-stability ss_cold_high cdet=0 il=0: the post of bench stability exited with 1: measure stability: run.log: the operating point failed and fell back to a transient; see build/signoff/telcharge.sim.stability/spec/stability/ss_cold_high_cdet_0_il_0/post.log
-stability ff_hot_low cdet=0 il=0: csa_pm_deg=76.27, pzc_pm_deg=86.217, sk1_pm_deg=83.291, sk2_pm_deg=86.875, sk_pm_deg=83.291
-stability ff_cold_low cdet=0 il=0: csa_pm_deg=72.048, pzc_pm_deg=85.709, sk1_pm_deg=83.418, sk2_pm_deg=87.017, sk_pm_deg=83.418
-stability ss_hot_fastrc cdet=0 il=0: csa_pm_deg=71.189, pzc_pm_deg=85.413, sk1_pm_deg=82.192, sk2_pm_deg=85.914, sk_pm_deg=82.192
-stability ss_cold_fastrc cdet=0 il=0: csa_pm_deg=69.888, pzc_pm_deg=85.206, sk1_pm_deg=82.378, sk2_pm_deg=86.102, sk_pm_deg=82.378
-stability ff_hot_slowrc cdet=0 il=0: csa_pm_deg=73.249, pzc_pm_deg=86.446, sk1_pm_deg=90.213, sk2_pm_deg=94.17, sk_pm_deg=90.213
-row csa_phase_margin, met on the schematic: 75.487 deg (at least 60) at ff_cold_low; 6 values from 75.487 to 78.506
-row pzc_phase_margin, met on the schematic: 80.8819 deg (at least 60) at ss_hot_fastrc; 6 values from 80.882 to 84.494
-row sk_phase_margin, met on the schematic: 82.2083 deg (at least 60) at ss_hot_fastrc; 6 values from 82.208 to 90.211
-row csa_phase_margin_unbonded, not measured: 1 of 6 runs gave no value: at ss_cold_high cdet=0 il=0, the post of bench stability exited with 1: measure stability: run.log: the operating point failed and fell back to a transient; see build/signoff/telcharge.sim.stability/spec/stability/ss_cold_high_cdet_0_il_0/post.log
+stability ss_cold_high: csa_pm_deg=86.188, pzc_pm_deg=87.635, sk1_pm_deg=86.887, sk2_pm_deg=90.924, sk_pm_deg=86.887
+stability ff_hot_low: csa_pm_deg=87.232, pzc_pm_deg=88.386, sk1_pm_deg=80.416, sk2_pm_deg=84.191, sk_pm_deg=80.416
+stability ff_cold_low: csa_pm_deg=86.993, pzc_pm_deg=88.303, sk1_pm_deg=80.599, sk2_pm_deg=84.397, sk_pm_deg=80.599
+stability ss_hot_fastrc: csa_pm_deg=87.483, pzc_pm_deg=87.706, sk1_pm_deg=79.152, sk2_pm_deg=83.1, sk_pm_deg=79.152
+stability ss_cold_fastrc: csa_pm_deg=87.079, pzc_pm_deg=87.758, sk1_pm_deg=79.409, sk2_pm_deg=83.369, sk_pm_deg=79.409
+stability ff_hot_slowrc: csa_pm_deg=86.142, pzc_pm_deg=88.188, sk1_pm_deg=87.706, sk2_pm_deg=91.839, sk_pm_deg=87.706
+stability ss_cold_high cdet=0 il=0: csa_pm_deg=70.852, pzc_pm_deg=85.711, sk1_pm_deg=86.896, sk2_pm_deg=90.936, sk_pm_deg=86.896
+stability ff_hot_low cdet=0 il=0: csa_pm_deg=75.51, pzc_pm_deg=86.096, sk1_pm_deg=80.458, sk2_pm_deg=84.243, sk_pm_deg=80.458
+stability ff_cold_low cdet=0 il=0: csa_pm_deg=73.665, pzc_pm_deg=85.78, sk1_pm_deg=80.598, sk2_pm_deg=84.405, sk_pm_deg=80.598
+stability ss_hot_fastrc cdet=0 il=0: csa_pm_deg=72.373, pzc_pm_deg=85.48, sk1_pm_deg=79.134, sk2_pm_deg=83.093, sk_pm_deg=79.134
+stability ss_cold_fastrc cdet=0 il=0: csa_pm_deg=71.65, pzc_pm_deg=85.305, sk1_pm_deg=79.404, sk2_pm_deg=83.373, sk_pm_deg=79.404
+stability ff_hot_slowrc cdet=0 il=0: csa_pm_deg=73.645, pzc_pm_deg=86.379, sk1_pm_deg=87.712, sk2_pm_deg=91.848, sk_pm_deg=87.712
+row csa_phase_margin, met on the schematic: 86.1418 deg (at least 60) at ff_hot_slowrc; 6 values from 86.142 to 87.483
+row pzc_phase_margin, met on the schematic: 87.6347 deg (at least 60) at ss_cold_high; 6 values from 87.635 to 88.386
+row sk_phase_margin, met on the schematic: 79.1521 deg (at least 60) at ss_hot_fastrc; 6 values from 79.152 to 87.706
+row csa_phase_margin_unbonded, met on the schematic: 70.8523 deg (at least 60) at ss_cold_high cdet=0 il=0; 6 values from 70.852 to 75.51
 ```
 
 ## pulse: gain and peaking through every block
@@ -72,21 +72,21 @@ row csa_phase_margin_unbonded, not measured: 1 of 6 runs gave no value: at ss_co
 signoff sim exited with 0.
 
 ```
-pulse ss_cold_high: qref=-1.1568e-14, gain_mv_fc=89.551, peaking_us=2.3174, charge_fc=3.529, electrons=22026, csa_rise_ns=127.51, follower_gain=0.82784
-pulse ff_hot_low: qref=-9.4889e-15, gain_mv_fc=108.85, peaking_us=1.5929, charge_fc=2.8945, electrons=18066, csa_rise_ns=103.76, follower_gain=0.83064
-pulse ff_cold_low: qref=-9.4864e-15, gain_mv_fc=109.48, peaking_us=1.5778, charge_fc=2.8938, electrons=18062, csa_rise_ns=105.25, follower_gain=0.83276
-pulse ss_hot_fastrc: qref=-9.4889e-15, gain_mv_fc=108.69, peaking_us=1.5983, charge_fc=2.8946, electrons=18066, csa_rise_ns=106.87, follower_gain=0.82527
-pulse ss_cold_fastrc: qref=-9.4864e-15, gain_mv_fc=109.29, peaking_us=1.583, charge_fc=2.8938, electrons=18062, csa_rise_ns=108.33, follower_gain=0.82748
-pulse ff_hot_slowrc: qref=-1.1571e-14, gain_mv_fc=89.318, peaking_us=2.3323, charge_fc=3.5299, electrons=22032, csa_rise_ns=122.57, follower_gain=0.83073
-pulse ss_cold_high il=1n: qref=-1.1625e-14, gain_mv_fc=90.756, peaking_us=2.3407, charge_fc=3.5464, electrons=22135, csa_rise_ns=125.32, follower_gain=0.8203
-pulse ff_hot_low il=1n: qref=-9.4889e-15, gain_mv_fc=110.08, peaking_us=1.6091, charge_fc=2.8946, electrons=18066, csa_rise_ns=103.17, follower_gain=0.82393
-pulse ff_cold_low il=1n: qref=-9.4864e-15, gain_mv_fc=111.36, peaking_us=1.5976, charge_fc=2.8938, electrons=18062, csa_rise_ns=104.92, follower_gain=0.82625
-pulse ss_hot_fastrc il=1n: qref=-9.4889e-15, gain_mv_fc=109.96, peaking_us=1.6127, charge_fc=2.8946, electrons=18067, csa_rise_ns=105.91, follower_gain=0.81933
-pulse ss_cold_fastrc il=1n: qref=-9.4864e-15, gain_mv_fc=111.19, peaking_us=1.6018, charge_fc=2.8939, electrons=18062, csa_rise_ns=107.61, follower_gain=0.82168
-pulse ff_hot_slowrc il=1n: qref=-1.1571e-14, gain_mv_fc=90.407, peaking_us=2.3516, charge_fc=3.53, electrons=22032, csa_rise_ns=121.62, follower_gain=0.82197
-row gain, met on the schematic: 89.3178 mV/fC (at least 80, at most 120) at ff_hot_slowrc; 6 values from 89.318 to 109.48
-row peaking, met on the schematic: 1.57779 us (at least 1.5, at most 2.5) at ff_cold_low; 6 values from 1.5778 to 2.3323
-row gain_1na, met on the schematic: 111.355 mV/fC (at least 80, at most 120) at ff_cold_low il=1n; 6 values from 90.407 to 111.36
+pulse ss_cold_high: qref=-1.1568e-14, gain_mv_fc=89.205, peaking_us=2.3593, charge_fc=3.5284, electrons=22023, csa_rise_ns=139.88, follower_gain=0.82993
+pulse ff_hot_low: qref=-9.4889e-15, gain_mv_fc=108.25, peaking_us=1.6355, charge_fc=2.8941, electrons=18064, csa_rise_ns=117.35, follower_gain=0.83246
+pulse ff_cold_low: qref=-9.4864e-15, gain_mv_fc=108.99, peaking_us=1.6198, charge_fc=2.8934, electrons=18059, csa_rise_ns=118.57, follower_gain=0.83532
+pulse ss_hot_fastrc: qref=-9.4889e-15, gain_mv_fc=107.81, peaking_us=1.6434, charge_fc=2.8941, electrons=18064, csa_rise_ns=120.32, follower_gain=0.82682
+pulse ss_cold_fastrc: qref=-9.4864e-15, gain_mv_fc=108.52, peaking_us=1.6272, charge_fc=2.8934, electrons=18059, csa_rise_ns=120.61, follower_gain=0.82955
+pulse ff_hot_slowrc: qref=-1.1571e-14, gain_mv_fc=89.002, peaking_us=2.3739, charge_fc=3.5294, electrons=22029, csa_rise_ns=136.16, follower_gain=0.83246
+pulse ss_cold_high il=1n: qref=-1.1517e-14, gain_mv_fc=91.362, peaking_us=2.3713, charge_fc=3.5129, electrons=21926, csa_rise_ns=130.89, follower_gain=0.82278
+pulse ff_hot_low il=1n: qref=-9.4889e-15, gain_mv_fc=109.9, peaking_us=1.6478, charge_fc=2.8942, electrons=18064, csa_rise_ns=110.81, follower_gain=0.82598
+pulse ff_cold_low il=1n: qref=-9.4449e-15, gain_mv_fc=111.77, peaking_us=1.6339, charge_fc=2.8808, electrons=17981, csa_rise_ns=109.98, follower_gain=0.82917
+pulse ss_hot_fastrc il=1n: qref=-9.4473e-15, gain_mv_fc=110.03, peaking_us=1.6536, charge_fc=2.8815, electrons=17985, csa_rise_ns=112.42, follower_gain=0.82101
+pulse ss_cold_fastrc il=1n: qref=-9.4449e-15, gain_mv_fc=111.28, peaking_us=1.6405, charge_fc=2.8808, electrons=17980, csa_rise_ns=112.69, follower_gain=0.824
+pulse ff_hot_slowrc il=1n: qref=-1.1571e-14, gain_mv_fc=90.268, peaking_us=2.3824, charge_fc=3.5295, electrons=22029, csa_rise_ns=128.07, follower_gain=0.82405
+row gain, met on the schematic: 89.002 mV/fC (at least 80, at most 120) at ff_hot_slowrc; 6 values from 89.002 to 108.99
+row peaking, met on the schematic: 1.61975 us (at least 1.5, at most 2.5) at ff_cold_low; 6 values from 1.6198 to 2.3739
+row gain_1na, met on the schematic: 111.765 mV/fC (at least 80, at most 120) at ff_cold_low il=1n; 6 values from 90.268 to 111.77
 ```
 
 ## channel: whole channel, four events at 1 nA
@@ -94,12 +94,12 @@ row gain_1na, met on the schematic: 111.355 mV/fC (at least 80, at most 120) at 
 signoff sim exited with 0.
 
 ```
-channel ss_cold_high: qref=-1.1544e-14, events_ok=4, err_1_pct=-0.020057, peaking_1_us=2.3338, err_2_pct=0.60348, peaking_2_us=2.3479, err_3_pct=-0.056828, peaking_3_us=2.3367, err_4_pct=0, peaking_4_us=2.3429
-channel ff_hot_low: qref=-9.5e-15, events_ok=4, err_1_pct=0.0072208, peaking_1_us=1.6054, err_2_pct=-0.030643, peaking_2_us=1.6199, err_3_pct=0.012779, peaking_3_us=1.6081, err_4_pct=0, peaking_4_us=1.6121
-channel ff_cold_low: qref=-9.5502e-15, events_ok=4, err_1_pct=-0.0087806, peaking_1_us=1.5924, err_2_pct=0.34981, peaking_2_us=1.6092, err_3_pct=-0.028849, peaking_3_us=1.595, err_4_pct=0, peaking_4_us=1.6008
-channel ss_hot_fastrc: qref=-9.4837e-15, events_ok=4, err_1_pct=0.0039101, peaking_1_us=1.6099, err_2_pct=-0.11728, peaking_2_us=1.6256, err_3_pct=0.010273, peaking_3_us=1.6115, err_4_pct=0, peaking_4_us=1.6162
-channel ss_cold_fastrc: qref=-9.4974e-15, events_ok=4, err_1_pct=-0.0071414, peaking_1_us=1.5961, err_2_pct=0.22978, peaking_2_us=1.6166, err_3_pct=-0.018536, peaking_3_us=1.5987, err_4_pct=0, peaking_4_us=1.6052
-channel ff_hot_slowrc: qref=-1.1547e-14, events_ok=4, err_1_pct=-0.0013977, peaking_1_us=2.3466, err_2_pct=0.20607, peaking_2_us=2.3576, err_3_pct=-0.0056059, peaking_3_us=2.3489, err_4_pct=0, peaking_4_us=2.3537
+channel ss_cold_high: qref=-1.1544e-14, events_ok=4, err_1_pct=-0.021197, peaking_1_us=2.3717, err_2_pct=0.41332, peaking_2_us=2.3703, err_3_pct=-0.059397, peaking_3_us=2.3727, err_4_pct=0, peaking_4_us=2.3739
+channel ff_hot_low: qref=-9.4837e-15, events_ok=4, err_1_pct=0.0028852, peaking_1_us=1.6459, err_2_pct=0.10499, peaking_2_us=1.6542, err_3_pct=-0.0024724, peaking_3_us=1.648, err_4_pct=0, peaking_4_us=1.651
+channel ff_cold_low: qref=-9.4349e-15, events_ok=4, err_1_pct=-0.012687, peaking_1_us=1.6313, err_2_pct=0.45458, peaking_2_us=1.639, err_3_pct=-0.046253, peaking_3_us=1.6341, err_4_pct=0, peaking_4_us=1.6372
+channel ss_hot_fastrc: qref=-9.2996e-15, events_ok=4, err_1_pct=-0.0037528, peaking_1_us=1.6534, err_2_pct=0.029877, peaking_2_us=1.6626, err_3_pct=-0.010323, peaking_3_us=1.6542, err_4_pct=0, peaking_4_us=1.6571
+channel ss_cold_fastrc: qref=-9.4788e-15, events_ok=4, err_1_pct=-0.016088, peaking_1_us=1.639, err_2_pct=0.35718, peaking_2_us=1.6502, err_3_pct=-0.044639, peaking_3_us=1.6406, err_4_pct=0, peaking_4_us=1.6442
+channel ff_hot_slowrc: qref=-1.1547e-14, events_ok=4, err_1_pct=-0.0029418, peaking_1_us=2.3832, err_2_pct=0.036571, peaking_2_us=2.381, err_3_pct=-0.0090667, peaking_3_us=2.3838, err_4_pct=0, peaking_4_us=2.3845
 row function_typical, met on the schematic: 4 events (at least 4) at ss_cold_high; 6 values from 4 to 4
 row function, met on the schematic: 4 events (at least 4) at ss_cold_high; 6 values from 4 to 4
 ```
@@ -109,12 +109,12 @@ row function, met on the schematic: 4 events (at least 4) at ss_cold_high; 6 val
 signoff sim exited with 0.
 
 ```
-noise ss_cold_high: onoise_total=0.0011182, qref=-1.1568e-14, enc_e=77.933, gain_mv_fc=89.551, share_pair_e=61.148, share_reset_detector_e=35.15, share_csa_other_e=30.288, share_pole_zero_e=8.1448, share_shaper_buffer_e=7.4892, share_bias_e=7.6937, share_other_e=0.042793
-noise ff_hot_low: onoise_total=0.0015308, qref=-9.4889e-15, enc_e=87.774, gain_mv_fc=108.85, share_pair_e=73.166, share_reset_detector_e=28.906, share_csa_other_e=36.311, share_pole_zero_e=7.921, share_shaper_buffer_e=7.366, share_bias_e=8.9442, share_other_e=0.047617
-noise ff_cold_low: onoise_total=0.0013922, qref=-9.4864e-15, enc_e=79.369, gain_mv_fc=109.48, share_pair_e=65.314, share_reset_detector_e=28.726, share_csa_other_e=32.462, share_pole_zero_e=6.9741, share_shaper_buffer_e=6.5075, share_bias_e=7.9796, share_other_e=0.042751
-noise ss_hot_fastrc: onoise_total=0.0015634, qref=-9.4889e-15, enc_e=89.778, gain_mv_fc=108.69, share_pair_e=75.345, share_reset_detector_e=28.898, share_csa_other_e=36.615, share_pole_zero_e=8.1873, share_shaper_buffer_e=7.3778, share_bias_e=9.2707, share_other_e=0.047781
-noise ss_cold_fastrc: onoise_total=0.0014162, qref=-9.4864e-15, enc_e=80.877, gain_mv_fc=109.29, share_pair_e=67.021, share_reset_detector_e=28.638, share_csa_other_e=32.666, share_pole_zero_e=7.1808, share_shaper_buffer_e=6.5236, share_bias_e=8.244, share_other_e=0.042678
-noise ff_hot_slowrc: onoise_total=0.0012016, qref=-1.1571e-14, enc_e=83.968, gain_mv_fc=89.318, share_pair_e=66.589, share_reset_detector_e=35.44, share_csa_other_e=33.752, share_pole_zero_e=8.9712, share_shaper_buffer_e=8.4485, share_bias_e=8.3334, share_other_e=0.047622
-row enc, met on the schematic: 89.7776 e- rms (at most 150) at ss_hot_fastrc; 6 values from 77.933 to 89.778
-row enc_stretch, met on the schematic: 89.7776 e- rms (at most 100) at ss_hot_fastrc; 6 values from 77.933 to 89.778
+noise ss_cold_high: onoise_total=0.0011065, qref=-1.1568e-14, enc_e=77.416, gain_mv_fc=89.205, share_pair_e=60.274, share_reset_detector_e=24.74, share_csa_other_e=39.184, share_pole_zero_e=11.315, share_shaper_buffer_e=7.46, share_bias_e=5.4048, share_other_e=0.043315
+noise ff_hot_low: onoise_total=0.0014993, qref=-9.4889e-15, enc_e=86.447, gain_mv_fc=108.25, share_pair_e=71.632, share_reset_detector_e=20.371, share_csa_other_e=41.309, share_pole_zero_e=11.575, share_shaper_buffer_e=7.3403, share_bias_e=5.7085, share_other_e=0.047833
+noise ff_cold_low: onoise_total=0.0013639, qref=-9.4864e-15, enc_e=78.106, gain_mv_fc=108.99, share_pair_e=63.911, share_reset_detector_e=20.24, share_csa_other_e=38.004, share_pole_zero_e=10.226, share_shaper_buffer_e=6.4847, share_bias_e=3.9226, share_other_e=0.042881
+noise ss_hot_fastrc: onoise_total=0.0015216, qref=-9.4889e-15, enc_e=88.095, gain_mv_fc=107.81, share_pair_e=73.444, share_reset_detector_e=20.348, share_csa_other_e=41.408, share_pole_zero_e=11.758, share_shaper_buffer_e=7.3697, share_bias_e=6.7375, share_other_e=0.047722
+noise ss_cold_fastrc: onoise_total=0.001385, qref=-9.4864e-15, enc_e=79.657, gain_mv_fc=108.52, share_pair_e=65.612, share_reset_detector_e=20.209, share_csa_other_e=38.151, share_pole_zero_e=10.387, share_shaper_buffer_e=6.5165, share_bias_e=5.0979, share_other_e=0.042785
+noise ff_hot_slowrc: onoise_total=0.001189, qref=-1.1571e-14, enc_e=83.383, gain_mv_fc=89.002, share_pair_e=65.6, share_reset_detector_e=24.925, share_csa_other_e=41.973, share_pole_zero_e=12.578, share_shaper_buffer_e=8.4009, share_bias_e=6.1308, share_other_e=0.048249
+row enc, met on the schematic: 88.0946 e- rms (at most 150) at ss_hot_fastrc; 6 values from 77.416 to 88.095
+row enc_stretch, met on the schematic: 88.0946 e- rms (at most 100) at ss_hot_fastrc; 6 values from 77.416 to 88.095
 ```

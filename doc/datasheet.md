@@ -6,7 +6,7 @@ telcharge converts the charge of one CdTe or CdZnTe pixel into a shaped voltage 
 
 A charge-sensitive amplifier with a continuous subthreshold reset is followed by a fully compensated pole-zero stage, a fourth-order Sallen-Key shaper with four peaking-time codes and a source follower. The CSA and the pole-zero stage form one drawn core cell. The other blocks are hand-written SPICE on the kit's devices, and the bias and filter blocks are shared by an array.
 
-Unless a figure names another run, it comes from `signoff run signoff/telcharge.toml` on commit cc839b9 of 2026-12-23 (SIGNOFF PASS), with the core extracted from its layout and the other blocks from their schematics. Section 10 gives the drawn core's own figures from `signoff run signoff/core.toml` on commit cae0a67 of 2026-12-23; the core has not changed since. Figures marked model come from the ENC model of section 7.2, which the same run fits at each corner.
+Unless a figure names another run, it comes from the sign-off of signoff/telcharge.toml in `bash .ci/run` on commit 3df8771 of 2026-12-23, with the core, shaper and buffer extracted from their layouts and the bias and filter blocks from their schematics. Section 10 gives the drawn core's own figures from `signoff run signoff/core.toml` on commit cae0a67 of 2026-12-23; the core has not changed since. Figures marked model come from the ENC model of section 7.2, which the same run fits at each corner.
 
 ## 2. Pins
 
@@ -38,34 +38,34 @@ Every figure is specified at 3 pF. The ENC model covers 0 to 10 pF (section 7.2)
 
 ## 4. Electrical characteristics
 
-The table gives every row of the specification and the project's own rows at 2 us peaking, 3 pF and 50 pA unless the row says otherwise, at the four corners. The source is the extracted core with the other blocks from their schematics, except where it says model.
+The table gives every row of the specification and the project's own rows at 2 us peaking, 3 pF and 50 pA unless the row says otherwise, at the four corners. The source is the extracted core, shaper and buffer with the bias and filter blocks from their schematics, except where it says model. The figures come from the sign-off of signoff/telcharge.toml in `bash .ci/run` on commit 3df8771 of 2026-12-23; the model's own fitted figures below the ENC rows are from commit cc839b9.
 
 | figure | limit | tt | ss_cold | ss_hot | ff_hot | unit |
 |---|---|---|---|---|---|---|
-| ENC | at most 150 | 81.4 | 78.1 | 86.0 | 87.5 | e- rms |
+| ENC | at most 150 | 80.5 | 77.4 | 85.2 | 86.2 | e- rms |
 | ENC, model | | 82.5 | 78.9 | 87.0 | 89.2 | e- rms |
-| model error against .noise | at most 10 | 3.8 | 5.0 | 6.1 | 3.0 | % |
-| charge gain | 80 to 120 | 98.6 | 89.7 | 89.1 | 109.1 | mV/fC |
-| charge gain at 1 nA | 80 to 120 | 100.5 | 91.2 | 90.2 | 110.5 | mV/fC |
-| peaking time | 1.5 to 2.5 | 1.93 | 2.32 | 2.34 | 1.59 | us |
-| INL, 0 to 40000 e-, 50 pA | at most 1 | 0.08 | 0.02 | 0.12 | 0.11 | % of full scale |
-| INL, 0 to 40000 e-, 1 nA | at most 1 | 0.13 | 0.16 | 0.01 | 0.02 | % of full scale |
-| undershoot after 40000 e-, 50 pA to 1 nA | at most 2 | 0.0001 | 0.0002 | 0.0001 | 0.0001 | % of peak |
-| undershoot, 20 mismatch samples, 200 pA and 1 nA | at most 2 | 0.11 | | | | % of peak |
+| model error against .noise | at most 10 | 3.7 | 4.8 | 6.0 | 2.8 | % |
+| charge gain | 80 to 120 | 98.0 | 89.2 | 88.6 | 108.3 | mV/fC |
+| charge gain at 1 nA | 80 to 120 | 99.1 | 90.5 | 89.8 | 110.1 | mV/fC |
+| peaking time | 1.5 to 2.5 | 1.98 | 2.36 | 2.38 | 1.64 | us |
+| INL, 0 to 40000 e-, 50 pA | at most 1 | 0.05 | 0.02 | 0.08 | 0.07 | % of full scale |
+| INL, 0 to 40000 e-, 1 nA | at most 1 | 0.12 | 0.11 | 0.02 | 0.06 | % of full scale |
+| undershoot after 40000 e-, 50 pA to 1 nA | at most 2 | 0.0001 | 0.0002 | 0.0001 | 0.011 | % of peak |
+| undershoot, 20 mismatch samples, 200 pA and 1 nA | at most 2 | 0.32 | | | | % of peak |
 | power | at most 3 | 1.65 | | | | mW |
 | four events at 1 nA within 2 % of the line through 20000 e- | 4 | 4 | 4 | 4 | 4 | events |
-| peaking time, 1 us code | 0.75 to 1.25 | 1.12 | | | | us |
-| peaking time, 6 us code | 4.5 to 7.5 | 6.01 | | | | us |
-| CSA phase margin | at least 60 | 77.3 | 78.2 | 78.5 | 76.0 | deg |
-| CSA phase margin, unbonded pixel | at least 60 | 70.3 | 68.6 | 68.9 | 73.8 | deg |
-| pole-zero amplifier phase margin | at least 60 | 83.2 | 83.8 | 83.8 | 81.9 | deg |
-| Sallen-Key op-amp phase margin, worse of two | at least 60 | 86.2 | 88.5 | 88.5 | 82.3 | deg |
-| bias start-up, 1 us ramp | at most 100 | 60.6 | 73.7 | 70.4 | 48.9 | us |
-| bias start-up, 1 ms ramp | at most 100 | 36.2 | 43.6 | 40.1 | 28.7 | us |
+| peaking time, 1 us code | 0.75 to 1.25 | 1.16 | | | | us |
+| peaking time, 6 us code | 4.5 to 7.5 | 6.08 | | | | us |
+| CSA phase margin | at least 60 | 86.6 | 86.2 | 86.3 | 87.3 | deg |
+| CSA phase margin, unbonded pixel | at least 60 | 72.4 | 70.6 | 71.2 | 75.9 | deg |
+| pole-zero amplifier phase margin | at least 60 | 88.0 | 87.6 | 87.7 | 88.4 | deg |
+| Sallen-Key op-amp phase margin, worse of two | at least 60 | 84.1 | 86.7 | 86.5 | 80.0 | deg |
+| bias start-up, 1 us ramp | at most 100 | 73.3 | 96.1 | 88.2 | 57.1 | us |
+| bias start-up, 1 ms ramp | at most 100 | 37.9 | 45.7 | 42.4 | 30.1 | us |
 | bias start-up, 10 ms and 100 ms ramps | at most 100 | 0 | 0 | 0 | 0 | us |
-| power-up from 0 V, output settling, 1 us ramp | at most 1000 | 418 | 620 | 501 | 381 | us |
-| gain 2 ms after power-up, 1 us and 10 ms ramps | 80 to 120 | 98.5, 99.7 | 90.0, 91.4 | 89.5, 90.8 | 109.3, 110.3 | mV/fC |
-| idle output against supply | at most 2 | 0.69 | | | | e- per mV |
+| power-up from 0 V, output settling, 1 us ramp | at most 1000 | 594 | 636 | 626 | 546 | us |
+| gain 2 ms after power-up, 1 us and 10 ms ramps | 80 to 120 | 97.9, 98.0 | 89.3, 89.4 | 88.7, 88.8 | 107.8, 108.0 | mV/fC |
+| idle output against supply | at most 2 | 0.70 | | | | e- per mV |
 | input's own capacitance, model | | 0.70 | 0.69 | 0.69 | 0.73 | pF |
 | white series noise, model | | 3.71 | 3.71 | 4.16 | 3.79 | nV/rtHz |
 | parallel noise, model | | 2.00 | 1.99 | 2.00 | 2.01 | x 2qI |
@@ -115,8 +115,8 @@ The table gives the start-up and power-up figures at tt and the worst corner. St
 
 | ramp | start-up, tt | start-up, worst | power-up settling, tt | power-up settling, worst |
 |---|---|---|---|---|
-| 1 us | 60.6 us | 73.7 us (ss_cold) | 418 us | 620 us (ss_cold) |
-| 1 ms | 36.2 us | 43.6 us (ss_cold) | | |
+| 1 us | 73.3 us | 96.1 us (ss_cold) | 594 us | 636 us (ss_cold) |
+| 1 ms | 37.9 us | 45.7 us (ss_cold) | | |
 | 10 ms | 0 | 0 | 0 | 0 |
 | 100 ms | 0 | 0 | | |
 
@@ -148,7 +148,7 @@ An imaging chip puts sixteen pixels on one bias cell and one filter block, so th
 | vref drop with sixteen pixels, 50 pA and 1 nA | at most 1 | 0.00003 | 0.00007 | 0.00004 | 0.00005 | mV |
 | vrefpz drop with sixteen pixels, 50 pA and 1 nA | at most 1 | 0.046 | 0.059 | 0.028 | 0.033 | mV |
 | idle output shift from both drops | at most 2 | 0.065 | 0.083 | 0.040 | 0.047 | mV |
-| vgf buffer phase margin, sixteen pixels | at least 60 | VGF_TT | VGF_SC | VGF_SH | VGF_FH | deg |
+| vgf buffer phase margin, sixteen pixels | at least 60 | 77.1 | no value | 78.7 | 78.1 | deg |
 | output against ripple on vdd, 1 kHz to 1 MHz | at most 0.1, missed | 0.175 | 0.180 | 0.190 | 0.180 | V/V |
 
 The drops come from the current that one pixel draws from each line through zero-volt sources (less than 1e-17 A at every corner), sixteen times over, through each pseudo-resistor's current-voltage curve measured on the bias cell, because an operating point resolves a gigaohm node only to its current tolerance times a gigaohm. The sixteen-pixel transient at tt (`make array-transient`, doc/array_transient.md) puts 40000 e- into one pixel and moves the worst of the other fifteen by 0.051 % (20 e-).
