@@ -318,4 +318,7 @@ sign-off of signoff/telcharge.toml in ``bash .ci/run`` on commit 3df8771 of 2026
      - minor
      - The power-up bench steps up to 1 us and the undershoot bench up to
        100 ns, with the same figures.
-     - the CPU time that ``bash .ci/run`` prints.
+     - the CPU time that ``bash .ci/run`` prints: 321.7 CPU-minutes and
+       76.3 minutes on commit 3df8771, with other runs on the same machine
+       and a 30-minute time-out of the vgf buffer bench at ss_cold, so the
+       aim is not shown met.
