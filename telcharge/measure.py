@@ -418,11 +418,12 @@ def bench_channel(folder, arguments):
 #   set wr_vecnames
 #   wrdata loop_csa.txt vx ip
 #   .endc
-def read_loop(path):
-    """Frequency and the complex loop gain T from one probe file."""
+def read_sweep(path, signals):
+    """Frequency and each named complex vector of an ac wrdata file, whose
+    header repeats each name over its real and imaginary columns."""
     names, data = read_table(path, "frequency")
     vectors = {}
-    for name in ("vx", "ip"):
+    for name in signals:
         columns = [i for i, column in enumerate(names) if column == name]
         if len(columns) != 2 or columns[1] != columns[0] + 1:
             raise MeasureError(f"{path}: {name} must be one complex vector (two columns)")
@@ -430,6 +431,12 @@ def read_loop(path):
     frequency = data[:, 0]
     if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
         raise MeasureError(f"{path}: frequency must rise and stay positive")
+    return frequency, vectors
+
+
+def read_loop(path):
+    """Frequency and the complex loop gain T from one probe file."""
+    frequency, vectors = read_sweep(path, ("vx", "ip"))
     loop_gain = (vectors["vx"] - vectors["ip"]) / (1 - vectors["vx"] + vectors["ip"])
     if not np.all(np.isfinite(loop_gain)):
         raise MeasureError(f"{path}: loop gain is not finite")

@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from telcharge.measure import MeasureError, read_table, command_line
+from telcharge.measure import MeasureError, command_line, read_sweep
 
 BAND = (1e3, 1e6)
 POINTS_PER_DECADE = 20
@@ -19,17 +19,7 @@ SIGNALS = ("out", "csa", "pz")
 def read_responses(path):
     """Frequency and each signal's complex response to the ripple, divided by
     the ripple on vdd itself."""
-    names, data = read_table(path, "frequency")
-    vectors = {}
-    for name in ("vdd", *SIGNALS):
-        columns = [i for i, column in enumerate(names) if column == name]
-        if len(columns) != 2 or columns[1] != columns[0] + 1:
-            raise MeasureError(f"{path}: {name} must be one complex vector (two columns)")
-        vectors[name] = data[:, columns[0]] + 1j * data[:, columns[1]]
-
-    frequency = data[:, 0]
-    if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
-        raise MeasureError(f"{path}: frequency must rise and stay positive")
+    frequency, vectors = read_sweep(path, ("vdd", *SIGNALS))
     ripple = vectors.pop("vdd")
     if np.any(np.abs(ripple) < 1e-6):
         raise MeasureError(f"{path}: no ac source on vdd")
