@@ -300,7 +300,7 @@ sign-off of signoff/telcharge.toml in ``bash .ci/run`` on commit 3df8771 of 2026
        not 100 kohm.
      - minor
      - Comments and notes give the measured value.
-     - ``make isolation``: 41.2, 54.1, 42.5 and 33.2 kohm at tt, ss_cold,
+     - ``make isolation`` on commit 68c084a: 41.2, 54.1, 42.5 and 33.2 kohm at tt, ss_cold,
        ss_hot and ff_hot.
    * - minor
      - The shaper op-amps' input pairs are drawn in separate rows.

@@ -109,7 +109,7 @@ Each bias line is decoupled to the rail that its devices sit on, so a ripple on 
 
 The CSA output moves about 9 V/V with the input tail's gate-source voltage, so vbpf must follow vdd closely. Its filter's resistors lie over an n-well tied to vdd, and at power-up a PMOS switch ties vbpf to its reference until the bias cell runs, because otherwise the ramp leaves vbpf at vdd and the CSA tails off for several filter time constants.
 
-The isolation PMOS measures 41.2, 54.1, 42.5 and 33.2 kohm at tt, ss_cold, ss_hot and ff_hot at the vgf level (`make isolation`, commit 3df8771).
+The isolation PMOS measures 41.2, 54.1, 42.5 and 33.2 kohm at tt, ss_cold, ss_hot and ff_hot at the vgf level (`make isolation`, commit 68c084a of 2026-12-23).
 
 The table gives the start-up and power-up figures at tt and the worst corner. Start-up is the bias cell's currents, vref and vgf within 2 % of their operating point after the ramp. Power-up is the whole channel from a 0 V supply with no nodeset, the output within 1 % of full scale of its operating point. Section 4 gives the gain of a 20000 e- event 2 ms after the ramp.
 
