@@ -120,3 +120,12 @@ The four-pixel operating point at ss_cold on the extracted cells fell into gmin 
 
 ## 39. vref's array drop was the simulator's tolerance
 The sixteen-pixel operating point read vref 30 mV above its source on the extracted cells and 0.4 to 0.9 mV below it on the schematic core, depending on the starting guess. A gigaohm node resolves only to the current tolerance times its resistance. Read through zero-volt sources in a pixel's taps, each pixel draws less than 1e-17 A from vref and vrefpz at every corner and leakage, so the lines bench now turns sixteen times that current into a drop through each pseudo-resistor's measured current-voltage curve, and the drops come out at a microvolt or less.
+
+## 40. Power-up run stopped on a time step too small
+With the tail-gate bypass in the filter block, the power-up bench with a 1 us ramp stopped at tt with a time step too small near 0.49 ms (node tp1), with step limits of 1 us and of 0.5 us (the latter at ss_cold, near 0.52 ms). A truncation tolerance of 1 instead of ngspice's 7 ran every corner at 1 us steps, with figures within 0.1 % of the 200 ns runs (594.2 against 594.3 us of settling at tt).
+
+## 41. Sixteen-pixel operating point at ss_cold
+After the local vrefpz filters, the vgf capacitor and the tail-gate filter's n-well were merged, the vgf buffer bench's sixteen-pixel operating point at ss_cold failed direct Newton, gmin and source stepping, and ngspice's fallback transient had not finished after 30 minutes in CI. The same bench converged at ss_cold on the tree before the merge (76.7 degrees). rshunt of 1e12 instead of 1e13 and nodesets for every pixel's local vrefpz node, alone and together, failed the same way. The row stands on the pending list with its three tries, and the other corners give 77.1 to 78.7 degrees.
+
+## 42. Bias start-up at the fast, cold, low-supply crossing
+The crossings rerun found that the startup bench's operating point at the final supply fails at ff, 3.0 V, 0 C with best-case passives and falls back to a transient, which the measurement refuses, so the start-up rows have no value there. The previous crossings run solved the same case (57.8 us), so one of the bias cell's new decoupling capacitors or its wrapper level is the likely cause. It is not mended and stands on the pending list.
