@@ -139,10 +139,11 @@ let supply = v(final)
 let t_edge = v(waitend)
 let t_fall = t_edge + 20n
 let stop = t_edge + 30u
-* The lone channel's power-up bench needs reltol 1e-4 and a 200 ns step
-* limit to pass the bias cell's logic edges and the CSA's start-up swing.
-let limit = 200n
-option reltol=1e-4
+* The step control of the lone channel's power-up bench: a 1 us step limit
+* gave there the figures of a 200 ns limit to four digits in a fifth of the
+* time, with a truncation tolerance of 1 and reltol 1e-4.
+let limit = 1u
+option reltol=1e-4 trtol=1
 
 * ---- ramp from zero, then the event -------------------------------------------
 * No uic, so the transient starts from its own operating point at zero supply.
