@@ -3,6 +3,9 @@ startup bench: bias currents, vref and vgf after a supply ramp
 * The configuration's abstol of 10 pA serves the channel's MIM units; the bias
 * cell alone keeps ngspice's default, with which the 100 ms ramp at ss_cold runs.
 .option abstol=1e-12
+* The operating point only gives the final levels; the ramp starts from zero
+* (uic), which no nodeset reaches.
+.include $ROOT/build/nodeset_bias.inc
 
 * ---- supply ramp from zero, final level for the operating point -------------
 Vdd    vdd  0    dc {vdd} pwl(0 0 {ramp} {vdd})

@@ -63,6 +63,7 @@ LEAKAGE = 50e-12
 # follows ln(il). il = 0 takes the 1 pA guess.
 HIGH_LEAKAGE = 1e-9
 ARRAYS = (2, 4, 16)
+BIAS_PORTS = {"vbp", "vcp", "vcn", "vbn", "vref", "vrefpz", "vgf"}
 LOWEST_LEAKAGE = 1e-12
 
 # block name, instance line as in the channel, nets driven from earlier blocks
@@ -258,6 +259,18 @@ def main():
 
     entries = [f"v({name})={value}" for net, value in levels.items() for name in core_names(net, "core" in drawn)]
     write(ROOT / "build" / "nodeset_core.inc", "operating point of the core step bench", entries)
+
+    # The start-up bench holds the bias cell alone as Xbias. Its operating
+    # point at the final supply is bistable through the start-up logic, and at
+    # ff, 3.0 V, 0 C it failed from ngspice's own start without this guess.
+    # ngspice also starts a uic transient from the nodesets (the capacitors take
+    # them as initial charge), so each node gets an initial condition of 0 V,
+    # which a plain operating point ignores, and the ramp starts from zero.
+    names = [net for net in levels if net.startswith("xbias.") or net in BIAS_PORTS]
+    write(ROOT / "build" / "nodeset_bias.inc", "operating point of the bias cell alone, zero start for uic",
+          [f"v({net})={levels[net]}" for net in names])
+    with open(ROOT / "build" / "nodeset_bias.inc", "a") as guess:
+        guess.writelines(f".ic v({net})=0\n" for net in names)
 
     # The sixteen-pixel benches solve with KLU, which holds no matrix entry for
     # a net between two rppd segments and then stops on its nodeset.
