@@ -128,4 +128,4 @@ With the tail-gate bypass in the filter block, the power-up bench with a 1 us ra
 After the local vrefpz filters, the vgf capacitor and the tail-gate filter's n-well were merged, the vgf buffer bench's sixteen-pixel operating point at ss_cold failed direct Newton, gmin and source stepping, and ngspice's fallback transient had not finished after 30 minutes in CI. The same bench converged at ss_cold on the tree before the merge (76.7 degrees). rshunt of 1e12 instead of 1e13 and nodesets for every pixel's local vrefpz node, alone and together, failed the same way. The row stands on the pending list with its three tries, and the other corners give 77.1 to 78.7 degrees.
 
 ## 42. Bias start-up at the fast, cold, low-supply crossing
-The crossings rerun found that the startup bench's operating point at the final supply fails at ff, 3.0 V, 0 C with best-case passives and falls back to a transient, which the measurement refuses, so the start-up rows had no value there. The previous crossings run solved the same case (57.8 us). Since then the bias cell has changed only by its wrapper level and its decoupling capacitors, which carry no dc current; which of these moved Newton's path was not isolated. The cause that the fix addresses: the startup bench was the one bench that solved the bias cell from ngspice's own start, with no nodeset, and the start-up logic gives that cell more than one solution. Fix: tools/nodeset.py writes the bias cell's typical levels as build/nodeset_bias.inc, which the bench includes, with a 0 V initial condition on each of those nodes, because ngspice otherwise starts the uic ramp from the nodesets (the first try without them stopped on a time step too small at the ramp's first point). The ramp's figures did not move: at tt the units settle in 15.135 and 13.445 us as before, and vref's settling moved from 73.326 to 73.311 us with its final level; ff_cold_low now gives 60.4 us (signoff sim with that crossing added as a corner).
+The crossings rerun found that the startup bench's operating point at the final supply fails at ff, 3.0 V, 0 C with best-case passives and falls back to a transient, which the measurement refuses, so the start-up rows had no value there. The previous crossings run solved the same case (57.8 us). Since then the bias cell has changed only by its wrapper level and its decoupling capacitors, which carry no dc current; which of these moved Newton's path was not isolated. The cause that the fix addresses: the startup bench was the one bench that solved the bias cell from ngspice's own start, with no nodeset, and the start-up logic gives that cell more than one solution. Fix: tools/nodeset.py writes the bias cell's typical levels as build/nodeset_bias.inc, which the bench includes, with a 0 V initial condition on each of those nodes, because ngspice otherwise starts the uic ramp from the nodesets (a try with the nodesets alone stopped on a time step too small at the ramp's first point). The ramp's figures did not move: at tt the units settle in 15.135 and 13.445 us as before, and vref's settling moved from 73.326 to 73.311 us with its final level; ff_cold_low now gives 60.4 us (signoff sim with that crossing added as a corner).
