@@ -3,8 +3,9 @@ vgf buffer bench: the bias cell's vgf buffer loop broken in place, sixteen pixel
 
 * KLU, because Sparse's ordering filled eight pixels' matrix to a million
 * entries and took 23 CPU-minutes. With KLU, sixteen pixels' operating point
-* failed until every node got 0.1 pS to ground, which moves vref and vrefpz
-* by under 1 mV and leaves the loop alone.
+* failed until every node got 0.1 pS to ground. That shunt moves the levels
+* (a lone channel's vref by 17 mV and output by 37 mV at ss_cold), but the vgf
+* loop's margin with one pixel at ss_cold only from 90.56 to 90.44 degrees.
 .options klu rshunt=1e13
 .include ../spice/bias.spice
 .include ../spice/channel.spice

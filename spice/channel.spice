@@ -2,7 +2,7 @@
 * channel.spice : telcharge readout channel, CSA to ADC driver
 * ------------------------------------------------------------------------------
 .param cinj_side = 2.6u
-.param rzl_seg = 484.5u czl_side = 57.7u
+.param rzl_len = 1938u czl_side = 57.7u
 
 * One bias cell and one filter block serve a whole array of pixels; a lone
 * channel is one pixel on its own copy of each.
@@ -41,10 +41,9 @@ XCinj  in   inj  cap_cmim w={cinj_side} l={cinj_side}
 * reference input. The kick stays on this capacitor instead of the shared
 * line, and what the line brings from other pixels is filtered again here.
 * Both matter because the pole-zero stage multiplies its reference by about 11.
-XRzl1  vrefpz  rzl1    vss  rppd w=0.5u l={rzl_seg}
-XRzl2  rzl1    rzl2    vss  rppd w=0.5u l={rzl_seg}
-XRzl3  rzl2    rzl3    vss  rppd w=0.5u l={rzl_seg}
-XRzl4  rzl3    vrefpzl vss  rppd w=0.5u l={rzl_seg}
+* One device, to be folded when drawn. As four segments, the nets between them
+* kept sixteen pixels' operating point from converging at ss_cold.
+XRzl   vrefpz  vrefpzl vss  rppd w=0.5u l={rzl_len}
 XCzl   vrefpzl vss     cap_cmim w={czl_side} l={czl_side}
 
 * ---- estimated wire loads -------------------------------------------------------

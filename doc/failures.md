@@ -125,7 +125,7 @@ The sixteen-pixel operating point read vref 30 mV above its source on the extrac
 With the tail-gate bypass in the filter block, the power-up bench with a 1 us ramp stopped at tt with a time step too small near 0.49 ms (node tp1), with step limits of 1 us and of 0.5 us (the latter at ss_cold, near 0.52 ms). A truncation tolerance of 1 instead of ngspice's 7 ran every corner at 1 us steps, with figures within 0.1 % of the 200 ns runs (594.2 against 594.3 us of settling at tt).
 
 ## 41. Sixteen-pixel operating point at ss_cold
-After the local vrefpz filters, the vgf capacitor and the tail-gate filter's n-well were merged, the vgf buffer bench's sixteen-pixel operating point at ss_cold failed direct Newton, gmin and source stepping, and ngspice's fallback transient had not finished after 30 minutes in CI. The same bench converged at ss_cold on the tree before the merge (76.7 degrees). rshunt of 1e12 instead of 1e13 and nodesets for every pixel's local vrefpz node, alone and together, failed the same way. The row stands on the pending list with its three tries, and the other corners give 77.1 to 78.7 degrees.
+After the local vrefpz filters, the vgf capacitor and the tail-gate filter's n-well were merged, the vgf buffer bench's sixteen-pixel operating point at ss_cold failed direct Newton, gmin and source stepping, and ngspice's fallback transient had not finished after 30 minutes in CI. rshunt of 1e12 instead of 1e13 and nodesets for every pixel's local vrefpz node, alone and together, failed the same way. Cause: the local filter was four rppd segments in series, and the three nets between them in each pixel had no starting guess (KLU cannot take a nodeset there). With the four segments replaced by an ideal 1 Mohm the same deck converged by direct Newton in about 2 minutes. Fix: the filter is one rppd device of four segments' length in the schematic (spice/channel.spice), to be folded when drawn. The bench now gives 77.1, 76.4, 78.7 and 78.1 degrees at tt, ss_cold, ss_hot and ff_hot (signoff sim signoff/telcharge.toml vgf_buffer, 2026-12-24). The 0.1 pS shunt that KLU's operating point still needs was found to move a lone channel's levels at ss_cold (vref by 17 mV, the output by 37 mV) but the vgf loop's margin with one pixel only from 90.56 to 90.44 degrees. Without the shunt, or at 0.01 pS, direct Newton failed again.
 
 ## 42. Bias start-up at the fast, cold, low-supply crossing
 The crossings rerun found that the startup bench's operating point at the final supply fails at ff, 3.0 V, 0 C with best-case passives and falls back to a transient, which the measurement refuses, so the start-up rows had no value there. The previous crossings run solved the same case (57.8 us). Since then the bias cell has changed only by its wrapper level and its decoupling capacitors, which carry no dc current; which of these moved Newton's path was not isolated. The cause that the fix addresses: the startup bench was the one bench that solved the bias cell from ngspice's own start, with no nodeset, and the start-up logic gives that cell more than one solution. Fix: tools/nodeset.py writes the bias cell's typical levels as build/nodeset_bias.inc, which the bench includes, with a 0 V initial condition on each of those nodes, because ngspice otherwise starts the uic ramp from the nodesets (a try with the nodesets alone stopped on a time step too small at the ramp's first point). The ramp's figures did not move: at tt the units settle in 15.135 and 13.445 us as before, and vref's settling moved from 73.326 to 73.311 us with its final level; ff_cold_low now gives 60.4 us (signoff sim with that crossing added as a corner).
