@@ -52,6 +52,15 @@ XSb    vbpf  pon   pb    vdd   sg13_hv_pmos w=1u    l=0.5u
 XSu    pon   vbp   vdd   vdd   sg13_hv_pmos w=0.5u  l=33u
 XCo    pon   vss   cap_cmim w=26u l=26u                                     $ 1 pF
 
+* ---- sink and cascode bypass at power-up --------------------------------------------
+* Sixteen pixels' sink gates add about 80 pF to vsnf, which then took over 3 ms
+* to charge through its filter, and the CSAs stayed off meanwhile. NMOS switches,
+* on while pon is low, tie both lines to their references during the same time.
+XSip   ponb  pon   vdd   vdd   sg13_hv_pmos w=0.5u  l=2u
+XSin   ponb  pon   vss   vss   sg13_hv_nmos w=0.5u  l=2u
+XSs    vsnf  ponb  nb    vss   sg13_hv_nmos w=2u    l=0.5u
+XSc    vcnf  ponb  vcn   vss   sg13_hv_nmos w=2u    l=0.5u
+
 * ---- NMOS cascode gate, 4 Mohm and 20 pF -----------------------------------------
 XRcn1  vcn   cn1   vss  rppd w=0.5u l=960u
 XRcn2  cn1   cn2   vss  rppd w=0.5u l=960u
