@@ -243,7 +243,7 @@ def test_noise_summary_missing_source_fails(tmp_path):
 
 def test_noise_summary_local_reference_filter_is_pole_zero(tmp_path):
     total, sources = known_summary()
-    filter_parts = {"n.xchan.xloops.xpix.xrzl3.nr1": 3e-5, "r.xchan.xloops.xpix.xczl.r1": 1e-5}
+    filter_parts = {"n.xchan.xloops.xpix.xrzl.nr1": 3e-5, "r.xchan.xloops.xpix.xczl.r1": 1e-5}
     for device, value in filter_parts.items():
         sources[device] = [("body thermal noise", value)]
     total = math.sqrt(total**2 + 3e-5**2 + 1e-5**2)
