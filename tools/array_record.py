@@ -99,6 +99,8 @@ def listed(names):
 
 
 def views_text(extracted, schematic):
+    if not extracted and not schematic:
+        return "signoff printed no cell views for this run."
     if not extracted:
         return f"Every block ran from its schematic ({listed(schematic)})."
     text = f"The drawn {listed(extracted)} ran from " + (
