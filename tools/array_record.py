@@ -100,7 +100,7 @@ def listed(names):
 
 def views_text(extracted, schematic):
     if not extracted and not schematic:
-        return "signoff printed no cell views for this run."
+        return "No cell views were printed by signoff for this run."
     if not extracted:
         return f"Every block ran from its schematic ({listed(schematic)})."
     text = f"The drawn {listed(extracted)} ran from " + (
