@@ -1,6 +1,6 @@
 # Array transient
 
-Written by tools/array_record.py on 2026-12-23, from the commit 2026-12-23 1404267 with uncommitted changes to benches/powerup.sp and README.md only, which this run does not use, at the tt corner. The run took 21 min.
+Written by tools/array_record.py on 2026-12-24, from the commit 2026-12-24 6545bbe, at the tt corner. The run took 14 min.
 
 ## 1. Run
 
@@ -18,8 +18,8 @@ The run gave the following figures. The two-pixel crosstalk row allows 0.5 % of 
 
 | figure | value | unit |
 |---|---|---|
-| worst idle pixel's excursion | 0.05081 | % of the hit pulse |
-| the same in input electrons | 20.36 | e- |
-| the same at the output | 0.3178 | mV |
-| worst idle pixel | 4 |  |
-| gain of the hit pixel | 97.43 | mV/fC |
+| worst idle pixel's excursion | 0.05109 | % of the hit pulse |
+| the same in input electrons | 20.48 | e- |
+| the same at the output | 0.32 | mV |
+| worst idle pixel | 2 |  |
+| gain of the hit pixel | 97.53 | mV/fC |
