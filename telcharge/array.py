@@ -60,10 +60,16 @@ def bench_array_transient(folder):
 # ------------------------------------------------------------------------------
 # Power-up of every pixel
 # ------------------------------------------------------------------------------
+# an output's level at the event counts as settled once it has held for this long
+HELD = 100e-6
+
+
 def bench_array_powerup(folder):
     """Settling of every pixel's output baseline into 1% of full scale of its
-    operating point after a ramp from 0 V, and the gain of the first pixel's
-    event that follows."""
+    level at the end of the wait, after a ramp from 0 V, and the gain of the
+    first pixel's event that follows. The sixteen-pixel operating point needs
+    a shunt on every node that moves the outputs by tens of mV, so it is not
+    the target; its distance from the settled level is printed instead."""
     values = read_values(folder / "values.txt")
     ramp_end = need(values, "t_ramp_end")
     starts = [name for name in values if name.startswith("start_")]
@@ -82,12 +88,14 @@ def bench_array_powerup(folder):
         raise MeasureError("wave.txt: no record between the ramp and the event")
 
     figures = {}
+    offsets = []
     for number, name in numbered(wave, OUTPUT, "out"):
-        final = need(values, f"op_{name}")
+        final = wave[name][before][-1]
+        offsets.append(abs(final - need(values, f"op_{name}")))
         settled = settle_time(t[before], wave[name][before], final, band, f"{name} before the event")
-        if settled > t_edge - 5e-6:
-            raise MeasureError(
-                f"{name}: settles at {settled * 1e6:.6g} us, inside the 5 us baseline of the event")
+        if settled > t_edge - HELD:
+            raise MeasureError(f"{name}: settles at {settled * 1e6:.6g} us, less than {HELD * 1e6:.0f} us "
+                               "before the event, so its level there is no settled one")
         figures[f"settle_{name}_us"] = max(0.0, settled - ramp_end) * 1e6
 
     slowest = max(figures, key=figures.get)
@@ -97,6 +105,7 @@ def bench_array_powerup(folder):
         "gain_mv_fc": gain * 1e3 / 1e15,
         "charge_fc": charge * 1e15,
         "band_mv": band * 1e3,
+        "op_offset_mv": max(offsets) * 1e3,
         **figures,
     }
 

@@ -123,23 +123,35 @@ def write_powerup(folder, taus, final=1.2, ramp_end=1e-6, t_edge=1e-3, offset=0.
 
 @pytest.mark.parametrize("taus, slowest", [([50e-6, 100e-6, 20e-6], 1), ([100e-6, 20e-6, 50e-6], 0)])
 def test_powerup_takes_the_slowest_pixel(tmp_path, run, taus, slowest):
-    # band is 1% of 100 mV/fC x 6.41 fC = 6.41 mV; 1.2 exp(-t/tau) falls to it at tau ln(1.2/0.00641)
+    # band is 1% of 100 mV/fC x 6.41 fC = 6.41 mV; the target is the level at the
+    # event, 1.2 (1 - exp(-T/tau)), so 1.2 exp(-t/tau) falls to band + 1.2 exp(-T/tau)
     write_powerup(tmp_path, taus)
     code, figures, err = run("powerup")
     assert code == 0, err
     band = 0.01 * SLOPE * 40000 * E
+
+    def settle(tau, wait=1e-3 - 1e-6):
+        return tau * 1e6 * math.log(1.2 / (band + 1.2 * math.exp(-wait / tau)))
+
     assert figures["band_mv"] == pytest.approx(band * 1e3, rel=1e-3)
     assert figures["slowest_pixel"] == slowest
-    assert figures["settle_us"] == pytest.approx(100 * math.log(1.2 / band), abs=0.4)
-    assert figures["settle_out2_us"] == pytest.approx(taus[2] * 1e6 * math.log(1.2 / band), abs=0.4)
+    assert figures["settle_us"] == pytest.approx(settle(100e-6), abs=0.4)
+    assert figures["settle_out2_us"] == pytest.approx(settle(taus[2]), abs=0.4)
     assert figures["gain_mv_fc"] == pytest.approx(GAIN, rel=2e-3)
+    assert figures["op_offset_mv"] == pytest.approx(1.2e3 * math.exp(-(1e-3 - 1e-6) / 100e-6), abs=0.01)
 
 
 def test_powerup_failures(tmp_path, run):
-    # the last pixel ends 10 mV off its operating point
+    # the last pixel ends 10 mV off its operating point, which is printed, not judged
     write_powerup(tmp_path, [50e-6, 50e-6], offset=0.010)
+    code, figures, err = run("powerup")
+    assert code == 0, err
+    assert figures["op_offset_mv"] == pytest.approx(10.0, abs=0.01)
+
+    # the last pixel still drifts by more than the band at the event
+    write_powerup(tmp_path, [50e-6, 800e-6])
     code, _, err = run("powerup")
-    assert code == 1 and "never settles" in err
+    assert code == 1 and "out1" in err
 
     write_powerup(tmp_path, [50e-6, 50e-6], start_out1=1.2)
     code, _, err = run("powerup")

@@ -225,7 +225,7 @@ def test_array_record_checks_printed_figures(tmp_path):
 
 def test_array_record_page():
     record = array_record.RECORDS["powerup"]
-    figures = {"settle_us": 412.0, "slowest_pixel": 3.0, "gain_mv_fc": 97.2, "band_mv": 6.2,
+    figures = {"settle_us": 412.0, "slowest_pixel": 3.0, "gain_mv_fc": 97.2, "band_mv": 6.2, "op_offset_mv": 31.0,
                "settle_out0_us": 400.0, "settle_out1_us": 412.0}
     text = array_record.page(record, "signoff sim x", "2026-12-23 abc1234", (["core"], ["bias"]), figures, None, 42)
     assert "| slowest output's settling after the ramp | 412 | us |" in text
@@ -233,5 +233,6 @@ def test_array_record_page():
     assert "The drawn core ran from its extracted netlist, and the bias from its schematic." in text
     assert array_record.views_text(["core", "shaper", "buffer"], ["bias", "filter"]) == (
         "The drawn core, shaper and buffer ran from their extracted netlists, and the bias and filter from their schematics.")
+    assert array_record.views_text([], []) == "No cell views were printed by signoff for this run."
     failed = array_record.page(record, "signoff sim x", "2026-12-23 abc1234", (["core"], []), {}, ["no wave"], 3)
     assert "The run gave no figures" in failed and "no wave" in failed

@@ -31,16 +31,20 @@ RECORDS = {
         "title": "Array power-up",
         "measure": bench_array_powerup,
         "run": "Sixteen pixels share one bias cell and one filter block, as in the array (benches/array_powerup.sp). "
-               "The operating point at the final supply gives each output's target. The supply then ramps from "
-               "0 V in 1 us with no nodeset, and 2 ms later a 20000 e- event enters the first pixel through its "
-               "Cinj from the 50 ohm, 20 ns source. Each output's settling is the time after the ramp from which "
-               "it stays within 1 % of full scale (at the event's gain) of its operating point, as the lone "
-               "channel's power-up rows define it.",
+               "The supply ramps from 0 V in 1 us with no nodeset, and 2 ms later a 20000 e- event enters the "
+               "first pixel through its Cinj from the 50 ohm, 20 ns source. Each output's settling is the time "
+               "after the ramp from which it stays within 1 % of full scale (at the event's gain) of its level at "
+               "the event, and that level must have held for 100 us. The lone channel's rows take the operating "
+               "point as the target instead, but sixteen pixels' operating point needs 0.1 pS from every node to "
+               "ground, which moves the outputs by tens of mV, so its distance from the settled level is only "
+               "printed.",
         "limits": "The lone channel's rows allow 1000 us of settling and a gain of 80 to 120 mV/fC.",
         "figures": [("settle_us", "slowest output's settling after the ramp", "us", ".4g"),
                     ("slowest_pixel", "slowest pixel", "", ".0f"),
                     ("gain_mv_fc", "gain of the event in the first pixel", "mV/fC", ".4g"),
-                    ("band_mv", "settling band, 1 % of full scale", "mV", ".4g")],
+                    ("band_mv", "settling band, 1 % of full scale", "mV", ".4g"),
+                    ("op_offset_mv", "largest distance of a settled output from the shunted operating point",
+                     "mV", ".4g")],
         "pixels": ("settle_out{}_us", "settling after the ramp (us)"),
     },
     "transient": {

@@ -129,3 +129,9 @@ After the local vrefpz filters, the vgf capacitor and the tail-gate filter's n-w
 
 ## 42. Bias start-up at the fast, cold, low-supply crossing
 The crossings rerun found that the startup bench's operating point at the final supply fails at ff, 3.0 V, 0 C with best-case passives and falls back to a transient, which the measurement refuses, so the start-up rows had no value there. The previous crossings run solved the same case (57.8 us). Since then the bias cell has changed only by its wrapper level and its decoupling capacitors, which carry no dc current; which of these moved Newton's path was not isolated. The cause that the fix addresses: the startup bench was the one bench that solved the bias cell from ngspice's own start, with no nodeset, and the start-up logic gives that cell more than one solution. Fix: tools/nodeset.py writes the bias cell's typical levels as build/nodeset_bias.inc, which the bench includes, with a 0 V initial condition on each of those nodes, because ngspice otherwise starts the uic ramp from the nodesets (a try with the nodesets alone stopped on a time step too small at the ramp's first point). The ramp's figures did not move: at tt the units settle in 15.135 and 13.445 us as before, and vref's settling moved from 73.326 to 73.311 us with its final level; ff_cold_low now gives 60.4 us (signoff sim with that crossing added as a corner).
+
+## 43. Sixteen pixels did not power up
+The first sixteen-pixel power-up record (`make array-powerup` at tt on commit f0f6979) ran 2 ms past the ramp, and every CSA input stayed 0.45 to 0.5 V below vref all that time, so the 20000 e- event gave no pulse. The sink gate line vsnf was still charging (0.14 V at 20 us, 1.11 V at 2 ms), because sixteen pixels' sink devices add about 80 pF to the filter's 20 pF behind 4 Mohm, and the lone channel had hidden that. A rerun without the node shunt and the nodeset stuck the same way, so it was the circuit and not the simulator. Fix: two NMOS switches tie vsnf and vcnf to their references while pon is low, as XSb already does for vbpf. With two pixels the outputs then settle 183 us after the ramp, and the lone channel's power-up at tt fell from 594 to 176 us (221 us at ss_cold).
+
+## 44. The array power-up target moved by the node shunt
+The power-up bench compared each output with its operating point, which for sixteen pixels needs 0.1 pS from every node to ground. That shunt put the two-pixel operating point 30 mV below the settled output, against a 6.6 mV band, so no output could be called settled. The array record now takes each output's level at the event as its target, requires that it held for 100 us, and prints the distance from the shunted operating point. The lone channel's rows, which need no shunt, keep the operating point.
