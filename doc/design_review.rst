@@ -279,10 +279,20 @@ sign-off of signoff/telcharge.toml in ``bash .ci/run`` on commit 3df8771 of 2026
      - The sixteen-pixel vref figure is the operating point's current
        tolerance times a gigaohm, and vrefpz has no row.
      - serious
-     - None in the circuit. Each pixel draws less than 1e-17 A from vref
-       and vrefpz, so the drops are a microvolt or less.
-     - lines and vgf_buffer benches as under R10; ``make array-transient``;
-       ``make crossings`` (doc/crossings.md).
+     - None in the circuit for the drops. Each pixel draws less than
+       1e-17 A from vref and vrefpz, so the drops are a microvolt or less.
+       The sixteen-pixel power-up showed that the sink gate line, with
+       sixteen pixels' sink gates on it, was still charging 2 ms after the
+       ramp while every CSA stayed off. The filter block now ties the sink
+       and cascode lines to their references at power-up, as it already
+       did the tail line. Each pixel's local vrefpz resistor is one device
+       in the schematic, so sixteen pixels' operating point converges at
+       ss_cold.
+     - lines and vgf_buffer benches as under R10; ``make array-transient``
+       (doc/array_transient.md, 0.051 % at tt); ``make array-powerup``,
+       whose first record found the failure and whose record on the mended
+       design is on the pending list; ``make crossings`` (doc/crossings.md,
+       every row met at every crossing).
    * - R15
      - The phase margin folds the crossover phase into (-360, 0], so loops
        unstable beyond a full turn read +163 and +91.5 degrees.

@@ -107,7 +107,7 @@ Each bias line is decoupled to the rail that its devices sit on, so a ripple on 
 | vrefpz | pole-zero amplifier inputs | 6.9 pF MIM, and 5 pF behind 1 Mohm in each pixel | vss |
 | vgf | reset and pole-zero gates, through 41 kohm in each pixel | 21 pF MIM | vss |
 
-The CSA output moves about 9 V/V with the input tail's gate-source voltage, so vbpf must follow vdd closely. Its filter's resistors lie over an n-well tied to vdd, and at power-up a PMOS switch ties vbpf to its reference until the bias cell runs, because otherwise the ramp leaves vbpf at vdd and the CSA tails off for several filter time constants.
+The CSA output moves about 9 V/V with the input tail's gate-source voltage, so vbpf must follow vdd closely. Its filter's resistors lie over an n-well tied to vdd, and at power-up a PMOS switch ties vbpf to its reference until the bias cell runs, because otherwise the ramp leaves vbpf at vdd and the CSA tails off for several filter time constants. NMOS switches tie vsnf and vcnf to their references over the same time. Sixteen pixels' sink gates add about 80 pF to vsnf, and without its switch the sixteen-pixel power-up left every CSA off for more than 2 ms.
 
 The isolation PMOS measures 41.2, 54.1, 42.5 and 33.2 kohm at tt, ss_cold, ss_hot and ff_hot at the vgf level (`make isolation`, commit 68c084a of 2026-12-23).
 
