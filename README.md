@@ -18,7 +18,7 @@ The channel is hand-written SPICE on the kit's own devices. A pixel holds three 
 
 ## Results
 
-The table below gives every row of the specification at 2 us peaking and 3 pF, and the rows that the project adds. The figures come from the sign-off of signoff/telcharge.toml in `bash .ci/run` on a clean clone of commit 3df8771 of 2026-12-23, read from the runs' own post logs, at the corners tt (3.3 V, 27 C), ss_cold (3.0 V, 0 C), ss_hot (3.0 V, 70 C) and ff_hot (3.6 V, 70 C), with the core, shaper and buffer extracted from their layouts and the bias and filter blocks from their schematics. Later commits change documents, the pending list and the measurement modules' command-line entry only. Items still open are listed with their reasons in signoff/pending.
+The table below gives every row of the specification at 2 us peaking and 3 pF, and the rows that the project adds. The figures come from the sign-off of signoff/telcharge.toml in `bash .ci/run` on a clean clone of commit 5f2146e of 2026-12-24, read from the runs' own post logs, at the corners tt (3.3 V, 27 C), ss_cold (3.0 V, 0 C), ss_hot (3.0 V, 70 C) and ff_hot (3.6 V, 70 C), with the core, shaper and buffer extracted from their layouts and the bias and filter blocks from their schematics. Later commits change documents and the pending list only. Items still open are listed with their reasons in signoff/pending.
 
 | row | limit | tt | all corners | status |
 |---|---|---|---|---|
@@ -27,7 +27,7 @@ The table below gives every row of the specification at 2 us peaking and 3 pF, a
 | charge gain at 1 nA (own row) | 80 to 120 mV/fC | 99.1 | 89.8 to 110.1 (ff_hot) | met |
 | integral nonlinearity, 0 to 40000 e-, 50 pA and 1 nA | at most 1 % | 0.12 (1 nA) | 0.12 (tt, 1 nA) | met |
 | undershoot, 50 pA to 1 nA | at most 2 % | 0.0001 | 0.011 (ff_hot, 1 nA) | met |
-| undershoot, 20 mismatch samples at 200 pA and 1 nA | at most 2 % | 0.32 | tt only | met |
+| undershoot, 20 mismatch samples at 200 pA and 1 nA | at most 2 % | 0.11 | tt only | met |
 | peaking time | 1.5 to 2.5 us | 1.98 | 1.64 (ff_hot) to 2.38 | met |
 | power | at most 3.0 mW | 1.65 | tt only | met |
 | channel function, typical and every corner | 4 events | 4 | 4 | met |
@@ -36,7 +36,7 @@ The table below gives every row of the specification at 2 us peaking and 3 pF, a
 | CSA phase margin, unbonded pixel (own row) | at least 60 deg | 72.4 | 70.6 (ss_cold) | met |
 | bias start-up, 1 us and 1 ms ramps | at most 100 us | 73.3 | 96.1 (ss_cold) | met |
 | bias start-up, 10 ms and 100 ms ramps (own row) | at most 100 us | 0 | 0 | met |
-| channel power-up from 0 V, output settling (own row) | at most 1000 us | 594 | 636 (ss_cold) | met |
+| channel power-up from 0 V, output settling (own row) | at most 1000 us | 176 | 221 (ss_cold) | met |
 | gain after power-up (own row) | 80 to 120 mV/fC | 97.9 | 88.7 to 108.0 | met |
 | idle output against supply (own row) | at most 2 e- per mV | 0.70 | tt only | met |
 | ENC model against transistor .noise | at most 10 % | 3.7 | 6.0 (ss_hot) | met |
@@ -50,15 +50,15 @@ An imaging chip puts sixteen pixels on one bias cell and one filter block, so th
 | row (own rows) | limit | tt | ss_cold | ss_hot | ff_hot | status |
 |---|---|---|---|---|---|---|
 | crosstalk, 40000 e- into one of two pixels | at most 0.5 % | 0.085 | 0.082 | 0.077 | 0.096 | met |
-| overload, 150000 e- into one of two pixels | at most 400 e- | 135 | 146 | 125 | 141 | met |
-| three of four pixels hit by 40000 e- | at most 0.5 % | 0.178 | 0.179 | 0.173 | 0.190 | met |
-| vref drop, sixteen pixels, 50 pA and 1 nA | at most 1 mV | 0.00003 | 0.00007 | 0.00004 | 0.00005 | met |
-| vrefpz drop, sixteen pixels, 50 pA and 1 nA | at most 1 mV | 0.046 | 0.059 | 0.028 | 0.033 | met |
-| idle output shift from both drops | at most 2 mV | 0.065 | 0.083 | 0.040 | 0.047 | met |
-| vgf buffer phase margin, sixteen pixels | at least 60 deg | 77.1 | no value | 78.7 | 78.1 | pending at ss_cold |
+| overload, 150000 e- into one of two pixels | at most 400 e- | 136 | 147 | 126 | 142 | met |
+| three of four pixels hit by 40000 e- | at most 0.5 % | 0.178 | 0.179 | 0.172 | 0.190 | met |
+| vref drop, sixteen pixels, 50 pA and 1 nA | at most 1 mV | 0.00006 | 0.00007 | 0.00004 | 0.00003 | met |
+| vrefpz drop, sixteen pixels, 50 pA and 1 nA | at most 1 mV | 0.044 | 0.058 | 0.029 | 0.032 | met |
+| idle output shift from both drops | at most 2 mV | 0.062 | 0.082 | 0.041 | 0.045 | met |
+| vgf buffer phase margin, sixteen pixels | at least 60 deg | 77.1 | 76.4 | 78.7 | 78.1 | met |
 | output against ripple on vdd, 1 kHz to 1 MHz | at most 0.1 V/V | 0.175 | 0.180 | 0.190 | 0.180 | missed, pending |
 
-At ss_cold the sixteen-pixel operating point of the vgf buffer bench did not converge and fell back to a transient, which the measurement refuses, so that corner has no value. The supply rejection is missed after four recorded attempts, mostly through the shaper op-amps' PMOS output devices between 400 and 600 kHz. The sixteen-pixel transient at tt (`make array-transient`, doc/array_transient.md) moves the worst of fifteen idle pixels by 0.051 % of the hit pulse. The sixteen-pixel power-up target is built but not yet recorded.
+The supply rejection is missed after five recorded attempts. Near 530 kHz the shaper op-amps' PMOS output devices carry most of it, and below 300 kHz the CSA output's small share is multiplied by about ten in the pole-zero stage. The sixteen-pixel transient at tt (`make array-transient`, doc/array_transient.md) moves the worst of fifteen idle pixels by 0.051 % of the hit pulse. The first sixteen-pixel power-up record found that the CSAs stayed off for more than 2 ms while the shared sink gate line charged, which the filter block's power-up bypass now prevents. The record on the mended design is on the pending list.
 
 ### Area
 

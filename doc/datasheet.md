@@ -6,7 +6,7 @@ telcharge converts the charge of one CdTe or CdZnTe pixel into a shaped voltage 
 
 A charge-sensitive amplifier with a continuous subthreshold reset is followed by a fully compensated pole-zero stage, a fourth-order Sallen-Key shaper with four peaking-time codes and a source follower. The CSA and the pole-zero stage form one drawn core cell. The other blocks are hand-written SPICE on the kit's devices, and the bias and filter blocks are shared by an array.
 
-Unless a figure names another run, it comes from the sign-off of signoff/telcharge.toml in `bash .ci/run` on commit 3df8771 of 2026-12-23, with the core, shaper and buffer extracted from their layouts and the bias and filter blocks from their schematics. Section 10 gives the drawn core's own figures from `signoff run signoff/core.toml` on commit cae0a67 of 2026-12-23; the core has not changed since. Figures marked model come from the ENC model of section 7.2, which the same run fits at each corner.
+Unless a figure names another run, it comes from the sign-off of signoff/telcharge.toml in `bash .ci/run` on commit 5f2146e of 2026-12-24, with the core, shaper and buffer extracted from their layouts and the bias and filter blocks from their schematics. Section 10 gives the drawn core's own figures from `signoff run signoff/core.toml` on commit cae0a67 of 2026-12-23; the core has not changed since. Figures marked model come from the ENC model of section 7.2, which the same run fits at each corner.
 
 ## 2. Pins
 
@@ -38,7 +38,7 @@ Every figure is specified at 3 pF. The ENC model covers 0 to 10 pF (section 7.2)
 
 ## 4. Electrical characteristics
 
-The table gives every row of the specification and the project's own rows at 2 us peaking, 3 pF and 50 pA unless the row says otherwise, at the four corners. The source is the extracted core, shaper and buffer with the bias and filter blocks from their schematics, except where it says model. The figures come from the sign-off of signoff/telcharge.toml in `bash .ci/run` on commit 3df8771 of 2026-12-23; the model's own fitted figures below the ENC rows are from commit cc839b9.
+The table gives every row of the specification and the project's own rows at 2 us peaking, 3 pF and 50 pA unless the row says otherwise, at the four corners. The source is the extracted core, shaper and buffer with the bias and filter blocks from their schematics, except where it says model. The figures come from the sign-off of signoff/telcharge.toml in `bash .ci/run` on commit 5f2146e of 2026-12-24; the model's own fitted figures below the ENC rows are from commit cc839b9.
 
 | figure | limit | tt | ss_cold | ss_hot | ff_hot | unit |
 |---|---|---|---|---|---|---|
@@ -46,12 +46,12 @@ The table gives every row of the specification and the project's own rows at 2 u
 | ENC, model | | 82.5 | 78.9 | 87.0 | 89.2 | e- rms |
 | model error against .noise | at most 10 | 3.7 | 4.8 | 6.0 | 2.8 | % |
 | charge gain | 80 to 120 | 98.0 | 89.2 | 88.6 | 108.3 | mV/fC |
-| charge gain at 1 nA | 80 to 120 | 99.1 | 90.5 | 89.8 | 110.1 | mV/fC |
+| charge gain at 1 nA | 80 to 120 | 99.1 | 90.9 | 89.8 | 110.1 | mV/fC |
 | peaking time | 1.5 to 2.5 | 1.98 | 2.36 | 2.38 | 1.64 | us |
-| INL, 0 to 40000 e-, 50 pA | at most 1 | 0.05 | 0.02 | 0.08 | 0.07 | % of full scale |
+| INL, 0 to 40000 e-, 50 pA | at most 1 | 0.05 | 0.01 | 0.08 | 0.07 | % of full scale |
 | INL, 0 to 40000 e-, 1 nA | at most 1 | 0.12 | 0.11 | 0.02 | 0.06 | % of full scale |
-| undershoot after 40000 e-, 50 pA to 1 nA | at most 2 | 0.0001 | 0.0002 | 0.0001 | 0.011 | % of peak |
-| undershoot, 20 mismatch samples, 200 pA and 1 nA | at most 2 | 0.32 | | | | % of peak |
+| undershoot after 40000 e-, 50 pA to 1 nA | at most 2 | 0.0001 | 0.0003 | 0.0001 | 0.011 | % of peak |
+| undershoot, 20 mismatch samples, 200 pA and 1 nA | at most 2 | 0.11 | | | | % of peak |
 | power | at most 3 | 1.65 | | | | mW |
 | four events at 1 nA within 2 % of the line through 20000 e- | 4 | 4 | 4 | 4 | 4 | events |
 | peaking time, 1 us code | 0.75 to 1.25 | 1.16 | | | | us |
@@ -63,7 +63,7 @@ The table gives every row of the specification and the project's own rows at 2 u
 | bias start-up, 1 us ramp | at most 100 | 73.3 | 96.1 | 88.2 | 57.1 | us |
 | bias start-up, 1 ms ramp | at most 100 | 37.9 | 45.7 | 42.4 | 30.1 | us |
 | bias start-up, 10 ms and 100 ms ramps | at most 100 | 0 | 0 | 0 | 0 | us |
-| power-up from 0 V, output settling, 1 us ramp | at most 1000 | 594 | 636 | 626 | 546 | us |
+| power-up from 0 V, output settling, 1 us ramp | at most 1000 | 176 | 221 | 214 | 141 | us |
 | gain 2 ms after power-up, 1 us and 10 ms ramps | 80 to 120 | 97.9, 98.0 | 89.3, 89.4 | 88.7, 88.8 | 107.8, 108.0 | mV/fC |
 | idle output against supply | at most 2 | 0.70 | | | | e- per mV |
 | input's own capacitance, model | | 0.70 | 0.69 | 0.69 | 0.73 | pF |
@@ -115,7 +115,7 @@ The table gives the start-up and power-up figures at tt and the worst corner. St
 
 | ramp | start-up, tt | start-up, worst | power-up settling, tt | power-up settling, worst |
 |---|---|---|---|---|
-| 1 us | 73.3 us | 96.1 us (ss_cold) | 594 us | 636 us (ss_cold) |
+| 1 us | 73.3 us | 96.1 us (ss_cold) | 176 us | 221 us (ss_cold) |
 | 1 ms | 37.9 us | 45.7 us (ss_cold) | | |
 | 10 ms | 0 | 0 | 0 | 0 |
 | 100 ms | 0 | 0 | | |
@@ -143,17 +143,17 @@ An imaging chip puts sixteen pixels on one bias cell and one filter block, so th
 | figure | limit | tt | ss_cold | ss_hot | ff_hot | unit |
 |---|---|---|---|---|---|---|
 | idle pixel of two, 40000 e- into the other | at most 0.5 | 0.085 | 0.082 | 0.077 | 0.096 | % of the hit pulse |
-| idle pixel of two, 150000 e- into the other | at most 400 | 135 | 146 | 125 | 141 | e- |
-| idle pixel of four, three hit by 40000 e- at once | at most 0.5 | 0.178 | 0.179 | 0.173 | 0.190 | % of one hit pulse |
-| vref drop with sixteen pixels, 50 pA and 1 nA | at most 1 | 0.00003 | 0.00007 | 0.00004 | 0.00005 | mV |
-| vrefpz drop with sixteen pixels, 50 pA and 1 nA | at most 1 | 0.046 | 0.059 | 0.028 | 0.033 | mV |
-| idle output shift from both drops | at most 2 | 0.065 | 0.083 | 0.040 | 0.047 | mV |
-| vgf buffer phase margin, sixteen pixels | at least 60 | 77.1 | no value | 78.7 | 78.1 | deg |
+| idle pixel of two, 150000 e- into the other | at most 400 | 136 | 147 | 126 | 142 | e- |
+| idle pixel of four, three hit by 40000 e- at once | at most 0.5 | 0.178 | 0.179 | 0.172 | 0.190 | % of one hit pulse |
+| vref drop with sixteen pixels, 50 pA and 1 nA | at most 1 | 0.00006 | 0.00007 | 0.00004 | 0.00003 | mV |
+| vrefpz drop with sixteen pixels, 50 pA and 1 nA | at most 1 | 0.044 | 0.058 | 0.029 | 0.032 | mV |
+| idle output shift from both drops | at most 2 | 0.062 | 0.082 | 0.041 | 0.045 | mV |
+| vgf buffer phase margin, sixteen pixels | at least 60 | 77.1 | 76.4 | 78.7 | 78.1 | deg |
 | output against ripple on vdd, 1 kHz to 1 MHz | at most 0.1, missed | 0.175 | 0.180 | 0.190 | 0.180 | V/V |
 
-The drops come from the current that one pixel draws from each line through zero-volt sources (less than 1e-17 A at every corner), sixteen times over, through each pseudo-resistor's current-voltage curve measured on the bias cell, because an operating point resolves a gigaohm node only to its current tolerance times a gigaohm. The sixteen-pixel transient at tt (`make array-transient`, doc/array_transient.md) puts 40000 e- into one pixel and moves the worst of the other fifteen by 0.051 % (20 e-).
+The drops come from the current that one pixel draws from each line through zero-volt sources (less than 1e-17 A at every corner), sixteen times over, through each pseudo-resistor's current-voltage curve measured on the bias cell, because an operating point resolves a gigaohm node only to its current tolerance times a gigaohm. The sixteen-pixel transient at tt (`make array-transient`, doc/array_transient.md) puts 40000 e- into one pixel and moves the worst of the other fifteen by 0.051 % (20 e-). The first sixteen-pixel power-up (`make array-powerup`) showed every CSA off for more than 2 ms while the sink gate line charged, which the filter's power-up switches now prevent; its record on the mended design is still open.
 
-The output follows a ripple on vdd by 0.17 to 0.19 V/V, worst near 530 kHz, against 0.1 V/V. Most of it comes from the shaper op-amps' output devices, PMOS common-source stages whose sources sit on vdd, and this row stands on the pending list. Below 200 kHz the CSA tail's residual gate-source ripple gives about 0.17 V/V at 100 kHz. The figure shows the response at tt (`make ripple-plot`, commit 831338b of 2026-12-23).
+The output follows a ripple on vdd by 0.17 to 0.19 V/V against 0.1 V/V, and this row stands on the pending list. Near 530 kHz most of it comes from the shaper op-amps' output devices, PMOS common-source stages whose sources sit on vdd. Below 300 kHz the CSA output follows vdd by about 0.04 V/V, and the pole-zero stage multiplies that by about ten. An indirectly compensated op-amp removed the op-amps' own share but raised the total to 0.183 V/V at tt, because the two parts had partly cancelled, so it is kept aside until the CSA's share is mended. The figure shows the response at tt (`make ripple-plot`, commit 831338b of 2026-12-23).
 
 ![supply rejection at tt](ripple_tt.png)
 
