@@ -236,3 +236,12 @@ def test_array_record_page():
     assert array_record.views_text([], []) == "No cell views were printed by signoff for this run."
     failed = array_record.page(record, "signoff sim x", "2026-12-23 abc1234", (["core"], []), {}, ["no wave"], 3)
     assert "The run gave no figures" in failed and "no wave" in failed
+
+
+def test_schematic_core_drops_only_the_drawn_core():
+    import tomllib
+
+    text = (ROOT / "signoff" / "telcharge.toml").read_text()
+    cells = {cell["name"] for cell in tomllib.loads(variants.schematic_core(text)).get("cell", [])}
+    assert "core" not in cells and {"shaper", "buffer"} <= cells
+    assert variants.schematic_core("[[cell]]\nname = \"shaper\"\n") == "[[cell]]\nname = \"shaper\"\n"

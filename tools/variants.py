@@ -35,7 +35,7 @@ def copy_project(folder, edits):
     return target
 
 
-DRAWN_CORE = re.compile(r"\n# the drawn core[^\n]*\n\[\[cell\]\]\nname = \"core\"\nlayout = [^\n]*\nparasitics = [^\n]*\n")
+DRAWN_CORE = re.compile(r"\n\[\[cell\]\]\nname = \"core\"\nlayout = [^\n]*\nparasitics = [^\n]*\n")
 
 
 def schematic_core(text):
