@@ -237,7 +237,7 @@ lines loaded by sixteen pixels. Its findings follow in the same form.
 The array-ready pixel was then read as a chip uses it: a supply shared with
 digital logic, events above full scale, several pixels hit at once and
 sixteen pixels on the lines. Its findings follow. The covering runs are the
-sign-off of signoff/telcharge.toml in ``bash .ci/run`` on commit 5f2146e of 2026-12-24.
+sign-off of signoff/telcharge.toml in ``bash .ci/run`` on commit 255910a of 2026-12-24.
 
 .. list-table::
    :header-rows: 1
@@ -328,9 +328,9 @@ sign-off of signoff/telcharge.toml in ``bash .ci/run`` on commit 5f2146e of 2026
      - minor
      - The power-up bench steps up to 1 us and the undershoot bench up to
        100 ns, with the same figures.
-     - the CPU time that ``bash .ci/run`` prints: 242.0 CPU-minutes and
-       42.8 minutes on commit 5f2146e, with the sixteen-pixel power-up and
-       a helper's fault run on the same machine, so the aim is not met. The
+     - the CPU time that ``bash .ci/run`` prints: 245.4 CPU-minutes and
+       43.2 minutes on commit 255910a, with two sixteen-pixel power-up
+       records on the same machine, so the aim is not met. The
        vgf buffer bench now solves at ss_cold, so its time-out is gone. The
        channel's own runs took 239 CPU-minutes, the largest being the
        linearity (45.5), power-up (36.5), undershoot (29.8) and pulse (23.7)

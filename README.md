@@ -18,7 +18,7 @@ The channel is hand-written SPICE on the kit's own devices. A pixel holds three 
 
 ## Results
 
-The table below gives every row of the specification at 2 us peaking and 3 pF, and the rows that the project adds. The figures come from the sign-off of signoff/telcharge.toml in `bash .ci/run` on a clean clone of commit 5f2146e of 2026-12-24, read from the runs' own post logs, at the corners tt (3.3 V, 27 C), ss_cold (3.0 V, 0 C), ss_hot (3.0 V, 70 C) and ff_hot (3.6 V, 70 C), with the core, shaper and buffer extracted from their layouts and the bias and filter blocks from their schematics. Later commits change documents and the pending list only. Items still open are listed with their reasons in signoff/pending.
+The table below gives every row of the specification at 2 us peaking and 3 pF, and the rows that the project adds. The figures come from the sign-off of signoff/telcharge.toml in `bash .ci/run` on a clean clone of commit 255910a of 2026-12-24, read from the runs' own post logs, at the corners tt (3.3 V, 27 C), ss_cold (3.0 V, 0 C), ss_hot (3.0 V, 70 C) and ff_hot (3.6 V, 70 C), with the core, shaper and buffer extracted from their layouts and the bias and filter blocks from their schematics. Later commits change documents and the pending list only. Items still open are listed with their reasons in signoff/pending.
 
 | row | limit | tt | all corners | status |
 |---|---|---|---|---|

@@ -6,7 +6,7 @@ telcharge converts the charge of one CdTe or CdZnTe pixel into a shaped voltage 
 
 A charge-sensitive amplifier with a continuous subthreshold reset is followed by a fully compensated pole-zero stage, a fourth-order Sallen-Key shaper with four peaking-time codes and a source follower. The CSA and the pole-zero stage form one drawn core cell. The other blocks are hand-written SPICE on the kit's devices, and the bias and filter blocks are shared by an array.
 
-Unless a figure names another run, it comes from the sign-off of signoff/telcharge.toml in `bash .ci/run` on commit 5f2146e of 2026-12-24, with the core, shaper and buffer extracted from their layouts and the bias and filter blocks from their schematics. Section 10 gives the drawn core's own figures from `signoff run signoff/core.toml` on commit cae0a67 of 2026-12-23; the core has not changed since. Figures marked model come from the ENC model of section 7.2, which the same run fits at each corner.
+Unless a figure names another run, it comes from the sign-off of signoff/telcharge.toml in `bash .ci/run` on commit 255910a of 2026-12-24, with the core, shaper and buffer extracted from their layouts and the bias and filter blocks from their schematics. Section 10 gives the drawn core's own figures from `signoff run signoff/core.toml` on commit cae0a67 of 2026-12-23; the core has not changed since. Figures marked model come from the ENC model of section 7.2, which the same run fits at each corner.
 
 ## 2. Pins
 
@@ -38,7 +38,7 @@ Every figure is specified at 3 pF. The ENC model covers 0 to 10 pF (section 7.2)
 
 ## 4. Electrical characteristics
 
-The table gives every row of the specification and the project's own rows at 2 us peaking, 3 pF and 50 pA unless the row says otherwise, at the four corners. The source is the extracted core, shaper and buffer with the bias and filter blocks from their schematics, except where it says model. The figures come from the sign-off of signoff/telcharge.toml in `bash .ci/run` on commit 5f2146e of 2026-12-24; the model's own fitted figures below the ENC rows are from commit cc839b9.
+The table gives every row of the specification and the project's own rows at 2 us peaking, 3 pF and 50 pA unless the row says otherwise, at the four corners. The source is the extracted core, shaper and buffer with the bias and filter blocks from their schematics, except where it says model. The figures come from the sign-off of signoff/telcharge.toml in `bash .ci/run` on commit 255910a of 2026-12-24; the model's own fitted figures below the ENC rows are from commit cc839b9.
 
 | figure | limit | tt | ss_cold | ss_hot | ff_hot | unit |
 |---|---|---|---|---|---|---|
