@@ -4,8 +4,9 @@ vgf buffer bench: the bias cell's vgf buffer loop broken in place, sixteen pixel
 * KLU, because Sparse's ordering filled eight pixels' matrix to a million
 * entries and took 23 CPU-minutes. With KLU, sixteen pixels' operating point
 * failed until every node got 0.1 pS to ground. That shunt moves the levels
-* (a lone channel's vref by 17 mV and output by 37 mV at ss_cold), but the vgf
-* loop's margin with one pixel at ss_cold only from 90.56 to 90.44 degrees.
+* (a lone channel's vref by 17 mV and output by 37 mV at ss_cold), but in a
+* one-pixel copy of this bench at ss_cold the margin only from 90.56 to 90.44
+* degrees. Both were scratch runs, with and without the shunt.
 .options klu rshunt=1e13
 .include ../spice/bias.spice
 .include ../spice/channel.spice

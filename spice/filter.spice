@@ -53,9 +53,9 @@ XSu    pon   vbp   vdd   vdd   sg13_hv_pmos w=0.5u  l=33u
 XCo    pon   vss   cap_cmim w=26u l=26u                                     $ 1 pF
 
 * ---- sink and cascode bypass at power-up --------------------------------------------
-* Sixteen pixels' sink gates add about 80 pF to vsnf, which then took over 3 ms
-* to charge through its filter, and the CSAs stayed off meanwhile. NMOS switches,
-* on while pon is low, tie both lines to their references during the same time.
+* Sixteen pixels' sink gates add about 80 pF (by gate area) to vsnf, which was
+* still charging through its filter 2 ms after the ramp, with every CSA off.
+* NMOS switches, on while pon is low, tie both lines to their references.
 XSip   ponb  pon   vdd   vdd   sg13_hv_pmos w=0.5u  l=2u
 XSin   ponb  pon   vss   vss   sg13_hv_nmos w=0.5u  l=2u
 XSs    vsnf  ponb  nb    vss   sg13_hv_nmos w=2u    l=0.5u

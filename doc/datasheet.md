@@ -107,7 +107,7 @@ Each bias line is decoupled to the rail that its devices sit on, so a ripple on 
 | vrefpz | pole-zero amplifier inputs | 6.9 pF MIM, and 5 pF behind 1 Mohm in each pixel | vss |
 | vgf | reset and pole-zero gates, through 41 kohm in each pixel | 21 pF MIM | vss |
 
-The CSA output moves about 9 V/V with the input tail's gate-source voltage, so vbpf must follow vdd closely. Its filter's resistors lie over an n-well tied to vdd, and at power-up a PMOS switch ties vbpf to its reference until the bias cell runs, because otherwise the ramp leaves vbpf at vdd and the CSA tails off for several filter time constants. NMOS switches tie vsnf and vcnf to their references over the same time. Sixteen pixels' sink gates add about 80 pF to vsnf, and without its switch the sixteen-pixel power-up left every CSA off for more than 2 ms.
+The CSA output moves about 9 V/V with the input tail's gate-source voltage, so vbpf must follow vdd closely. Its filter's resistors lie over an n-well tied to vdd, and at power-up a PMOS switch ties vbpf to its reference until the bias cell runs, because otherwise the ramp leaves vbpf at vdd and the CSA tails off for several filter time constants. NMOS switches tie vsnf and vcnf to their references over the same time. Sixteen pixels' sink gates add about 80 pF (by gate area) to vsnf, and without its switch the sixteen-pixel power-up left every CSA off for more than 2 ms (`make array-powerup` at tt on commit f0f6979 of 2026-12-24).
 
 The isolation PMOS measures 41.2, 54.1, 42.5 and 33.2 kohm at tt, ss_cold, ss_hot and ff_hot at the vgf level (`make isolation`, commit 68c084a of 2026-12-23).
 
@@ -151,9 +151,9 @@ An imaging chip puts sixteen pixels on one bias cell and one filter block, so th
 | vgf buffer phase margin, sixteen pixels | at least 60 | 77.1 | 76.4 | 78.7 | 78.1 | deg |
 | output against ripple on vdd, 1 kHz to 1 MHz | at most 0.1, missed | 0.175 | 0.180 | 0.190 | 0.180 | V/V |
 
-The drops come from the current that one pixel draws from each line through zero-volt sources (less than 1e-17 A at every corner), sixteen times over, through each pseudo-resistor's current-voltage curve measured on the bias cell, because an operating point resolves a gigaohm node only to its current tolerance times a gigaohm. The sixteen-pixel transient at tt (`make array-transient`, doc/array_transient.md) puts 40000 e- into one pixel and moves the worst of the other fifteen by 0.051 % (20 e-). The first sixteen-pixel power-up (`make array-powerup`) showed every CSA off for more than 2 ms while the sink gate line charged, which the filter's power-up switches now prevent; its record on the mended design is still open.
+The drops come from the current that one pixel draws from each line through zero-volt sources (less than 1e-17 A at every corner), sixteen times over, through each pseudo-resistor's current-voltage curve measured on the bias cell, because an operating point resolves a gigaohm node only to its current tolerance times a gigaohm. The sixteen-pixel transient at tt (`make array-transient`, doc/array_transient.md) puts 40000 e- into one pixel and moves the worst of the other fifteen by 0.051 % (20 e-). The first sixteen-pixel power-up (`make array-powerup` at tt, commit f0f6979) showed every CSA off for more than 2 ms while the sink gate line charged, which the filter's power-up switches now prevent; its record on the mended design is still open.
 
-The output follows a ripple on vdd by 0.17 to 0.19 V/V against 0.1 V/V, and this row stands on the pending list. Near 530 kHz most of it comes from the shaper op-amps' output devices, PMOS common-source stages whose sources sit on vdd. Below 300 kHz the CSA output follows vdd by about 0.04 V/V, and the pole-zero stage multiplies that by about ten. An indirectly compensated op-amp removed the op-amps' own share but raised the total to 0.183 V/V at tt, because the two parts had partly cancelled, so it is kept aside until the CSA's share is mended. The figure shows the response at tt (`make ripple-plot`, commit 831338b of 2026-12-23).
+The output follows a ripple on vdd by 0.17 to 0.19 V/V against 0.1 V/V, and this row stands on the pending list. Near 530 kHz most of it comes from the shaper op-amps' output devices, PMOS common-source stages whose sources sit on vdd. Below 300 kHz the CSA output follows vdd by about 0.04 V/V, and the pole-zero stage multiplies that by about ten. An indirectly compensated op-amp removed the op-amps' own share but raised the total to 0.183 V/V at tt (`signoff sim signoff/telcharge.toml ripple --corner tt` on branch psrr at d079921), because the two parts had partly cancelled, so it is kept aside until the CSA's share is mended. The figure shows the response at tt (`make ripple-plot`, commit 831338b of 2026-12-23).
 
 ![supply rejection at tt](ripple_tt.png)
 

@@ -125,13 +125,16 @@ The sixteen-pixel operating point read vref 30 mV above its source on the extrac
 With the tail-gate bypass in the filter block, the power-up bench with a 1 us ramp stopped at tt with a time step too small near 0.49 ms (node tp1), with step limits of 1 us and of 0.5 us (the latter at ss_cold, near 0.52 ms). A truncation tolerance of 1 instead of ngspice's 7 ran every corner at 1 us steps, with figures within 0.1 % of the 200 ns runs (594.2 against 594.3 us of settling at tt).
 
 ## 41. Sixteen-pixel operating point at ss_cold
-After the local vrefpz filters, the vgf capacitor and the tail-gate filter's n-well were merged, the vgf buffer bench's sixteen-pixel operating point at ss_cold failed direct Newton, gmin and source stepping, and ngspice's fallback transient had not finished after 30 minutes in CI. rshunt of 1e12 instead of 1e13 and nodesets for every pixel's local vrefpz node, alone and together, failed the same way. Cause: the local filter was four rppd segments in series, and the three nets between them in each pixel had no starting guess (KLU cannot take a nodeset there). With the four segments replaced by an ideal 1 Mohm the same deck converged by direct Newton in about 2 minutes. Fix: the filter is one rppd device of four segments' length in the schematic (spice/channel.spice), to be folded when drawn. The bench now gives 77.1, 76.4, 78.7 and 78.1 degrees at tt, ss_cold, ss_hot and ff_hot (signoff sim signoff/telcharge.toml vgf_buffer, 2026-12-24). The 0.1 pS shunt that KLU's operating point still needs was found to move a lone channel's levels at ss_cold (vref by 17 mV, the output by 37 mV) but the vgf loop's margin with one pixel only from 90.56 to 90.44 degrees. Without the shunt, or at 0.01 pS, direct Newton failed again.
+After the local vrefpz filters, the vgf capacitor and the tail-gate filter's n-well were merged, the vgf buffer bench's sixteen-pixel operating point at ss_cold failed direct Newton, gmin and source stepping, and ngspice's fallback transient had not finished after 30 minutes in CI. rshunt of 1e12 instead of 1e13 and nodesets for every pixel's local vrefpz node, alone and together, failed the same way. Cause: the local filter was four rppd segments in series, and the three nets between them in each pixel had no starting guess (KLU cannot take a nodeset there). In a scratch copy of the deck with the four segments replaced by an ideal 1 Mohm, or by one rppd of their total length, the operating point converged by direct Newton in about 2 minutes. Fix: the filter is one rppd device of four segments' length in the schematic (spice/channel.spice), to be folded when drawn. The bench now gives 77.1, 76.4, 78.7 and 78.1 degrees at tt, ss_cold, ss_hot and ff_hot (signoff sim signoff/telcharge.toml vgf_buffer, 2026-12-24). The 0.1 pS shunt that KLU's operating point still needs moves a lone channel's levels at ss_cold (vref by 17 mV, the output by 37 mV, in scratch operating points with and without it), but the vgf loop's margin in a one-pixel scratch copy of the bench only from 90.56 to 90.44 degrees. Without the shunt, or at 0.01 pS, direct Newton failed again in the sixteen-pixel scratch copies.
 
 ## 42. Bias start-up at the fast, cold, low-supply crossing
-The crossings rerun found that the startup bench's operating point at the final supply fails at ff, 3.0 V, 0 C with best-case passives and falls back to a transient, which the measurement refuses, so the start-up rows had no value there. The previous crossings run solved the same case (57.8 us). Since then the bias cell has changed only by its wrapper level and its decoupling capacitors, which carry no dc current; which of these moved Newton's path was not isolated. The cause that the fix addresses: the startup bench was the one bench that solved the bias cell from ngspice's own start, with no nodeset, and the start-up logic gives that cell more than one solution. Fix: tools/nodeset.py writes the bias cell's typical levels as build/nodeset_bias.inc, which the bench includes, with a 0 V initial condition on each of those nodes, because ngspice otherwise starts the uic ramp from the nodesets (a try with the nodesets alone stopped on a time step too small at the ramp's first point). The ramp's figures did not move: at tt the units settle in 15.135 and 13.445 us as before, and vref's settling moved from 73.326 to 73.311 us with its final level; ff_cold_low now gives 60.4 us (signoff sim with that crossing added as a corner).
+The crossings rerun found that the startup bench's operating point at the final supply fails at ff, 3.0 V, 0 C with best-case passives and falls back to a transient, which the measurement refuses, so the start-up rows had no value there. The previous crossings run solved the same case (57.8 us). Since then the bias cell has changed only by its wrapper level and its decoupling capacitors, which carry no dc current; which of these moved Newton's path was not isolated. The cause that the fix addresses: the startup bench was the one bench that solved the bias cell from ngspice's own start, with no nodeset, and the start-up logic gives that cell more than one solution. Fix: tools/nodeset.py writes the bias cell's typical levels as build/nodeset_bias.inc, which the bench includes, with a 0 V initial condition on each of those nodes, because ngspice otherwise starts the uic ramp from the nodesets (a try with the nodesets alone stopped on a time step too small at the ramp's first point). The ramp's figures did not move: at tt the units settle in 15.135 and 13.445 us as before, and vref's settling moved from 73.326 to 73.311 us with its final level; ff_cold_low now gives 60.4 us (signoff sim with that crossing added as a corner, and `make crossings` on 6545bbe). The worst start-up figure, 96.1 us at ss_cold against 100 us, moved from 96.135 to 96.107 us with the new start, and the previous session found 96.04 us with reltol 2e-5, so neither the start nor the tolerance moves it by 0.1 us.
 
 ## 43. Sixteen pixels did not power up
-The first sixteen-pixel power-up record (`make array-powerup` at tt on commit f0f6979) ran 2 ms past the ramp, and every CSA input stayed 0.45 to 0.5 V below vref all that time, so the 20000 e- event gave no pulse. The sink gate line vsnf was still charging (0.14 V at 20 us, 1.11 V at 2 ms), because sixteen pixels' sink devices add about 80 pF to the filter's 20 pF behind 4 Mohm, and the lone channel had hidden that. A rerun without the node shunt and the nodeset stuck the same way, so it was the circuit and not the simulator. Fix: two NMOS switches tie vsnf and vcnf to their references while pon is low, as XSb already does for vbpf. With two pixels the outputs then settle 183 us after the ramp, and the lone channel's power-up at tt fell from 594 to 176 us (221 us at ss_cold).
+The first sixteen-pixel power-up record (`make array-powerup` at tt on commit f0f6979) ran 2 ms past the ramp, and every CSA input stayed 0.45 to 0.5 V below vref all that time, so the 20000 e- event gave no pulse. The sink gate line vsnf was still charging (0.14 V at 20 us, 1.11 V at 2 ms), because sixteen pixels' sink devices add about 80 pF (by their gate area) to the filter's 20 pF behind 4 Mohm, and the lone channel had hidden that. A scratch rerun without the node shunt and the nodeset stuck the same way, so it was the circuit and not the simulator. Fix: two NMOS switches tie vsnf and vcnf to their references while pon is low, as XSb already does for vbpf. In a two-pixel scratch copy of the bench the outputs then settle 183 us after the ramp, and the lone channel's power-up fell from 594 to 176 us at tt and to 221 us at ss_cold (`bash .ci/run` on 255910a).
 
 ## 44. The array power-up target moved by the node shunt
-The power-up bench compared each output with its operating point, which for sixteen pixels needs 0.1 pS from every node to ground. That shunt put the two-pixel operating point 30 mV below the settled output, against a 6.6 mV band, so no output could be called settled. The array record now takes each output's level at the event as its target, requires that it held for 100 us, and prints the distance from the shunted operating point. The lone channel's rows, which need no shunt, keep the operating point.
+The power-up bench compared each output with its operating point, which for sixteen pixels needs 0.1 pS from every node to ground. That shunt put the two-pixel scratch copy's operating point 30 mV below the settled output, against a 6.6 mV band, so no output could be called settled. The array record now takes each output's level at the event as its target, requires that it held for 100 us, and prints the distance from the shunted operating point. The lone channel's rows, which need no shunt, keep the operating point.
+
+## 45. Indirect compensation of the shaper op-amps raised the supply figure
+The supply rejection row blamed the shaper op-amps' PMOS output devices, whose gates the Miller capacitor held to the output. Indirect compensation (split-length input devices, Cc returned to the x-side joint, 10 uA sinks on the joints) cut the shaper and buffer's own response to vdd from 0.127 to 0.039 V/V at tt, but the whole channel rose from 0.175 to 0.183 V/V (0.183, 0.191, 0.201 and 0.186 V/V at the four corners, `signoff sim signoff/telcharge.toml ripple` on branch psrr at d079921). Cause: below 300 kHz the CSA output follows vdd by about 0.04 V/V and the pole-zero stage multiplies that by about ten, and the old op-amps' ripple had partly cancelled it. The change is kept on branch psrr, not merged, until the CSA's share is mended. The Miller fault's slip (Cc to vss) leaves that op-amp outright unstable, which the margin measurement refuses, so the branch plants Cc's first-stage end on the tail instead.
