@@ -2,6 +2,9 @@ baseline bench: idle output against supply and leakage, and the gain that scales
 .param il=50p tp1v=0 tp0v=0
 .include fixture.inc
 .include $ROOT/build/nodeset.inc
+* KLU: half of Sparse's time or less, and Sparse needed three times the
+* Newton iterations at 1 nA (failure note 46)
+.options klu
 Vinj   src  0    pwl(0 0 10u 0 10.02u -0.305)
 
 .control

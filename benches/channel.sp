@@ -2,6 +2,9 @@ channel bench: four events at 1 nA
 .param il=1n tp1v=0 tp0v=0
 .include fixture.inc
 .include $ROOT/build/nodeset.inc
+* KLU: half of Sparse's time or less, and Sparse needed three times the
+* Newton iterations at 1 nA (failure note 46)
+.options klu
 * electrons per event: 2000 40000 8000 20000, 25 us apart so that the
 * shaper's tail at the slow corners has left the next event's baseline
 Vinj   src  0    pwl(0 0 10u 0 10.02u -0.0305177 35u -0.0305177 35.02u -0.640871 60u -0.640871 60.02u -0.762941 85u -0.762941 85.02u -1.06812)

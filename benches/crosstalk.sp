@@ -2,6 +2,9 @@ crosstalk bench: two pixels on one bias and filter, 40000 e- into the first
 .param il=50p tp1v=0 tp0v=0
 .include ../spice/channel.spice
 .include $ROOT/build/nodeset_array2.inc
+* KLU: half of Sparse's time or less, and Sparse needed three times the
+* Newton iterations at 1 nA (failure note 46)
+.options klu
 
 * ---- supply and static peaking-time pins ----------------------------------
 Vdd    vdd  0    {vdd}

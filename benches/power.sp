@@ -2,6 +2,9 @@ power bench: quiescent supply power
 .param il=50p tp1v=0 tp0v=0
 .include fixture.inc
 .include $ROOT/build/nodeset.inc
+* KLU: half of Sparse's time or less, and Sparse needed three times the
+* Newton iterations at 1 nA (failure note 46)
+.options klu
 Vinj   src  0    0
 
 .control

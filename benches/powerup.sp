@@ -2,6 +2,9 @@ powerup bench: the channel from a 0 V supply, baseline settling and a 20000 e- e
 .param il=50p tp1v=0 tp0v=0 ramp=1u wait=2m
 .include fixture.inc
 .include $ROOT/build/nodeset.inc
+* KLU: half of Sparse's time or less, and Sparse needed three times the
+* Newton iterations at 1 nA (failure note 46)
+.options klu
 Vramp  rampend 0 {ramp}
 Vwait  waitend 0 {ramp+wait}
 Vfinal final 0 {vdd}

@@ -2,6 +2,9 @@ simultaneous bench: four pixels on one bias and filter, three hit at once
 .param il=50p tp1v=0 tp0v=0
 .include ../spice/channel.spice
 .include $ROOT/build/nodeset_array4.inc
+* KLU: half of Sparse's time or less, and Sparse needed three times the
+* Newton iterations at 1 nA (failure note 46)
+.options klu
 * Four extracted pixels' operating point fails at ss_cold without a shunt and
 * falls into gmin stepping for over a quarter of an hour. 1e14 ohm moves the
 * input's current by about 16 fA, 0.03 % of the leakage.

@@ -4,6 +4,9 @@ stability bench: each loop broken in place with the others closed
 .include ../spice/filter.spice
 .include ../spice/channel.spice
 .include $ROOT/build/nodeset_open.inc
+* KLU: half of Sparse's time or less, and Sparse needed three times the
+* Newton iterations at 1 nA (failure note 46)
+.options klu
 
 * ---- supply, pins, detector, injection source, ADC input ---------------------
 Vdd    vdd  0    {vdd}

@@ -249,6 +249,12 @@ def main():
     # lacks, where a plain number only warns.
     nets = [net for net in sorted(low) if net in high and net in leaky and net != "vdd"
             and not re.search(r"\.(dt|\d+)$", net)]
+    # KLU, which the transient, dc and ac benches use, holds no matrix entry
+    # for a net between two rppd segments and stops on a nodeset there, so no
+    # nodeset names one. Newton solves such a net from its neighbours in one
+    # step, since only linear resistors touch it.
+    between = resistor_nets()
+    nets = [net for net in nets if net not in between]
     drawn = drawn_nets()
     levels = {pixel_net(net, drawn): line(low[net], high[net], leaky[net]) for net in nets if pixel_net(net, drawn)}
     write(ROOT / "build" / "nodeset.inc", "channel operating point, typical process, line in vdd",
@@ -272,12 +278,8 @@ def main():
     with open(ROOT / "build" / "nodeset_bias.inc", "a") as guess:
         guess.writelines(f".ic v({net})=0\n" for net in names)
 
-    # The sixteen-pixel benches solve with KLU, which holds no matrix entry for
-    # a net between two rppd segments and then stops on its nodeset.
-    between = resistor_nets()
     for pixels in ARRAYS:
-        entries = [f"v({name})={value}" for net, value in levels.items() for name in array_names(net, pixels)
-                   if pixels < 16 or net not in between]
+        entries = [f"v({name})={value}" for net, value in levels.items() for name in array_names(net, pixels)]
         write(ROOT / "build" / f"nodeset_array{pixels}.inc", f"operating point of {pixels} pixels on one bias and filter",
               entries)
     return 0

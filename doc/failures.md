@@ -138,3 +138,6 @@ The power-up bench compared each output with its operating point, which for sixt
 
 ## 45. Indirect compensation of the shaper op-amps raised the supply figure
 The supply rejection row blamed the shaper op-amps' PMOS output devices, whose gates the Miller capacitor held to the output. Indirect compensation (split-length input devices, Cc returned to the x-side joint, 10 uA sinks on the joints) cut the shaper and buffer's own response to vdd from 0.127 to 0.039 V/V at tt, but the whole channel rose from 0.175 to 0.183 V/V (0.183, 0.191, 0.201 and 0.186 V/V at the four corners, `signoff sim signoff/telcharge.toml ripple` on branch psrr at d079921). Cause: below 300 kHz the CSA output follows vdd by about 0.04 V/V and the pole-zero stage multiplies that by about ten, and the old op-amps' ripple had partly cancelled it. The change is kept on branch psrr, not merged, until the CSA's share is mended. The Miller fault's slip (Cc to vss) leaves that op-amp outright unstable, which the margin measurement refuses, so the branch plants Cc's first-stage end on the tail instead.
+
+## 46. Sparse's solution at 1 nA
+At 1 nA of leakage the pulse bench took three times as long as at 50 pA (196 against 69 s at tt), with 9.3 Newton iterations a time point against 3.3 (ngspice's `rusage all`). The step count rose only from 1594 to 1984, and a plain current source in place of the leakage model was as slow, so the circuit's state, not the model, defeated ngspice's default Sparse solver. Its answers drifted with it: the lone Cinj copy, which no other part touches, read 10.586 fC per volt at 1 nA against 10.525 at 50 pA, and the linearity bench read 10.673. KLU solves the same decks in 3 to 4 iterations a point, gives the lone Cinj copy 10.511 to 10.525 fC in every bench, and moves the other figures at tt by less than 1 % except the 1 nA gain (99.14 to 99.72 mV/fC, which the Cinj reading explains) and sub-femtoampere line currents. KLU cannot take a nodeset on a net that only rppd segments touch, so tools/nodeset.py leaves those nets out of every nodeset; the transient, dc and ac benches use KLU, and the noise bench keeps Sparse, whose .noise KLU breaks. Scratch runs of every bench at tt (`signoff sim signoff/telcharge.toml BENCH --corner tt`, each on one core, eight at a time) took 1.9 to 6.3 times less time than the CI run of 255910a.
