@@ -19,7 +19,7 @@ build/osdi/leakage.osdi: veriloga/leakage.va
 	mkdir -p build/osdi
 	openvaf $< -o $@
 
-build/nodeset.inc build/nodeset_open.inc build/nodeset_core.inc build/nodeset_array2.inc build/nodeset_array4.inc build/nodeset_array16.inc build/nodeset_bias.inc &: build/osdi/leakage.osdi tools/nodeset.py spice/*.spice benches/fixture.inc $(DRAWN:%=build/extracted/%.spice) signoff/telcharge.toml
+build/nodeset.inc build/nodeset_open.inc build/nodeset_core.inc build/nodeset_array1.inc build/nodeset_array2.inc build/nodeset_array4.inc build/nodeset_array16.inc build/nodeset_bias.inc &: build/osdi/leakage.osdi tools/nodeset.py spice/*.spice benches/fixture.inc $(DRAWN:%=build/extracted/%.spice) signoff/telcharge.toml
 	$(PYTHON) tools/nodeset.py
 
 # ---- drawn cells --------------------------------------------------------------

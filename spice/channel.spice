@@ -29,7 +29,7 @@ Xpix   in   inj  out  tp1  tp0  vbp  vcp  vcn  vbn  vref vrefpz vgf vbpf vcnf vs
 
 .subckt pixel_loops in inj out tp1 tp0 vbp vcp vcn vbn vref vrefpz vgf vbpf vcnf vsnf vdd vss
 +       csa csafb pz pzfb sk1d sk1 sk2d sk2
-Xcore  in   csa  csafb pz   pzfb vref vrefpzl vgf vbp vcp  vcn  vbpf vcnf vsnf vdd  vss  core
+Xcore  in   csa  csafb pz   pzfb vref vrefpzl vgf vbpl vcp  vcn  vbpf vcnf vsnf vdd  vss  core
 Xshp   pz   sk1  sk1d sk2  sk2d tp1  tp0  vbn  vdd  vss  shaper
 Xbuf   sk2  out  vbn  vdd  vss  buffer
 
@@ -45,6 +45,14 @@ XCinj  in   inj  cap_cmim w={cinj_side} l={cinj_side}
 * kept sixteen pixels' operating point from converging at ss_cold.
 XRzl   vrefpz  vrefpzl vss  rppd w=0.5u l={rzl_len}
 XCzl   vrefpzl vss     cap_cmim w={czl_side} l={czl_side}
+
+* ---- local vbp filter, 1 Mohm and 5 pF to vdd -------------------------------
+* The pole-zero amplifier's output source hangs its gate on vbp, and its drain
+* swings the whole supply in an overload. Sixteen pixels kicking the shared
+* vbp together moved the bias cell's vgf and vref replicas and held the array
+* in a 20 us relaxation oscillation after power-up. The kick now stays here.
+XRbl   vbp     vbpl    vdd  rppd w=0.5u l={rzl_len}
+XCbl   vbpl    vdd     cap_cmim w={czl_side} l={czl_side}
 
 * ---- estimated wire loads -------------------------------------------------------
 * between the cells only; the drawn cells' own wiring comes from their extraction

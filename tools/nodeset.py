@@ -62,7 +62,7 @@ LEAKAGE = 50e-12
 # 1 nA in the slow corner and gmin stepping takes 20 s a solution, so the guess
 # follows ln(il). il = 0 takes the 1 pA guess.
 HIGH_LEAKAGE = 1e-9
-ARRAYS = (2, 4, 16)
+ARRAYS = (1, 2, 4, 16)
 BIAS_PORTS = {"vbp", "vcp", "vcn", "vbn", "vref", "vrefpz", "vgf"}
 LOWEST_LEAKAGE = 1e-12
 
