@@ -4,9 +4,8 @@ stability bench: each loop broken in place with the others closed
 .include ../spice/filter.spice
 .include ../spice/channel.spice
 .include $ROOT/build/nodeset_open.inc
-* KLU: half of Sparse's time or less, and Sparse needed three times the
-* Newton iterations at 1 nA (failure note 46)
-.options klu
+* Sparse, not KLU: KLU finds no operating point for the unbonded pixel at
+* ss_cold, where Sparse falls back to gmin stepping and succeeds
 
 * ---- supply, pins, detector, injection source, ADC input ---------------------
 Vdd    vdd  0    {vdd}

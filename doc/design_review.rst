@@ -285,14 +285,18 @@ sign-off of signoff/telcharge.toml in ``bash .ci/run`` on commit 255910a of 2026
        sixteen pixels' sink gates on it, was still charging 2 ms after the
        ramp while every CSA stayed off. The filter block now ties the sink
        and cascode lines to their references at power-up, as it already
-       did the tail line. Each pixel's local vrefpz resistor is one device
-       in the schematic, so sixteen pixels' operating point converges at
-       ss_cold.
+       did the tail line. The record on the mended design then found the
+       sixteen pixels in a 20 us relaxation oscillation, driven by their
+       pole-zero output sources' gate-drain charge on the shared vbp. Each
+       pixel now takes vbp through 1 Mohm and 5 pF of its own, as it takes
+       vrefpz. Each pixel's local vrefpz resistor is one device in the
+       schematic, so sixteen pixels' operating point converges at ss_cold.
      - lines and vgf_buffer benches as under R10; ``make array-transient``
-       (doc/array_transient.md, 0.051 % at tt); ``make array-powerup``,
-       whose first record found the failure and whose record on the mended
-       design is on the pending list; ``make crossings`` (doc/crossings.md,
-       every row met at every crossing).
+       (doc/array_transient.md); ``make array-powerup``
+       (doc/array_powerup.md); powerup16 bench (sixteen pixels in step,
+       1 us ramp), rows array_powerup_settle and array_powerup_gain at
+       every corner; ``make crossings`` (doc/crossings.md, every row met at
+       every crossing, on the design before the local vbp filter).
    * - R15
      - The phase margin folds the crossover phase into (-360, 0], so loops
        unstable beyond a full turn read +163 and +91.5 degrees.

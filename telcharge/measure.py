@@ -555,7 +555,7 @@ NOISE_GROUPS = [
     ("pair", re.compile(r"\.xcore\.xcsa\.xm[12]\.")),
     ("reset_detector", re.compile(r"\.xcore\.x(fb|miso)\.|^nleak$")),
     ("csa_other", re.compile(r"\.xcore\.xcsa\.|\.xfilt\.")),
-    ("pole_zero", re.compile(r"\.xcore\.x(net|amp)\.|\.x(rzl|czl)\.")),
+    ("pole_zero", re.compile(r"\.xcore\.x(net|amp)\.|\.x(rzl|czl|rbl|cbl)\.")),
     ("shaper_buffer", re.compile(r"\.x(sk1|sk2|shp|buf)\.")),
     ("bias", re.compile(r"\.xbias\.")),
     # bench sources, and the 1e15 ohm ties that the extraction puts on floating nets

@@ -254,6 +254,18 @@ def test_noise_summary_local_reference_filter_is_pole_zero(tmp_path):
     assert shares["shaper_buffer"] == pytest.approx(2e-4)
 
 
+def test_noise_summary_local_vbp_filter_is_pole_zero(tmp_path):
+    total, sources = known_summary()
+    filter_parts = {"n.xchan.xloops.xpix.xrbl.nr1": 4e-5, "r.xchan.xloops.xpix.xcbl.r1": 2e-5}
+    for device, value in filter_parts.items():
+        sources[device] = [("body thermal noise", value)]
+    total = math.sqrt(total**2 + 4e-5**2 + 2e-5**2)
+    (tmp_path / "parts.txt").write_text(summary_lines(total, sources))
+    _, devices = measure.read_noise_summary(tmp_path / "parts.txt")
+    shares = measure.noise_shares(devices, total)
+    assert shares["pole_zero"] == pytest.approx(math.sqrt(4e-5**2 + 2e-5**2))
+
+
 def test_noise_summary_unknown_device_fails(tmp_path):
     total, sources = known_summary()
     sources["n.xchan.xloops.xstray.xm9.nsg13_hv_nmos"] = [("idid", 1e-9)]

@@ -70,7 +70,7 @@ Each drawn cell's area comes from its own configuration, as `bash .ci/run` on co
 | shaper (two Sallen-Key sections with op-amps) | 22,153 um2 | 25,000 um2, met | drawn, signoff/shaper.toml |
 | buffer | 498 um2 | 1,500 um2, met | drawn, signoff/buffer.toml |
 | pixel, the three cells | 73,684 um2 | 62,500 um2 for a 250 um pitch, with 3,000 um2 of lines | sum |
-| local vrefpz filter, per pixel | 969 um2 of rppd and 3,329 um2 of MIM | inside the 3,000 um2 of lines, with the MIM over devices | devices only |
+| local vrefpz and vbp filters, per pixel | 1,938 um2 of rppd and 6,658 um2 of MIM | inside the 3,000 um2 of lines, with the MIM over devices | devices only |
 | bias, one per array | 191,000 um2 | | estimated |
 | filter, one per array | 75,000 um2 | | estimated |
 

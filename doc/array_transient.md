@@ -1,6 +1,6 @@
 # Array transient
 
-Written by tools/array_record.py on 2026-12-24, from the commit 2026-12-24 6545bbe, at the tt corner. The run took 14 min.
+Written by tools/array_record.py on 2026-12-24, from the commit 2026-12-24 f93e900, at the tt corner. The run took 14 min.
 
 ## 1. Run
 
@@ -18,8 +18,8 @@ The run gave the following figures. The two-pixel crosstalk row allows 0.5 % of 
 
 | figure | value | unit |
 |---|---|---|
-| worst idle pixel's excursion | 0.05109 | % of the hit pulse |
-| the same in input electrons | 20.48 | e- |
-| the same at the output | 0.32 | mV |
-| worst idle pixel | 2 |  |
-| gain of the hit pixel | 97.53 | mV/fC |
+| worst idle pixel's excursion | 0.06586 | % of the hit pulse |
+| the same in input electrons | 26.39 | e- |
+| the same at the output | 0.4123 | mV |
+| worst idle pixel | 5 |  |
+| gain of the hit pixel | 97.49 | mV/fC |

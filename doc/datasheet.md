@@ -138,7 +138,7 @@ The reset transistor carries the signal's charge as well as the leakage, so the 
 
 ### 5.6 Array
 
-An imaging chip puts sixteen pixels on one bias cell and one filter block, so the shared lines must carry no pixel's signal and no supply ripple. Each pixel's pole-zero amplifier reaches vrefpz through 1 Mohm of rppd and 5 pF of MIM of its own, because an overloaded amplifier kicks its reference and every other pixel's pole-zero stage multiplies that kick by about 11. Each pixel's reset and pole-zero gates reach vgf through the isolation PMOS, and the line carries 21 pF, so the gates of a hit pixel, which follow its CSA output, move the line little. The table gives the array rows of the sign-off (section 1) at each corner.
+An imaging chip puts sixteen pixels on one bias cell and one filter block, so the shared lines must carry no pixel's signal and no supply ripple. Each pixel's pole-zero amplifier reaches vrefpz through 1 Mohm of rppd and 5 pF of MIM of its own, because an overloaded amplifier kicks its reference and every other pixel's pole-zero stage multiplies that kick by about 11. Its output source reaches vbp through another 1 Mohm and 5 pF of its own, to vdd, because its drain swings the whole supply in an overload and sixteen pixels' gate-drain charge on the shared vbp held the array in a 20 us relaxation oscillation after power-up (failure note 47). Each pixel's reset and pole-zero gates reach vgf through the isolation PMOS, and the line carries 21 pF, so the gates of a hit pixel, which follow its CSA output, move the line little. The table gives the array rows of the sign-off (section 1) at each corner.
 
 | figure | limit | tt | ss_cold | ss_hot | ff_hot | unit |
 |---|---|---|---|---|---|---|

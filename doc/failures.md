@@ -140,7 +140,7 @@ The power-up bench compared each output with its operating point, which for sixt
 The supply rejection row blamed the shaper op-amps' PMOS output devices, whose gates the Miller capacitor held to the output. Indirect compensation (split-length input devices, Cc returned to the x-side joint, 10 uA sinks on the joints) cut the shaper and buffer's own response to vdd from 0.127 to 0.039 V/V at tt, but the whole channel rose from 0.175 to 0.183 V/V (0.183, 0.191, 0.201 and 0.186 V/V at the four corners, `signoff sim signoff/telcharge.toml ripple` on branch psrr at d079921). Cause: below 300 kHz the CSA output follows vdd by about 0.04 V/V and the pole-zero stage multiplies that by about ten, and the old op-amps' ripple had partly cancelled it. The change is kept on branch psrr, not merged, until the CSA's share is mended. The Miller fault's slip (Cc to vss) leaves that op-amp outright unstable, which the margin measurement refuses, so the branch plants Cc's first-stage end on the tail instead.
 
 ## 46. Sparse's solution at 1 nA
-At 1 nA of leakage the pulse bench took three times as long as at 50 pA (196 against 69 s at tt), with 9.3 Newton iterations a time point against 3.3 (ngspice's `rusage all`). The step count rose only from 1594 to 1984, and a plain current source in place of the leakage model was as slow, so the circuit's state, not the model, defeated ngspice's default Sparse solver. Its answers drifted with it: the lone Cinj copy, which no other part touches, read 10.586 fC per volt at 1 nA against 10.525 at 50 pA, and the linearity bench read 10.673. KLU solves the same decks in 3 to 4 iterations a point, gives the lone Cinj copy 10.511 to 10.525 fC in every bench, and moves the other figures at tt by less than 1 % except the 1 nA gain (99.14 to 99.72 mV/fC, which the Cinj reading explains) and sub-femtoampere line currents. KLU cannot take a nodeset on a net that only rppd segments touch, so tools/nodeset.py leaves those nets out of every nodeset; the transient, dc and ac benches use KLU, and the noise bench keeps Sparse, whose .noise KLU breaks. Scratch runs of every bench at tt (`signoff sim signoff/telcharge.toml BENCH --corner tt`, each on one core, eight at a time) took 1.9 to 6.3 times less time than the CI run of 255910a.
+At 1 nA of leakage the pulse bench took three times as long as at 50 pA (196 against 69 s at tt), with 9.3 Newton iterations a time point against 3.3 (ngspice's `rusage all`). The step count rose only from 1594 to 1984, and a plain current source in place of the leakage model was as slow, so the circuit's state, not the model, defeated ngspice's default Sparse solver. Its answers drifted with it: the lone Cinj copy, which no other part touches, read 10.586 fC per volt at 1 nA against 10.525 at 50 pA, and the linearity bench read 10.673. KLU solves the same decks in 3 to 4 iterations a point, gives the lone Cinj copy 10.511 to 10.525 fC in every bench, and moves the other figures at tt by less than 1 % except the 1 nA gain (99.14 to 99.72 mV/fC, which the Cinj reading explains) and sub-femtoampere line currents. KLU cannot take a nodeset on a net that only rppd segments touch, so tools/nodeset.py leaves those nets out of every nodeset; the transient, dc and ac benches use KLU, the noise bench keeps Sparse, whose .noise KLU breaks, and the stability bench keeps Sparse, because with KLU the unbonded pixel's operating point failed at ss_cold and at ss, 3.0 V, 0 C with best-case passives, where gmin stepping with Sparse succeeds. Scratch runs of every bench at tt (`signoff sim signoff/telcharge.toml BENCH --corner tt`, each on one core, eight at a time) took 1.9 to 6.3 times less time than the CI run of 255910a.
 
 ## 47. Sixteen pixels oscillated after power-up
-The sixteen-pixel power-up record on the design of note 43 had not finished after more than 3 hours. A scratch run with a 300 us wait, which took 54 minutes, showed why. From 105 us after the ramp every pixel's pole-zero output swung between the rails in step, in a relaxation cycle of about 20 us, vgf swung between 0.85 and 1.75 V, and ngspice never took a long step. Sixteen identical pixels with the same input move together, so one pixel whose shared-line currents are counted sixteen times gave the same waveforms (vgf equal to four digits at 50, 100 and 200 us) in 3 minutes. Counting one line at a time only once stopped the cycle only for vbp. The pole-zero amplifier's output source has its gate on vbp and its drain swings the whole supply, so sixteen pixels' gate-drain charge moved vbp, and vbp sets the bias cell's vgf replica and vref currents. A vgf buffer with four and with ten times its current still oscillated. Fix: each pixel takes vbp through its own 1 Mohm and 5 pF to vdd, as it takes vrefpz. Sixteen pixels then settle 358 us after the ramp at tt, and the neighbour rows improved at tt: crosstalk from 0.083 to 0.034 %, three of four hit from 0.186 to 0.105 %, overload from 135 to 98 e- (`signoff sim signoff/telcharge.toml BENCH --corner tt` before and after). The powerup16 bench now runs this sixteen-pixel power-up at every corner.
+The sixteen-pixel power-up record on the design of note 43 had not finished after more than 3 hours. A scratch run with a 300 us wait, which took 54 minutes, showed why. From 105 us after the ramp every pixel's pole-zero output swung between the rails in step, in a relaxation cycle of about 20 us, vgf swung between 0.85 and 1.75 V, and ngspice never took a long step. Sixteen identical pixels with the same input move together, so one pixel whose shared-line currents are counted sixteen times gave the same waveforms (vgf equal to four digits at 50, 100 and 200 us) in 3 minutes. Counting one line at a time only once stopped the cycle only for vbp. The pole-zero amplifier's output source has its gate on vbp and its drain swings the whole supply, so sixteen pixels' gate-drain charge moved vbp, and vbp sets the bias cell's vgf replica and vref currents. A vgf buffer with four and with ten times its current still oscillated. Fix: each pixel takes vbp through its own 1 Mohm and 5 pF to vdd, as it takes vrefpz. Sixteen pixels then settle 358 us after the ramp at tt, and the neighbour rows improved at tt: crosstalk from 0.083 to 0.034 %, three of four hit from 0.186 to 0.105 %, overload from 135 to 98 e- (`signoff sim signoff/telcharge.toml BENCH --corner tt` before and after). The sixteen-pixel transient moved the other way, from 0.051 to 0.066 % of the hit pulse (`make array-transient` on 6545bbe and f93e900), still far inside the 0.5 % that the two-pixel row allows. The powerup16 bench now runs this sixteen-pixel power-up at every corner, and on the design without the local filter it gives 1592 us at tt, where the cycle stopped once the vref bypass let go.
