@@ -16,10 +16,14 @@ OUTPUT = "build/gds/shaper.gds"
 # name, type, w, l, ng, drain, gate, source, body
 OPAMP = {
     "XMT": ("n", 4, 2, 2, "tail", "vbn", "vss", "vss"),
-    "XM1": ("n", 40, 1, 4, "x", "opin", "tail", "vss"),
-    "XM2": ("n", 40, 1, 4, "dia", "out", "tail", "vss"),
+    "XM1A": ("n", 10, 1, 2, "c1", "opin", "tail", "vss"),
+    "XM1B": ("n", 40, 0.5, 8, "x", "opin", "c1", "vss"),
+    "XM2A": ("n", 10, 1, 2, "c2", "out", "tail", "vss"),
+    "XM2B": ("n", 40, 0.5, 8, "dia", "out", "c2", "vss"),
     "XM3": ("p", 24, 2, 4, "dia", "dia", "vdd", "vdd"),
     "XM4": ("p", 24, 2, 4, "x", "dia", "vdd", "vdd"),
+    "XMC1": ("n", 4, 2, 2, "c1", "vbn", "vss", "vss"),
+    "XMC2": ("n", 4, 2, 2, "c2", "vbn", "vss", "vss"),
     "XM5": ("p", 40, 1, 4, "drive", "x", "vdd", "vdd"),
     "XM6": ("n", 6, 2, 3, "drive", "vbn", "vss", "vss"),
 }
@@ -50,18 +54,20 @@ DECODE = {
 }
 DEVICES = {**OPAMP, **SWITCHES, **DECODE}
 
-# Op-amp and decode on the left, switches on the right beside the resistor chains.
+# Op-amp on the left, switches and decode on the right beside the resistor chains.
 # The switches on mid and r2c sit at the top, next to their chain heads, and
-# those on the middle nodes r1b and r2b low, next to short junction lines.
-ROWS = [("XM1", "XS2CN"), ("XM2", "XS2CP"), ("XM5", "XS1CN"), ("XM3", "XS1CP"), ("XM4", "XS1DN"),
-        ("XM6", "XS1DP"), ("XMT", "XS1BN"), ("XI0N", "XS1BP"), ("XI0P", "XS2BN"), ("XB0N", "XS2BP"),
-        ("XB0P", None), ("XI1N", None), ("XI1P", None), ("XB1N", None), ("XB1P", None)]
+# those on the middle nodes r1b and r2b low, next to short junction lines. The
+# decode fills the right-hand rows below the switches, which keeps the left
+# column within the chains' height.
+ROWS = [("XM1B", "XS2CN"), ("XM2B", "XS2CP"), ("XM5", "XS1CN"), ("XM3", "XS1CP"), ("XM4", "XS1DN"),
+        ("XM1A", "XS1DP"), ("XM2A", "XS1BN"), ("XM6", "XS1BP"), ("XMT", "XS2BN"), ("XMC1", "XS2BP"),
+        ("XMC2", "XI0N"), (None, "XI0P"), (None, "XB0N"), (None, "XB0P"), (None, "XI1N"), (None, "XI1P"),
+        (None, "XB1N"), (None, "XB1P")]
 
 # Resistor chains (rppd, w = 0.5 um), one piece a netlist segment
 R1 = [120] * 3 + [95.6] * 8 + [153.1, 120.2]     # in, Rd, r1d, Rc, r1c, Rb, r1b, Ra, mid
 R2 = [95.6] * 8 + [153.1, 120.2]                 # mid, Rc, r2c, Rb, r2b, Ra, opin
-RZ = (1, 35)
-CC = 36
+CC = 30.5
 SECTIONS = [  # c1 and c2 sides, and the names of in, out and drive
     {"c1": 40.55, "c2": 40.75, "in": "in", "out": "sk1", "drive": "sk1d"},
     {"c1": 49.40, "c2": 29.90, "in": "sk1", "out": "sk2", "drive": "sk2d"},
@@ -71,9 +77,8 @@ GLOBAL = ["tp0", "tp1", "vbn", "vdd", "vss"]
 # ==============================================================================
 # Section floor plan, x from the section's origin
 # ==============================================================================
-LEFT = ["x", "tail", "vbn", "vss", "vdd", "opin", "dia", "out", "drive",
-        "tp0", "tp0_bar", "tp0_buf", "tp1", "tp1_bar", "tp1_buf"]
-RIGHT = ["vss", "vdd", "tp1_bar", "tp1_buf", "tp0_bar", "tp0_buf",
+LEFT = ["x", "tail", "vbn", "vss", "vdd", "opin", "dia", "out", "drive", "c1", "c2"]
+RIGHT = ["vss", "vdd", "tp0", "tp1", "tp1_bar", "tp1_buf", "tp0_bar", "tp0_buf",
          "in", "r1d", "r1c", "r1b", "mid", "r2c", "r2b"]
 PITCH = 0.7
 LINE = 0.4
@@ -83,11 +88,10 @@ X_RIGHT = X_LEFT + 9.82 + 3.5 + 5.58
 RB_X = X_RIGHT + 1.8
 R1_X = RB_X + PITCH * (len(RIGHT) - 1) + 1.9
 R2_X = R1_X + len(R1) + 1
-RZ_X = R1_X + 6.0   # under the Rc pieces, which start 57.5 um up
 WIDTH = R2_X + len(R2) + 0.6
 ARRAY_Y = 0.0
 TOP = ARRAY_Y + max(R1)
-MIM_Y = 10.0
+MIM_Y = 15.5   # C1 and C2 as over the former 36 um Cc, so the opin line still crosses C2
 MIM_GAP = 1.0
 
 # metal4 line heights of the chain junctions, clear of every other metal4 line
@@ -149,16 +153,14 @@ def section(top, ox, number, spec):
         bank.reach(name, line)
 
     # ---- capacitors, a column over the banks and devices --------------------------------
-    # Cc at the bottom (cz on top, drive below), then C1 (mid on top, out below),
+    # Cc at the bottom (c1 on top, drive below), then C1 (mid on top, out below),
     # then C2 (opin on top, vss below). Top plates leave on topmetal1 to a landing
     # beside the column, C2's on the opin line itself, which keeps opin short;
     # bottom plates take a via stack from a left bank line.
-    caps = [("cc", CC, "cz", "drive"), ("c1", spec["c1"], "mid", "out"), ("c2", spec["c2"], "opin", "vss")]
+    caps = [(CC, "c1", "drive"), (spec["c1"], "mid", "out"), (spec["c2"], "opin", "vss")]
     y = MIM_Y
-    placed = {}
-    for key, side, top_net, bottom_net in caps:
+    for side, top_net, bottom_net in caps:
         place(top, pcell("cmim", w=f"{side:g}u", l=f"{side:g}u"), ox + 0.6, y + 0.6)
-        placed[key] = (y, y + side + 1.2, side)
         centre = y + 0.6 + side / 2
         via(top, "metal3", "metal5", left.x[net(bottom_net)], centre)
         left.reach(net(bottom_net), centre)
@@ -169,34 +171,17 @@ def section(top, ox, number, spec):
                 raise ValueError(f"section {number}: the opin line misses C2")
             wire(top, "topmetal1", ox + 0.6 + side / 2, exit_y, land, exit_y, 2.0)
             via(top, "metal4", "topmetal1", land, exit_y, 1.0, 1.0)
-        elif top_net == "mid":
+        else:
+            bank = right if top_net == "mid" else left
             exit_y = y + side - 1.8
             wire(top, "topmetal1", ox + 0.6 + side / 2, exit_y, land, exit_y, 2.0)
             via(top, "metal4", "topmetal1", land, exit_y, 1.0, 1.0)
-            wire(top, "metal4", right.x[net(top_net)], exit_y, land, exit_y, 0.6)
-            via(top, "metal3", "metal4", right.x[net(top_net)], exit_y)
-            right.reach(net(top_net), exit_y)
+            wire(top, "metal4", bank.x[net(top_net)], exit_y, land, exit_y, 0.6)
+            via(top, "metal3", "metal4", bank.x[net(top_net)], exit_y)
+            bank.reach(net(top_net), exit_y)
         y += side + 1.2 + MIM_GAP
 
-    # ---- Rz, under the R1 chain's Rc pieces: top head to Cc's top plate, bottom head
-    # on a metal4 line to x, below the capacitor column ------------------------------------
-    cc_bottom, cc_top, _ = placed["cc"]
-    rz_head = cc_top - 3.0
-    rz_y = rz_head - 0.28 - RZ[1]
-    place(top, pcell("rppd", w=f"{RZ[0]}u", l=f"{RZ[1]}u", b=0), ox + RZ_X, rz_y)
-    rx = ox + RZ_X + RZ[0] / 2
-    via(top, "metal1", "metal4", rx, rz_head, 0.8, 0.4)
-    via(top, "metal4", "topmetal1", rx, rz_head, 1.0, 1.0)
-    wire(top, "topmetal1", rx, rz_head, ox + 0.6 + CC / 2, rz_head, 2.0)
-    rz_foot = rz_y - 0.28
-    if rz_foot + 0.5 > MIM_Y:
-        raise ValueError("the x line from Rz runs under Cc")
-    via(top, "metal1", "metal4", rx, rz_foot, 0.8, 0.4)
-    wire(top, "metal4", left.x[net("x")], rz_foot, rx, rz_foot, 0.4)
-    via(top, "metal3", "metal4", left.x[net("x")], rz_foot)
-    left.reach(net("x"), rz_foot)
-
-    low = min(bottom, ARRAY_Y - 1.1, rz_foot - 0.7, MIM_Y)
+    low = min(bottom, ARRAY_Y - 1.1, MIM_Y)
     return left, right, low
 
 
@@ -216,14 +201,11 @@ def main():
     every = [bank for pair in banks for bank in pair]
     for name in ("vdd", "vss", "sk1", "tp0", "tp1", "vbn"):
         bus.join(name, every)
-    for number, (left, right) in enumerate(banks, 1):
-        for name in ("tp0_bar", "tp0_buf", "tp1_bar", "tp1_buf"):
-            bus.join(f"{name}_{number}", [left, right])
 
     # ---- ports --------------------------------------------------------------------------
     (left1, right1), (left2, _) = banks
     ports = [(right1, "in"), (left1, "sk1"), (left1, "sk1d"), (left2, "sk2"), (left2, "sk2d"),
-             *((left1, name) for name in GLOBAL)]
+             *((left1 if name in left1.x else right1, name) for name in GLOBAL)]
     for bank, name in ports:
         x = bank.x[name]
         y = bank.span[name][0] + 0.5
