@@ -79,7 +79,7 @@ Power-up settling with a 10 ms ramp is 0 at every corner, because the output has
 
 A PMOS differential folded cascode amplifies the input against vref. The input pair carries 125 uA per device at a gm/Id of 18, and its gate capacitance of 1.05 pF sits near a third of the detector's. Cf is 49.6 fF of MIM, so the CSA step is 20 mV/fC. A PMOS follower inside the loop drives the 10 pF of the pole-zero capacitor, which keeps the CSA's 10-90 % rise at 115 ns at typical. The reset transistor Mf (2 um by 10 um, bulk at its source) runs in weak inversion and carries the detector current, so the CSA output sits 0.15 to 0.27 V above vref from 50 pA to 1 nA.
 
-The folding sinks, the tail and the follower source are biased from low-density references of their own (sink unit 4 um by 12 um, tail unit 4 um by 3 um), so their gm per current is low and their noise small. A replica on 110 kohm sets the NMOS cascode gate so that the sinks keep 0.55 V across them, and the cascodes (96 um by 2 um) stay out of triode when the CSA output sits at vref with no leakage. These gate lines come from a filter block (spice/filter.spice) that low-passes each by 4 Mohm and 20 pF of short-finger MOS capacitor, because their current noise otherwise reaches the floating input through the input device's gate capacitance. One filter block serves a whole array.
+The folding sinks, the tail and the follower source are biased from low-density references of their own (sink unit 4 um by 12 um, tail unit 4 um by 3 um), so their gm per current is low and their noise small. A replica on 110 kohm sets the NMOS cascode gate so that the sinks keep 0.55 V across them, and the cascodes (96 um by 2 um) stay out of triode when the CSA output sits at vref with no leakage. These gate lines come from a filter block (spice/filter.spice) that low-passes each by 4 Mohm and 20 to 160 pF of short-finger MOS capacitor (160 pF on the tail line for supply rejection, section 5.6), because their current noise otherwise reaches the floating input through the input device's gate capacitance. One filter block serves a whole array.
 
 ### 5.2 Pole-zero stage
 
@@ -87,7 +87,9 @@ The folding sinks, the tail and the follower source are biased from low-density 
 
 ### 5.3 Shaper and output
 
-Two unity-gain Sallen-Key sections, Q 0.52 first and Q 0.81 second, give a Bessel-like fourth-order response with no undershoot. Each uses a two-stage NMOS-input op-amp of 25 uA, and the peaking time is set by shorting rppd segments in the resistor chains (section 6). The output is an NMOS source follower of 40 uA with a gain of 0.83.
+Two unity-gain Sallen-Key sections, Q 0.52 first and Q 0.81 second, give a Bessel-like fourth-order response with no undershoot. Each uses a two-stage NMOS-input op-amp of 45 uA, and the peaking time is set by shorting rppd segments in the resistor chains (section 6). The output is an NMOS source follower of 40 uA with a gain of 0.83.
+
+The op-amp's output device is a PMOS common source, so its gate must follow vdd for the output to stay still. Its compensation capacitor (1.4 pF) therefore returns to a low-impedance node of the first stage and not to that gate. Each input device is split along its length into a lower half of 10 um by 1 um and an upper half of 40 um by 0.5 um, and Cc goes from the output to the joint of the halves on the x side. A 10 uA sink on each joint makes the upper halves carry 15 uA, which keeps that joint's impedance low enough for a gain margin of 16 dB in place. The sinks raise the channel's power at tt from 1.65 to 1.79 mW. The input range of the follower, with its error within 2 mV of its value at 2.0 V, is 1.05 to 2.97 V at ss_cold and 0.93 to 3.57 V at ff_hot.
 
 ### 5.4 Bias
 
@@ -101,8 +103,9 @@ Each bias line is decoupled to the rail that its devices sit on, so a ripple on 
 | vbp | PMOS sources of the pole-zero amplifier | 20 pF PMOS | vdd |
 | vcp | PMOS cascodes | 20 pF PMOS | vdd |
 | vcn | NMOS cascodes | 1 pF MIM | vss |
-| vbpf | CSA tail and follower source, through 4 Mohm over an n-well on vdd | 20 pF PMOS | vdd |
-| vcnf, vsnf | CSA cascodes and sinks, through 4 Mohm | 20 pF NMOS each | vss |
+| vbpf | CSA tail and follower source, through 4 Mohm over an n-well on vdd | 160 pF PMOS | vdd |
+| vcnf | CSA cascodes, through 4 Mohm | 80 pF NMOS | vss |
+| vsnf | CSA sinks, through 4 Mohm | 20 pF NMOS | vss |
 | vref | CSA input pair | 62 pF MIM | vss |
 | vrefpz | pole-zero amplifier inputs | 6.9 pF MIM, and 5 pF behind 1 Mohm in each pixel | vss |
 | vgf | reset and pole-zero gates, through 41 kohm in each pixel | 21 pF MIM | vss |
@@ -212,7 +215,7 @@ The linearity record (`make linearity-record`, doc/linearity.md, commit d6dc652)
 
 ## 9. Planted faults
 
-Sign-off plants two circuit faults in a copy of the project and requires the named row to fail. The Sallen-Key op-amp's Miller capacitor returned to vss fails the Sallen-Key phase margin. The Mf replicas' lift resistor drawn 8 um long instead of 80 um puts Mf near zero drain-source voltage, where its noise no longer follows the leakage, and fails the model's agreement row (37.8 to 42.9 % over the corners, against at most 10 %). The Miller fault gave 34.8 to 39.3 deg against at least 60. signoff/core.toml plants pole-zero drain vias that stop one unit short in every row, which fails LVS.
+Sign-off plants two circuit faults in a copy of the project and requires the named row to fail. The Sallen-Key op-amp's compensation capacitor returned to the input pair's tail instead of the joint of the x-side halves fails the Sallen-Key phase margin (25.5 to 29.9 deg over the corners on commit b7e9ab9). The Mf replicas' lift resistor drawn 8 um long instead of 80 um puts Mf near zero drain-source voltage, where its noise no longer follows the leakage, and fails the model's agreement row (37.8 to 42.9 % over the corners, against at most 10 %). signoff/core.toml plants pole-zero drain vias that stop one unit short in every row, which fails LVS.
 
 ## 10. Area and layout
 
@@ -227,7 +230,7 @@ The bias and filter blocks serve a whole array of sixteen pixels, so a pixel hol
 | bias, one per array | 147,000 um2 | | estimated |
 | filter, one per array | 73,500 um2 | | estimated |
 
-The shaper places each section's resistor chains with their switches beside them and the op-amps and decode in a second column, with the sections' MIM capacitors over the lines and devices. Its row holds each section's low-frequency gain (0.98 to 1.02) and -3 dB frequency (190 to 355 kHz for the first, 360 to 665 kHz for the second) on the extracted cell. The buffer's row holds its gain into 5 pF (0.80 to 0.90). The shaper's planted slip, a missing via in one resistor chain, is caught by LVS.
+The shaper places each section's resistor chains with their switches and decode beside them and the op-amp in a second column, with the sections' MIM capacitors over the lines and devices. Its row holds each section's low-frequency gain (0.98 to 1.02) and -3 dB frequency (190 to 355 kHz for the first, 360 to 665 kHz for the second) on the extracted cell. The buffer's row holds its gain into 5 pF (0.80 to 0.90). The shaper's planted slip, a missing via in one resistor chain, is caught by LVS.
 
 ![shaper layout](shaper_layout.png) ![buffer layout](buffer_layout.png)
 

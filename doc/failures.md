@@ -137,10 +137,13 @@ The first sixteen-pixel power-up record (`make array-powerup` at tt on commit f0
 The power-up bench compared each output with its operating point, which for sixteen pixels needs 0.1 pS from every node to ground. That shunt put the two-pixel scratch copy's operating point 30 mV below the settled output, against a 6.6 mV band, so no output could be called settled. The array record now takes each output's level at the event as its target, requires that it held for 100 us, and prints the distance from the shunted operating point. The lone channel's rows, which need no shunt, keep the operating point.
 
 ## 45. Indirect compensation of the shaper op-amps raised the supply figure
-The supply rejection row blamed the shaper op-amps' PMOS output devices, whose gates the Miller capacitor held to the output. Indirect compensation (split-length input devices, Cc returned to the x-side joint, 10 uA sinks on the joints) cut the shaper and buffer's own response to vdd from 0.127 to 0.039 V/V at tt, but the whole channel rose from 0.175 to 0.183 V/V (0.183, 0.191, 0.201 and 0.186 V/V at the four corners, `signoff sim signoff/telcharge.toml ripple` on branch psrr at d079921). Cause: below 300 kHz the CSA output follows vdd by about 0.04 V/V and the pole-zero stage multiplies that by about ten, and the old op-amps' ripple had partly cancelled it. The change is kept on branch psrr, not merged, until the CSA's share is mended. The Miller fault's slip (Cc to vss) leaves that op-amp outright unstable, which the margin measurement refuses, so the branch plants Cc's first-stage end on the tail instead.
+The supply rejection row blamed the shaper op-amps' PMOS output devices, whose gates the Miller capacitor held to the output. Indirect compensation (split-length input devices, Cc returned to the x-side joint, 10 uA sinks on the joints) cut the shaper and buffer's own response to vdd from 0.127 to 0.039 V/V at tt, but the whole channel rose from 0.175 to 0.183 V/V (0.183, 0.191, 0.201 and 0.186 V/V at the four corners, `signoff sim signoff/telcharge.toml ripple` on branch psrr at d079921). Cause: below 300 kHz the CSA output follows vdd by about 0.04 V/V and the pole-zero stage multiplies that by about ten, and the old op-amps' ripple had partly cancelled it. The change waited on branch psrr until the CSA's share was mended (note 48), and is now merged. The Miller fault's slip (Cc to vss) leaves that op-amp outright unstable, which the margin measurement refuses, so the branch plants Cc's first-stage end on the tail instead.
 
 ## 46. Sparse's solution at 1 nA
 At 1 nA of leakage the pulse bench took three times as long as at 50 pA (196 against 69 s at tt), with 9.3 Newton iterations a time point against 3.3 (ngspice's `rusage all`). The step count rose only from 1594 to 1984, and a plain current source in place of the leakage model was as slow, so the circuit's state, not the model, defeated ngspice's default Sparse solver. Its answers drifted with it: the lone Cinj copy, which no other part touches, read 10.586 fC per volt at 1 nA against 10.525 at 50 pA, and the linearity bench read 10.673. KLU solves the same decks in 3 to 4 iterations a point, gives the lone Cinj copy 10.511 to 10.525 fC in every bench, and moves the other figures at tt by less than 1 % except the 1 nA gain (99.14 to 99.72 mV/fC, which the Cinj reading explains) and sub-femtoampere line currents. KLU cannot take a nodeset on a net that only rppd segments touch, so tools/nodeset.py leaves those nets out of every nodeset; the transient, dc and ac benches use KLU, the noise bench keeps Sparse, whose .noise KLU breaks, and the stability bench keeps Sparse, because with KLU the unbonded pixel's operating point failed at ss_cold and at ss, 3.0 V, 0 C with best-case passives, where gmin stepping with Sparse succeeds. Scratch runs of every bench at tt (`signoff sim signoff/telcharge.toml BENCH --corner tt`, each on one core, eight at a time) took 1.9 to 6.3 times less time than the CI run of 255910a.
 
 ## 47. Sixteen pixels oscillated after power-up
 The sixteen-pixel power-up record on the design of note 43 had not finished after more than 3 hours. A scratch run with a 300 us wait, which took 54 minutes, showed why. From 105 us after the ramp every pixel's pole-zero output swung between the rails in step, in a relaxation cycle of about 20 us, vgf swung between 0.85 and 1.75 V, and ngspice never took a long step. Sixteen identical pixels with the same input move together, so one pixel whose shared-line currents are counted sixteen times gave the same waveforms (vgf equal to four digits at 50, 100 and 200 us) in 3 minutes. Counting one line at a time only once stopped the cycle only for vbp. The pole-zero amplifier's output source has its gate on vbp and its drain swings the whole supply, so sixteen pixels' gate-drain charge moved vbp, and vbp sets the bias cell's vgf replica and vref currents. A vgf buffer with four and with ten times its current still oscillated. Fix: each pixel takes vbp through its own 1 Mohm and 5 pF to vdd, as it takes vrefpz. Sixteen pixels then settle 358 us after the ramp at tt, and the neighbour rows improved at tt: crosstalk from 0.083 to 0.034 %, three of four hit from 0.186 to 0.105 %, overload from 135 to 98 e- (`signoff sim signoff/telcharge.toml BENCH --corner tt` before and after). The sixteen-pixel transient moved the other way, from 0.051 to 0.066 % of the hit pulse (`make array-transient` on 6545bbe and f93e900), still far inside the 0.5 % that the two-pixel row allows. The powerup16 bench now runs this sixteen-pixel power-up at every corner, and on the design without the local filter it gives 1592 us at tt, where the cycle stopped once the vref bypass let go.
+
+## 48. The tail-gate line's own load set the CSA's supply response
+Below 300 kHz the lone channel followed vdd through the CSA tail. Each pixel hangs about 70 fF of tail overlap and core wiring from vbpf to ground, against the filter's 20 pF to vdd, so vbpf lagged vdd by 3.6 mV/V at 100 kHz. With the tail units' own output conductance (gds/gm 1.6e-3 at ss_hot) the tail current followed vdd, the tail node moved by about 1 mV/V, and the input device's 1 pF of gate capacitance put that on the input, about 21 times over at the CSA output (0.029 V/V) and ten times more at the pole-zero output. A scratch deck holding each pixel's vbpf at an ideal copy of vdd cut the CSA's share from 0.029 to 0.009 V/V at 100 kHz, and holding any other line moved it by 0.002 V/V or less. Fix: 160 pF on vbpf and 80 pF on vcnf in the filter block, with 4 pF on its power-up node, because with the larger line the bypass let go early and the output took 1.1 ms to settle at ss_cold. Together with the op-amps of note 45 the row read 0.064, 0.070, 0.084 and 0.075 V/V at the four corners (`signoff sim signoff/telcharge.toml ripple` on cc456ac, before the local vbp filter of note 47), and both changes are merged. Degenerating or cascoding the tail, tried on scratch copies of the extracted core, lost at ss_hot for lack of headroom at 3.0 V. The larger vbpf capacitor raised the two-pixel crosstalk at tt from 0.083 to 0.106 %, because the vbpf kick had partly cancelled the other paths between pixels, and the op-amps draw about 40 uA more per pixel.
