@@ -1,6 +1,6 @@
 # Array power-up
 
-Written by tools/array_record.py on 2026-12-24, from the commit 2026-12-24 f93e900, at the tt corner. The run took 29 min.
+Written by tools/array_record.py on 2026-12-24, from the commit 2026-12-24 11592ba, at the tt corner. The run took 42 min.
 
 ## 1. Run
 
@@ -18,11 +18,11 @@ The run gave the following figures. The lone channel's rows allow 1000 us of set
 
 | figure | value | unit |
 |---|---|---|
-| slowest output's settling after the ramp | 361.5 | us |
-| slowest pixel | 7 |  |
-| gain of the event in the first pixel | 97.83 | mV/fC |
-| settling band, 1 % of full scale | 6.27 | mV |
-| largest distance of a settled output from the shunted operating point | 77.84 | mV |
+| slowest output's settling after the ramp | 399.8 | us |
+| slowest pixel | 3 |  |
+| gain of the event in the first pixel | 96.8 | mV/fC |
+| settling band, 1 % of full scale | 6.204 | mV |
+| largest distance of a settled output from the shunted operating point | 77.75 | mV |
 
 ## 3. Pixels
 
@@ -30,19 +30,19 @@ Each pixel's output settled as follows.
 
 | pixel | settling after the ramp (us) |
 |---|---|
-| 0 | 361.5 |
-| 1 | 361.5 |
-| 2 | 361.5 |
-| 3 | 361.5 |
-| 4 | 361.5 |
-| 5 | 361.5 |
-| 6 | 361.5 |
-| 7 | 361.5 |
-| 8 | 361.5 |
-| 9 | 361.5 |
-| 10 | 361.5 |
-| 11 | 361.5 |
-| 12 | 361.5 |
-| 13 | 361.5 |
-| 14 | 361.5 |
-| 15 | 361.5 |
+| 0 | 399.8 |
+| 1 | 399.8 |
+| 2 | 399.8 |
+| 3 | 399.8 |
+| 4 | 399.8 |
+| 5 | 399.8 |
+| 6 | 399.8 |
+| 7 | 399.8 |
+| 8 | 399.8 |
+| 9 | 399.8 |
+| 10 | 399.8 |
+| 11 | 399.8 |
+| 12 | 399.8 |
+| 13 | 399.8 |
+| 14 | 399.8 |
+| 15 | 399.8 |

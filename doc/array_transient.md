@@ -1,6 +1,6 @@
 # Array transient
 
-Written by tools/array_record.py on 2026-12-24, from the commit 2026-12-24 f93e900, at the tt corner. The run took 14 min.
+Written by tools/array_record.py on 2026-12-24, from the commit 2026-12-24 11592ba, at the tt corner. The run took 19 min.
 
 ## 1. Run
 
@@ -18,8 +18,8 @@ The run gave the following figures. The two-pixel crosstalk row allows 0.5 % of 
 
 | figure | value | unit |
 |---|---|---|
-| worst idle pixel's excursion | 0.06586 | % of the hit pulse |
-| the same in input electrons | 26.39 | e- |
-| the same at the output | 0.4123 | mV |
-| worst idle pixel | 5 |  |
-| gain of the hit pixel | 97.49 | mV/fC |
+| worst idle pixel's excursion | 0.07141 | % of the hit pulse |
+| the same in input electrons | 28.78 | e- |
+| the same at the output | 0.4421 | mV |
+| worst idle pixel | 3 |  |
+| gain of the hit pixel | 95.86 | mV/fC |
