@@ -2,9 +2,9 @@ lines bench: each pixel's current from vref and vrefpz, the lines' I-V curves, t
 .param il=50p tp1v=0 tp0v=0
 .include ../spice/channel.spice
 .include $ROOT/build/nodeset_array2.inc
-* KLU: half of Sparse's time or less, and Sparse needed three times the
-* Newton iterations at 1 nA (failure note 46)
-.options klu
+* Sparse, not KLU: with KLU the vref line's current-voltage curve at ss_cold
+* fell between neighbouring points below 10 pA, and the bench refuses such a
+* curve (failure note 49)
 
 * ---- supply and static peaking-time pins ----------------------------------
 Vdd    vdd  0    {vdd}

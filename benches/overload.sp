@@ -3,8 +3,11 @@ overload bench: two pixels on one bias and filter, 150000 e- into the first
 .include ../spice/channel.spice
 .include $ROOT/build/nodeset_array2.inc
 * KLU: half of Sparse's time or less, and Sparse needed three times the
-* Newton iterations at 1 nA (failure note 46)
-.options klu
+* Newton iterations at 1 nA (failure note 46). With KLU alone two pixels'
+* operating point failed at ss_cold; 10 fS from every node to ground solves
+* it and moved the figure at ss_cold by 1 % in scratch runs with Sparse and
+* no shunt (failure note 49)
+.options klu rshunt=1e14
 
 * ---- supply and static peaking-time pins ----------------------------------
 Vdd    vdd  0    {vdd}
