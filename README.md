@@ -45,20 +45,22 @@ The table below gives every row of the specification at 2 us peaking and 3 pF, a
 
 ### Array
 
-An imaging chip puts sixteen pixels on one bias cell and one filter block, so the shared lines must carry no pixel's signal and no supply ripple. The rows below come from the same run. The crosstalk, overload and simultaneous benches hit pixels on one bias and filter and print the idle pixel's largest excursion from its own baseline. The lines bench finds vref's and vrefpz's drops with sixteen pixels from one pixel's line current and each pseudo-resistor's measured current-voltage curve, and the idle output's shift that they cause. The vgf buffer bench opens the buffer's loop in the bias cell with sixteen extracted pixels on vgf.
+An imaging chip puts sixteen pixels on one bias cell and one filter block, so the shared lines must carry no pixel's signal and no supply ripple. The rows below come from the sign-off of signoff/telcharge.toml in `bash .ci/run` on a clean clone of commit 4711c61 of 2026-12-24 (SIGNOFF PASS, 37.2 minutes, 254.8 CPU-minutes), read from its values table; the table above has not yet been refreshed from that run. The crosstalk, overload and simultaneous benches hit pixels on one bias and filter and print the idle pixel's largest excursion from its own baseline. The lines bench finds vref's and vrefpz's drops with sixteen pixels from one pixel's line current and each pseudo-resistor's measured current-voltage curve, and the idle output's shift that they cause. The vgf buffer bench opens the buffer's loop in the bias cell with one extracted pixel whose current into every shared line is counted sixteen times, and the powerup16 bench powers the same array up from 0 V with a 1 us ramp.
 
 | row (own rows) | limit | tt | ss_cold | ss_hot | ff_hot | status |
 |---|---|---|---|---|---|---|
-| crosstalk, 40000 e- into one of two pixels | at most 0.5 % | 0.085 | 0.082 | 0.077 | 0.096 | met |
-| overload, 150000 e- into one of two pixels | at most 400 e- | 136 | 147 | 126 | 142 | met |
-| three of four pixels hit by 40000 e- | at most 0.5 % | 0.178 | 0.179 | 0.172 | 0.190 | met |
-| vref drop, sixteen pixels, 50 pA and 1 nA | at most 1 mV | 0.00006 | 0.00007 | 0.00004 | 0.00003 | met |
-| vrefpz drop, sixteen pixels, 50 pA and 1 nA | at most 1 mV | 0.044 | 0.058 | 0.029 | 0.032 | met |
-| idle output shift from both drops | at most 2 mV | 0.062 | 0.082 | 0.041 | 0.045 | met |
-| vgf buffer phase margin, sixteen pixels | at least 60 deg | 77.1 | 76.4 | 78.7 | 78.1 | met |
-| output against ripple on vdd, 1 kHz to 1 MHz | at most 0.1 V/V | 0.175 | 0.180 | 0.190 | 0.180 | missed, pending |
+| crosstalk, 40000 e- into one of two pixels | at most 0.5 % | 0.125 | 0.102 | 0.113 | 0.149 | met |
+| overload, 150000 e- into one of two pixels | at most 400 e- | 184 | 158 | 190 | 210 | met |
+| three of four pixels hit by 40000 e- | at most 0.5 % | 0.296 | 0.251 | 0.265 | 0.323 | met |
+| vref drop, sixteen pixels, 50 pA and 1 nA | at most 1 mV | 0.00006 | 0.00007 | 0.00002 | 0.00005 | met |
+| vrefpz drop, sixteen pixels, 50 pA and 1 nA | at most 1 mV | 0.044 | 0.057 | 0.028 | 0.032 | met |
+| idle output shift from both drops | at most 2 mV | 0.062 | 0.080 | 0.039 | 0.045 | met |
+| vgf buffer phase margin, sixteen pixels | at least 60 deg | 78.6 | 78.1 | 80.1 | 79.5 | met |
+| sixteen pixels' power-up, output settling | at most 1000 us | 391 | 484 | 448 | 303 | met |
+| sixteen pixels' gain after power-up | 80 to 120 mV/fC | 96.0 | 87.6 | 87.0 | 105.8 | met |
+| output against ripple on vdd, 1 kHz to 1 MHz | at most 0.1 V/V | 0.065 | 0.071 | 0.085 | 0.075 | met |
 
-The supply rejection is missed after five recorded attempts. Near 530 kHz the shaper op-amps' PMOS output devices carry most of it, and below 300 kHz the CSA output's small share is multiplied by about ten in the pole-zero stage. The sixteen-pixel transient at tt (`make array-transient`, doc/array_transient.md) moves the worst of fifteen idle pixels by 0.051 % of the hit pulse. The first sixteen-pixel power-up record found that the CSAs stayed off for more than 2 ms while the shared sink gate line charged, which the filter block's power-up bypass now prevents. The record on the mended design is on the pending list.
+The supply rejection is met at every corner, after the shaper op-amps' indirect compensation and larger capacitors on the CSA tail and cascode gate lines (failure notes 45 and 48); it misses the 0.03 V/V aim. The overload and three-of-four figures meet their limits but miss their aims (240 e-, 0.25 %) at some corners: the larger tail-line capacitor raised them (failure note 48). The sixteen-pixel records at tt on commit 11592ba are doc/array_transient.md (`make array-transient`: the worst of fifteen idle pixels moves by 0.071 % of the hit pulse) and doc/array_powerup.md (`make array-powerup`: every output settles 400 us after the ramp), both with the core, shaper and buffer extracted and the bias and filter from their schematics. `make crossings` on the same commit met every row at every crossing (doc/crossings.md), the unbonded pixel at ss, 3.0 V, 0 C with best-case passives included.
 
 ### Area
 
