@@ -60,7 +60,7 @@ An imaging chip puts sixteen pixels on one bias cell and one filter block, so th
 | sixteen pixels' gain after power-up | 80 to 120 mV/fC | 96.0 | 87.6 | 87.0 | 105.8 | met |
 | output against ripple on vdd, 1 kHz to 1 MHz | at most 0.1 V/V | 0.065 | 0.071 | 0.085 | 0.075 | met |
 
-The supply rejection is met at every corner, after the shaper op-amps' indirect compensation and larger capacitors on the CSA tail and cascode gate lines (failure notes 45 and 48); it misses the 0.03 V/V aim. The overload and three-of-four figures meet their limits but miss their aims (240 e-, 0.25 %) at some corners: the larger tail-line capacitor raised them (failure note 48). The sixteen-pixel records at tt on commit 11592ba are doc/array_transient.md (`make array-transient`: the worst of fifteen idle pixels moves by 0.071 % of the hit pulse) and doc/array_powerup.md (`make array-powerup`: every output settles 400 us after the ramp), both with the core, shaper and buffer extracted and the bias and filter from their schematics. `make crossings` on the same commit met every row at every crossing (doc/crossings.md), the unbonded pixel at ss, 3.0 V, 0 C with best-case passives included.
+The supply rejection is met at every corner, after the shaper op-amps' indirect compensation and larger capacitors on the CSA tail and cascode gate lines (failure notes 45 and 48); it misses the 0.03 V/V aim. The overload figure meets its 240 e- aim at every corner. The three-of-four figure meets its limit but misses its 0.25 % aim at every corner, and the larger tail-line capacitor raised it and the crosstalk (failure note 48). The sixteen-pixel records at tt on commit 11592ba are doc/array_transient.md (`make array-transient`: the worst of fifteen idle pixels moves by 0.071 % of the hit pulse) and doc/array_powerup.md (`make array-powerup`: every output settles 400 us after the ramp), both with the core, shaper and buffer extracted and the bias and filter from their schematics. `make crossings` on the same commit met every row at every crossing (doc/crossings.md), the unbonded pixel at ss, 3.0 V, 0 C with best-case passives included.
 
 ### Area
 
