@@ -32,30 +32,7 @@ Ipvgf  0    vgf   dc 0 ac 0
 
 * ---- one pixel, and fifteen more in step --------------------------------------------
 Xp0    in0  inj0 out0 tp1p tp0p vbpp vcpp vcnp vbnp vrefp vrefpzp vgfp vbpfp vcnfp vsnfp vdd 0 pixel
-Vstp1   tp1    tp1p    0
-Fstp1   tp1    0       Vstp1   15
-Vstp0   tp0    tp0p    0
-Fstp0   tp0    0       Vstp0   15
-Vsvbp   vbp    vbpp    0
-Fsvbp   vbp    0       Vsvbp   15
-Vsvcp   vcp    vcpp    0
-Fsvcp   vcp    0       Vsvcp   15
-Vsvcn   vcn    vcnp    0
-Fsvcn   vcn    0       Vsvcn   15
-Vsvbn   vbn    vbnp    0
-Fsvbn   vbn    0       Vsvbn   15
-Vsvref  vref   vrefp   0
-Fsvref  vref   0       Vsvref  15
-Vsvrz   vrefpz vrefpzp 0
-Fsvrz   vrefpz 0       Vsvrz   15
-Vsvgf   vgf    vgfp    0
-Fsvgf   vgf    0       Vsvgf   15
-Vsvbpf  vbpf   vbpfp   0
-Fsvbpf  vbpf   0       Vsvbpf  15
-Vsvcnf  vcnf   vcnfp   0
-Fsvcnf  vcnf   0       Vsvcnf  15
-Vsvsnf  vsnf   vsnfp   0
-Fsvsnf  vsnf   0       Vsvsnf  15
+.include instep16.inc
 
 * ---- detector, injection source and ADC input ---------------------------------------
 Cdet0  in0  0    3p
