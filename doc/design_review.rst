@@ -237,7 +237,7 @@ lines loaded by sixteen pixels. Its findings follow in the same form.
 The array-ready pixel was then read as a chip uses it: a supply shared with
 digital logic, events above full scale, several pixels hit at once and
 sixteen pixels on the lines. Its findings follow. The covering runs are the
-sign-off of signoff/telcharge.toml in ``bash .ci/run`` on commit 255910a of 2026-12-24.
+sign-off of signoff/telcharge.toml in ``bash .ci/run`` on a clean clone of commit 4711c61 of 2026-12-24 (SIGNOFF PASS).
 
 .. list-table::
    :header-rows: 1
@@ -256,13 +256,15 @@ sign-off of signoff/telcharge.toml in ``bash .ci/run`` on commit 255910a of 2026
      - Every bias line is decoupled to the rail its devices sit on (vbn to
        vss, vbp and vcp to vdd). The CSA tail-gate filter's resistors lie
        over an n-well on vdd, so vbpf follows the supply, with a bypass
-       that ties vbpf to its reference at power-up. The output follows vdd
-       by about 0.17 V/V, most of it from the shaper op-amps' PMOS output
-       devices between 400 and 600 kHz.
+       that ties vbpf to its reference at power-up. The shaper op-amps are
+       compensated indirectly, so their PMOS output gates follow vdd, and
+       the filter block carries 160 pF on vbpf and 80 pF on vcnf, because
+       each pixel's own load on vbpf made it lag vdd (failure notes 45 and
+       48). The output follows vdd by 0.065 to 0.085 V/V.
      - ripple bench (lone channel, ac source on vdd, 1 kHz to 1 MHz), row
-       supply_rejection at every corner, at most 0.1 V/V; missed after four
-       recorded attempts and on the pending list with its best figure;
-       doc/ripple_tt.png.
+       supply_rejection at every corner, at most 0.1 V/V: 0.065, 0.071,
+       0.085 and 0.075 V/V at tt, ss_cold, ss_hot and ff_hot, met;
+       doc/ripple_tt.png (``make ripple-plot`` on 11592ba).
    * - R13
      - 150000 e- into one pixel moves its neighbour by about 1400 e-, and
        three of four pixels hit by 40000 e- move the fourth by 0.38 %.
@@ -291,12 +293,14 @@ sign-off of signoff/telcharge.toml in ``bash .ci/run`` on commit 255910a of 2026
        pixel now takes vbp through 1 Mohm and 5 pF of its own, as it takes
        vrefpz. Each pixel's local vrefpz resistor is one device in the
        schematic, so sixteen pixels' operating point converges at ss_cold.
-     - lines and vgf_buffer benches as under R10; ``make array-transient``
-       (doc/array_transient.md); ``make array-powerup``
-       (doc/array_powerup.md); powerup16 bench (sixteen pixels in step,
-       1 us ramp), rows array_powerup_settle and array_powerup_gain at
-       every corner; ``make crossings`` (doc/crossings.md, every row met at
-       every crossing, on the design before the local vbp filter).
+     - lines and vgf_buffer benches as under R10 (the vgf buffer's load is
+       one pixel counted sixteen times, failure note 49); ``make
+       array-transient`` (doc/array_transient.md, 0.071 % at tt on
+       11592ba); ``make array-powerup`` (doc/array_powerup.md, 400 us at tt
+       on 11592ba); powerup16 bench (sixteen pixels in step, 1 us ramp),
+       rows array_powerup_settle and array_powerup_gain at every corner;
+       ``make crossings`` (doc/crossings.md on 11592ba, every row met at
+       every crossing, the unbonded pixel at ss, 3.0 V, 0 C included).
    * - R15
      - The phase margin folds the crossover phase into (-360, 0], so loops
        unstable beyond a full turn read +163 and +91.5 degrees.
@@ -332,10 +336,12 @@ sign-off of signoff/telcharge.toml in ``bash .ci/run`` on commit 255910a of 2026
      - minor
      - The power-up bench steps up to 1 us and the undershoot bench up to
        100 ns, with the same figures.
-     - the CPU time that ``bash .ci/run`` prints: 245.4 CPU-minutes and
-       43.2 minutes on commit 255910a, with two sixteen-pixel power-up
-       records on the same machine, so the aim is not met. The
-       vgf buffer bench now solves at ss_cold, so its time-out is gone. The
-       channel's own runs took 239 CPU-minutes, the largest being the
-       linearity (45.5), power-up (36.5), undershoot (29.8) and pulse (23.7)
-       benches.
+     - the CPU time that ``bash .ci/run`` prints: 254.8 CPU-minutes and
+       37.2 minutes on 8 cores on a clean clone of commit 4711c61, so the
+       aim is not met. The largest users are the model bench (about 10
+       minutes a corner, run again for its planted fault), the power-up at
+       a 10 ms ramp (about 5 minutes a corner), and the undershoot and
+       linearity benches. KLU halved most transient benches (failure note
+       46), and the vgf buffer bench fell from about 45 CPU-minutes to one,
+       while the lines bench, back on Sparse, rose from 5 to 17 (failure
+       note 49; times from the run folders' file dates).

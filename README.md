@@ -18,34 +18,34 @@ The channel is hand-written SPICE on the kit's own devices. A pixel holds three 
 
 ## Results
 
-The table below gives every row of the specification at 2 us peaking and 3 pF, and the rows that the project adds. The figures come from the sign-off of signoff/telcharge.toml in `bash .ci/run` on a clean clone of commit 255910a of 2026-12-24, read from the runs' own post logs, at the corners tt (3.3 V, 27 C), ss_cold (3.0 V, 0 C), ss_hot (3.0 V, 70 C) and ff_hot (3.6 V, 70 C), with the core, shaper and buffer extracted from their layouts and the bias and filter blocks from their schematics. Later commits change documents and the pending list only. Items still open are listed with their reasons in signoff/pending.
+The table below gives every row of the specification at 2 us peaking and 3 pF, and the rows that the project adds. The figures come from the sign-off of signoff/telcharge.toml in `bash .ci/run` on a clean clone of commit 4711c61 of 2026-12-24 (SIGNOFF PASS), read from the run's values table and the model bench's log, at the corners tt (3.3 V, 27 C), ss_cold (3.0 V, 0 C), ss_hot (3.0 V, 70 C) and ff_hot (3.6 V, 70 C), with the core, shaper and buffer extracted from their layouts and the bias and filter blocks from their schematics. Later commits change documents and move one block of bench lines into a shared include, which gave the same vgf buffer margin at tt. Items still open are listed with their reasons in signoff/pending.
 
 | row | limit | tt | all corners | status |
 |---|---|---|---|---|
-| ENC at 50 pA | at most 150 e- rms | 80.5 | 77.4 to 86.2 (ff_hot) | met |
-| charge gain | 80 to 120 mV/fC | 98.0 | 88.6 (ss_hot) to 108.3 | met |
-| charge gain at 1 nA (own row) | 80 to 120 mV/fC | 99.1 | 89.8 to 110.1 (ff_hot) | met |
+| ENC at 50 pA | at most 150 e- rms | 80.9 | 77.8 to 86.5 (ff_hot) | met |
+| charge gain | 80 to 120 mV/fC | 96.8 | 86.8 (ss_hot) to 107.0 | met |
+| charge gain at 1 nA (own row) | 80 to 120 mV/fC | 98.6 | 88.4 (ss_hot) to 109.3 | met |
 | integral nonlinearity, 0 to 40000 e-, 50 pA and 1 nA | at most 1 % | 0.12 (1 nA) | 0.12 (tt, 1 nA) | met |
-| undershoot, 50 pA to 1 nA | at most 2 % | 0.0001 | 0.011 (ff_hot, 1 nA) | met |
-| undershoot, 20 mismatch samples at 200 pA and 1 nA | at most 2 % | 0.11 | tt only | met |
-| peaking time | 1.5 to 2.5 us | 1.98 | 1.64 (ff_hot) to 2.38 | met |
-| power | at most 3.0 mW | 1.65 | tt only | met |
+| undershoot, 50 pA to 1 nA | at most 2 % | 0.003 | 0.013 (ff_hot, 1 nA) | met |
+| undershoot, 20 mismatch samples at 200 pA and 1 nA | at most 2 % | 0.12 | tt only | met |
+| peaking time | 1.5 to 2.5 us | 1.93 | 1.59 (ff_hot) to 2.32 | met |
+| power | at most 3.0 mW | 1.79 | tt only | met |
 | channel function, typical and every corner | 4 events | 4 | 4 | met |
-| peaking time, 1 us and 6 us settings | 0.75 to 1.25, 4.5 to 7.5 us | 1.16, 6.08 | tt only | met |
-| CSA, pole-zero and Sallen-Key phase margins | at least 60 deg | 86.6, 88.0, 84.1 | 86.2, 87.6, 80.0 (ff_hot) | met |
-| CSA phase margin, unbonded pixel (own row) | at least 60 deg | 72.4 | 70.6 (ss_cold) | met |
+| peaking time, 1 us and 6 us settings | 0.75 to 1.25, 4.5 to 7.5 us | 1.11, 6.02 | tt only | met |
+| CSA, pole-zero and Sallen-Key phase margins | at least 60 deg | 86.7, 88.0, 87.4 | 86.3, 87.6 (ss_cold), 85.5 (ff_hot) | met |
+| CSA phase margin, unbonded pixel (own row) | at least 60 deg | 72.5 | 70.7 (ss_cold) | met |
 | bias start-up, 1 us and 1 ms ramps | at most 100 us | 73.3 | 96.1 (ss_cold) | met |
 | bias start-up, 10 ms and 100 ms ramps (own row) | at most 100 us | 0 | 0 | met |
-| channel power-up from 0 V, output settling (own row) | at most 1000 us | 176 | 221 (ss_cold) | met |
-| gain after power-up (own row) | 80 to 120 mV/fC | 97.9 | 88.7 to 108.0 | met |
-| idle output against supply (own row) | at most 2 e- per mV | 0.70 | tt only | met |
-| ENC model against transistor .noise | at most 10 % | 3.7 | 6.0 (ss_hot) | met |
-| ENC at tt, stretch | at most 100 e- rms | 80.5 | | met (stretch row) |
-| undershoot at 1 nA, stretch | at most 0.5 % | 0.0001 | | met (stretch row) |
+| channel power-up from 0 V, output settling (own row) | at most 1000 us | 178 | 226 (ss_cold) | met |
+| gain after power-up (own row) | 80 to 120 mV/fC | 96.7 | 87.7 to 106.8 | met |
+| idle output against supply (own row) | at most 2 e- per mV | 0.69 | tt only | met |
+| ENC model against transistor .noise | at most 10 % | 4.8 | 7.2 (ss_hot) | met |
+| ENC at tt, stretch | at most 100 e- rms | 80.9 | | met (stretch row) |
+| undershoot at 1 nA, stretch | at most 0.5 % | 0.0005 | | met (stretch row) |
 
 ### Array
 
-An imaging chip puts sixteen pixels on one bias cell and one filter block, so the shared lines must carry no pixel's signal and no supply ripple. The rows below come from the sign-off of signoff/telcharge.toml in `bash .ci/run` on a clean clone of commit 4711c61 of 2026-12-24 (SIGNOFF PASS, 37.2 minutes, 254.8 CPU-minutes), read from its values table; the table above has not yet been refreshed from that run. The crosstalk, overload and simultaneous benches hit pixels on one bias and filter and print the idle pixel's largest excursion from its own baseline. The lines bench finds vref's and vrefpz's drops with sixteen pixels from one pixel's line current and each pseudo-resistor's measured current-voltage curve, and the idle output's shift that they cause. The vgf buffer bench opens the buffer's loop in the bias cell with one extracted pixel whose current into every shared line is counted sixteen times, and the powerup16 bench powers the same array up from 0 V with a 1 us ramp.
+An imaging chip puts sixteen pixels on one bias cell and one filter block, so the shared lines must carry no pixel's signal and no supply ripple. The rows below come from the same run (37.2 minutes and 254.8 CPU-minutes on 8 cores). The crosstalk, overload and simultaneous benches hit pixels on one bias and filter and print the idle pixel's largest excursion from its own baseline. The lines bench finds vref's and vrefpz's drops with sixteen pixels from one pixel's line current and each pseudo-resistor's measured current-voltage curve, and the idle output's shift that they cause. The vgf buffer bench opens the buffer's loop in the bias cell with one extracted pixel whose current into every shared line is counted sixteen times, and the powerup16 bench powers the same array up from 0 V with a 1 us ramp.
 
 | row (own rows) | limit | tt | ss_cold | ss_hot | ff_hot | status |
 |---|---|---|---|---|---|---|
@@ -60,23 +60,23 @@ An imaging chip puts sixteen pixels on one bias cell and one filter block, so th
 | sixteen pixels' gain after power-up | 80 to 120 mV/fC | 96.0 | 87.6 | 87.0 | 105.8 | met |
 | output against ripple on vdd, 1 kHz to 1 MHz | at most 0.1 V/V | 0.065 | 0.071 | 0.085 | 0.075 | met |
 
-The supply rejection is met at every corner, after the shaper op-amps' indirect compensation and larger capacitors on the CSA tail and cascode gate lines (failure notes 45 and 48); it misses the 0.03 V/V aim. The overload figure meets its 240 e- aim at every corner. The three-of-four figure meets its limit but misses its 0.25 % aim at every corner, and the larger tail-line capacitor raised it and the crosstalk (failure note 48). The sixteen-pixel records at tt on commit 11592ba are doc/array_transient.md (`make array-transient`: the worst of fifteen idle pixels moves by 0.071 % of the hit pulse) and doc/array_powerup.md (`make array-powerup`: every output settles 400 us after the ramp), both with the core, shaper and buffer extracted and the bias and filter from their schematics. `make crossings` on the same commit met every row at every crossing (doc/crossings.md), the unbonded pixel at ss, 3.0 V, 0 C with best-case passives included.
+The supply rejection is met at every corner, after the shaper op-amps' indirect compensation and larger capacitors on the CSA tail and cascode gate lines (failure notes 45 and 48); it misses the 0.03 V/V aim. The overload figure meets its 240 e- aim at every corner. The three-of-four figure meets its limit but misses its 0.25 % aim at every corner. At tt it rose from 0.105 % (failure note 47) to 0.296 % when the supply-rejection changes were merged (failure notes 45 and 48), and the crosstalk from 0.083 to 0.125 %; the larger tail-line capacitor alone raised the crosstalk to 0.106 % (failure note 48). The sixteen-pixel records at tt on commit 11592ba are doc/array_transient.md (`make array-transient`: the worst of fifteen idle pixels moves by 0.071 % of the hit pulse) and doc/array_powerup.md (`make array-powerup`: every output settles 400 us after the ramp), both with the core, shaper and buffer extracted and the bias and filter from their schematics. `make crossings` on the same commit met every row at every crossing (doc/crossings.md), the unbonded pixel at ss, 3.0 V, 0 C with best-case passives included.
 
 ### Area
 
-Each drawn cell's area comes from its own configuration, as `bash .ci/run` on commit 14d720e of 2026-12-23 signed it off (core 51,033 um2 again on commit 18997cc). The bias and filter blocks are estimated by `python3 tools/block_area.py`, which scales each block's device area by the ratio that the drawn core shows, and serve a whole array of sixteen pixels.
+Each drawn cell's area comes from its own configuration, as `bash .ci/run` on commit 4711c61 of 2026-12-24 signed it off. The bias and filter blocks are estimated by `python3 tools/block_area.py` (run on commit 4711c61), which scales each block's device area by the ratio that the drawn core shows, and serve a whole array of sixteen pixels.
 
 | block | area | goal | source |
 |---|---|---|---|
 | core (CSA and pole-zero stage) | 51,033 um2 | 33,000 um2, missed | drawn, signoff/core.toml |
-| shaper (two Sallen-Key sections with op-amps) | 22,153 um2 | 25,000 um2, met | drawn, signoff/shaper.toml |
+| shaper (two Sallen-Key sections with op-amps) | 21,218 um2 | 25,000 um2, met | drawn, signoff/shaper.toml |
 | buffer | 498 um2 | 1,500 um2, met | drawn, signoff/buffer.toml |
-| pixel, the three cells | 73,684 um2 | 62,500 um2 for a 250 um pitch, with 3,000 um2 of lines | sum |
+| pixel, the three cells | 72,749 um2 | 62,500 um2 for a 250 um pitch, with 3,000 um2 of lines | sum |
 | local vrefpz and vbp filters, per pixel | 1,938 um2 of rppd and 6,658 um2 of MIM | inside the 3,000 um2 of lines, with the MIM over devices | devices only |
 | bias, one per array | 191,000 um2 | | estimated |
-| filter, one per array | 75,000 um2 | | estimated |
+| filter, one per array | 231,000 um2 | | estimated; 160 pF and 80 pF of MOS capacitor on the tail and cascode gate lines |
 
-The pixel is 11,184 um2 over its pitch before the lines between the cells, all of it in the core, which has not been compacted yet (signoff/pending). The pictures of the three cells are doc/core_layout.png, doc/shaper_layout.png and doc/buffer_layout.png.
+The pixel is 10,249 um2 over its pitch before the lines between the cells, all of it in the core, which has not been compacted yet (signoff/pending). The pictures of the three cells are doc/core_layout.png, doc/shaper_layout.png and doc/buffer_layout.png.
 
 ## Use
 

@@ -2,11 +2,11 @@
 
 ## 1. Description
 
-telcharge converts the charge of one CdTe or CdZnTe pixel into a shaped voltage pulse for an ADC. It collects electrons from an anode pixel, so charge arrives as a negative step at the input and the detector's dark current (50 pA to 1 nA) flows out of the input. The output pulse is negative-going from a baseline near 1.46 V. The channel is built on the 3.3 V sg13_hv devices of IHP SG13G2, runs from 3.0 to 3.6 V and 0 to 70 C, and draws 1.65 mW at typical.
+telcharge converts the charge of one CdTe or CdZnTe pixel into a shaped voltage pulse for an ADC. It collects electrons from an anode pixel, so charge arrives as a negative step at the input and the detector's dark current (50 pA to 1 nA) flows out of the input. The output pulse is negative-going from a baseline near 1.46 V. The channel is built on the 3.3 V sg13_hv devices of IHP SG13G2, runs from 3.0 to 3.6 V and 0 to 70 C, and draws 1.79 mW at typical.
 
 A charge-sensitive amplifier with a continuous subthreshold reset is followed by a fully compensated pole-zero stage, a fourth-order Sallen-Key shaper with four peaking-time codes and a source follower. The CSA and the pole-zero stage form one drawn core cell. The other blocks are hand-written SPICE on the kit's devices, and the bias and filter blocks are shared by an array.
 
-Unless a figure names another run, it comes from the sign-off of signoff/telcharge.toml in `bash .ci/run` on commit 255910a of 2026-12-24, with the core, shaper and buffer extracted from their layouts and the bias and filter blocks from their schematics. Section 10 gives the drawn core's own figures from `signoff run signoff/core.toml` on commit cae0a67 of 2026-12-23; the core has not changed since. Figures marked model come from the ENC model of section 7.2, which the same run fits at each corner.
+Unless a figure names another run, it comes from the sign-off of signoff/telcharge.toml in `bash .ci/run` on commit 4711c61 of 2026-12-24, with the core, shaper and buffer extracted from their layouts and the bias and filter blocks from their schematics. Section 10 gives the drawn core's own figures from `signoff run signoff/core.toml` on commit cae0a67 of 2026-12-23; the core has not changed since. Figures marked model come from the ENC model of section 7.2, which the same run fits at each corner.
 
 ## 2. Pins
 
@@ -38,38 +38,38 @@ Every figure is specified at 3 pF. The ENC model covers 0 to 10 pF (section 7.2)
 
 ## 4. Electrical characteristics
 
-The table gives every row of the specification and the project's own rows at 2 us peaking, 3 pF and 50 pA unless the row says otherwise, at the four corners. The source is the extracted core, shaper and buffer with the bias and filter blocks from their schematics, except where it says model. The figures come from the sign-off of signoff/telcharge.toml in `bash .ci/run` on commit 255910a of 2026-12-24; the model's own fitted figures below the ENC rows are from commit cc839b9.
+The table gives every row of the specification and the project's own rows at 2 us peaking, 3 pF and 50 pA unless the row says otherwise, at the four corners. The source is the extracted core, shaper and buffer with the bias and filter blocks from their schematics, except where it says model. The figures come from the sign-off of signoff/telcharge.toml in `bash .ci/run` on commit 4711c61 of 2026-12-24, the model's fitted figures from the model bench's log in the same run.
 
 | figure | limit | tt | ss_cold | ss_hot | ff_hot | unit |
 |---|---|---|---|---|---|---|
-| ENC | at most 150 | 80.5 | 77.4 | 85.2 | 86.2 | e- rms |
-| ENC, model | | 82.5 | 78.9 | 87.0 | 89.2 | e- rms |
-| model error against .noise | at most 10 | 3.7 | 4.8 | 6.0 | 2.8 | % |
-| charge gain | 80 to 120 | 98.0 | 89.2 | 88.6 | 108.3 | mV/fC |
-| charge gain at 1 nA | 80 to 120 | 99.1 | 90.9 | 89.8 | 110.1 | mV/fC |
-| peaking time | 1.5 to 2.5 | 1.98 | 2.36 | 2.38 | 1.64 | us |
-| INL, 0 to 40000 e-, 50 pA | at most 1 | 0.05 | 0.01 | 0.08 | 0.07 | % of full scale |
+| ENC | at most 150 | 80.9 | 77.8 | 86.4 | 86.5 | e- rms |
+| ENC, model | | 81.4 | 78.2 | 86.2 | 87.5 | e- rms |
+| model error against .noise | at most 10 | 4.8 | 6.1 | 7.2 | 3.8 | % |
+| charge gain | 80 to 120 | 96.8 | 88.1 | 86.8 | 107.0 | mV/fC |
+| charge gain at 1 nA | 80 to 120 | 98.6 | 89.8 | 88.4 | 109.3 | mV/fC |
+| peaking time | 1.5 to 2.5 | 1.93 | 2.30 | 2.32 | 1.59 | us |
+| INL, 0 to 40000 e-, 50 pA | at most 1 | 0.05 | 0.01 | 0.08 | 0.08 | % of full scale |
 | INL, 0 to 40000 e-, 1 nA | at most 1 | 0.12 | 0.11 | 0.02 | 0.06 | % of full scale |
-| undershoot after 40000 e-, 50 pA to 1 nA | at most 2 | 0.0001 | 0.0003 | 0.0001 | 0.011 | % of peak |
-| undershoot, 20 mismatch samples, 200 pA and 1 nA | at most 2 | 0.11 | | | | % of peak |
-| power | at most 3 | 1.65 | | | | mW |
+| undershoot after 40000 e-, 50 pA to 1 nA | at most 2 | 0.003 | 0.002 | 0.003 | 0.013 | % of peak |
+| undershoot, 20 mismatch samples, 200 pA and 1 nA | at most 2 | 0.12 | | | | % of peak |
+| power | at most 3 | 1.79 | | | | mW |
 | four events at 1 nA within 2 % of the line through 20000 e- | 4 | 4 | 4 | 4 | 4 | events |
-| peaking time, 1 us code | 0.75 to 1.25 | 1.16 | | | | us |
-| peaking time, 6 us code | 4.5 to 7.5 | 6.08 | | | | us |
-| CSA phase margin | at least 60 | 86.6 | 86.2 | 86.3 | 87.3 | deg |
-| CSA phase margin, unbonded pixel | at least 60 | 72.4 | 70.6 | 71.2 | 75.9 | deg |
+| peaking time, 1 us code | 0.75 to 1.25 | 1.11 | | | | us |
+| peaking time, 6 us code | 4.5 to 7.5 | 6.02 | | | | us |
+| CSA phase margin | at least 60 | 86.7 | 86.3 | 86.4 | 87.3 | deg |
+| CSA phase margin, unbonded pixel | at least 60 | 72.5 | 70.7 | 71.2 | 75.9 | deg |
 | pole-zero amplifier phase margin | at least 60 | 88.0 | 87.6 | 87.7 | 88.4 | deg |
-| Sallen-Key op-amp phase margin, worse of two | at least 60 | 84.1 | 86.7 | 86.5 | 80.0 | deg |
+| Sallen-Key op-amp phase margin, worse of two | at least 60 | 87.4 | 88.7 | 88.0 | 85.5 | deg |
 | bias start-up, 1 us ramp | at most 100 | 73.3 | 96.1 | 88.2 | 57.1 | us |
 | bias start-up, 1 ms ramp | at most 100 | 37.9 | 45.7 | 42.4 | 30.1 | us |
 | bias start-up, 10 ms and 100 ms ramps | at most 100 | 0 | 0 | 0 | 0 | us |
-| power-up from 0 V, output settling, 1 us ramp | at most 1000 | 176 | 221 | 214 | 141 | us |
-| gain 2 ms after power-up, 1 us and 10 ms ramps | 80 to 120 | 97.9, 98.0 | 89.3, 89.4 | 88.7, 88.8 | 107.8, 108.0 | mV/fC |
-| idle output against supply | at most 2 | 0.70 | | | | e- per mV |
-| input's own capacitance, model | | 0.70 | 0.69 | 0.69 | 0.73 | pF |
-| white series noise, model | | 3.71 | 3.71 | 4.16 | 3.79 | nV/rtHz |
-| parallel noise, model | | 2.00 | 1.99 | 2.00 | 2.01 | x 2qI |
-| optimum peaking at 50 pA, model | | 4.1 | 4.0 | 4.6 | 4.3 | us |
+| power-up from 0 V, output settling, 1 us ramp | at most 1000 | 178 | 226 | 213 | 138 | us |
+| gain 2 ms after power-up, 1 us and 10 ms ramps | 80 to 120 | 96.7, 96.8 | 88.2, 88.3 | 87.7, 87.8 | 106.6, 106.8 | mV/fC |
+| idle output against supply | at most 2 | 0.69 | | | | e- per mV |
+| input's own capacitance, model | | 0.76 | 0.74 | 0.74 | 0.81 | pF |
+| white series noise, model | | 3.53 | 3.56 | 3.98 | 3.55 | nV/rtHz |
+| parallel noise, model | | 2.00 | 1.99 | 2.00 | 2.00 | x 2qI |
+| optimum peaking at 50 pA, model | | 3.9 | 3.9 | 4.4 | 4.0 | us |
 
 Power-up settling with a 10 ms ramp is 0 at every corner, because the output has settled by the end of the ramp. The ENC stretch row (at most 100 e- at tt) and the undershoot stretch row (at most 0.5 % at 1 nA) are met.
 
@@ -89,7 +89,7 @@ The folding sinks, the tail and the follower source are biased from low-density 
 
 Two unity-gain Sallen-Key sections, Q 0.52 first and Q 0.81 second, give a Bessel-like fourth-order response with no undershoot. Each uses a two-stage NMOS-input op-amp of 45 uA, and the peaking time is set by shorting rppd segments in the resistor chains (section 6). The output is an NMOS source follower of 40 uA with a gain of 0.83.
 
-The op-amp's output device is a PMOS common source, so its gate must follow vdd for the output to stay still. Its compensation capacitor (1.4 pF) therefore returns to a low-impedance node of the first stage and not to that gate. Each input device is split along its length into a lower half of 10 um by 1 um and an upper half of 40 um by 0.5 um, and Cc goes from the output to the joint of the halves on the x side. A 10 uA sink on each joint makes the upper halves carry 15 uA, which keeps that joint's impedance low enough for a gain margin of 16 dB in place. The sinks raise the channel's power at tt from 1.65 to 1.79 mW. The input range of the follower, with its error within 2 mV of its value at 2.0 V, is 1.05 to 2.97 V at ss_cold and 0.93 to 3.57 V at ff_hot.
+The op-amp's output device is a PMOS common source, so its gate must follow vdd for the output to stay still. Its compensation capacitor (1.4 pF) therefore returns to a low-impedance node of the first stage and not to that gate. Each input device is split along its length into a lower half of 10 um by 1 um and an upper half of 40 um by 0.5 um, and Cc goes from the output to the joint of the halves on the x side. A 10 uA sink on each joint makes the upper halves carry 15 uA, which keeps that joint's impedance low enough for a gain margin of 16 dB in place. The sinks raise the channel's power at tt from 1.65 to 1.79 mW (scratch run on branch psrr and the CI run of 4711c61). The input range of the follower, with its error within 2 mV of its value at 2.0 V, is 1.05 to 2.97 V at ss_cold and 0.93 to 3.57 V at ff_hot.
 
 ### 5.4 Bias
 
@@ -118,7 +118,7 @@ The table gives the start-up and power-up figures at tt and the worst corner. St
 
 | ramp | start-up, tt | start-up, worst | power-up settling, tt | power-up settling, worst |
 |---|---|---|---|---|
-| 1 us | 73.3 us | 96.1 us (ss_cold) | 176 us | 221 us (ss_cold) |
+| 1 us | 73.3 us | 96.1 us (ss_cold) | 178 us | 226 us (ss_cold) |
 | 1 ms | 37.9 us | 45.7 us (ss_cold) | | |
 | 10 ms | 0 | 0 | 0 | 0 |
 | 100 ms | 0 | 0 | | |
@@ -133,11 +133,11 @@ The idle output moves with the supply and the leakage as the table gives, from t
 
 | sensitivity | value |
 |---|---|
-| output against supply | 10.8 mV/V |
+| output against supply | 10.7 mV/V |
 | the same in input charge | 0.69 e- per mV of supply |
-| output against leakage | -0.25 mV/pA (15.8 e- per pA) |
+| output against leakage | -0.25 mV/pA (16.1 e- per pA) |
 
-The reset transistor carries the signal's charge as well as the leakage, so the baseline follows the average input current, signal included, by the same -0.25 mV/pA. A stream of 20000 e- events at a rate r adds 20000 q r to the input current, so it moves the baseline by one ENC (81.4 e- at tt) at 5.2 pA, which is about 1.6 thousand events per second per pixel. At 10 thousand events per second (32 pA) the baseline sits about 500 e- low. A peak detector that reads absolute levels must subtract a baseline taken at the pixel's own count rate, or the rate must stay below that figure.
+The reset transistor carries the signal's charge as well as the leakage, so the baseline follows the average input current, signal included, by the same -0.25 mV/pA. A stream of 20000 e- events at a rate r adds 20000 q r to the input current, so it moves the baseline by one ENC (80.9 e- at tt) at 5.0 pA, which is about 1.6 thousand events per second per pixel. At 10 thousand events per second (32 pA) the baseline sits about 500 e- low. A peak detector that reads absolute levels must subtract a baseline taken at the pixel's own count rate, or the rate must stay below that figure.
 
 ### 5.6 Array
 
@@ -145,18 +145,20 @@ An imaging chip puts sixteen pixels on one bias cell and one filter block, so th
 
 | figure | limit | tt | ss_cold | ss_hot | ff_hot | unit |
 |---|---|---|---|---|---|---|
-| idle pixel of two, 40000 e- into the other | at most 0.5 | 0.085 | 0.082 | 0.077 | 0.096 | % of the hit pulse |
-| idle pixel of two, 150000 e- into the other | at most 400 | 136 | 147 | 126 | 142 | e- |
-| idle pixel of four, three hit by 40000 e- at once | at most 0.5 | 0.178 | 0.179 | 0.172 | 0.190 | % of one hit pulse |
-| vref drop with sixteen pixels, 50 pA and 1 nA | at most 1 | 0.00006 | 0.00007 | 0.00004 | 0.00003 | mV |
-| vrefpz drop with sixteen pixels, 50 pA and 1 nA | at most 1 | 0.044 | 0.058 | 0.029 | 0.032 | mV |
-| idle output shift from both drops | at most 2 | 0.062 | 0.082 | 0.041 | 0.045 | mV |
-| vgf buffer phase margin, sixteen pixels | at least 60 | 77.1 | 76.4 | 78.7 | 78.1 | deg |
-| output against ripple on vdd, 1 kHz to 1 MHz | at most 0.1, missed | 0.175 | 0.180 | 0.190 | 0.180 | V/V |
+| idle pixel of two, 40000 e- into the other | at most 0.5 | 0.125 | 0.102 | 0.113 | 0.149 | % of the hit pulse |
+| idle pixel of two, 150000 e- into the other | at most 400 | 184 | 158 | 190 | 210 | e- |
+| idle pixel of four, three hit by 40000 e- at once | at most 0.5 | 0.296 | 0.251 | 0.265 | 0.323 | % of one hit pulse |
+| vref drop with sixteen pixels, 50 pA and 1 nA | at most 1 | 0.00006 | 0.00007 | 0.00002 | 0.00005 | mV |
+| vrefpz drop with sixteen pixels, 50 pA and 1 nA | at most 1 | 0.044 | 0.057 | 0.028 | 0.032 | mV |
+| idle output shift from both drops | at most 2 | 0.062 | 0.080 | 0.039 | 0.045 | mV |
+| vgf buffer phase margin, sixteen pixels | at least 60 | 78.6 | 78.1 | 80.1 | 79.5 | deg |
+| sixteen pixels' power-up from 0 V, output settling, 1 us ramp | at most 1000 | 391 | 484 | 448 | 303 | us |
+| sixteen pixels' gain 2 ms after power-up | 80 to 120 | 96.0 | 87.6 | 87.0 | 105.8 | mV/fC |
+| output against ripple on vdd, 1 kHz to 1 MHz | at most 0.1 | 0.065 | 0.071 | 0.085 | 0.075 | V/V |
 
-The drops come from the current that one pixel draws from each line through zero-volt sources (less than 1e-17 A at every corner), sixteen times over, through each pseudo-resistor's current-voltage curve measured on the bias cell, because an operating point resolves a gigaohm node only to its current tolerance times a gigaohm. The sixteen-pixel transient at tt (`make array-transient`, doc/array_transient.md) puts 40000 e- into one pixel and moves the worst of the other fifteen by 0.051 % (20 e-). The first sixteen-pixel power-up (`make array-powerup` at tt, commit f0f6979) showed every CSA off for more than 2 ms while the sink gate line charged, which the filter's power-up switches now prevent; its record on the mended design is still open.
+The drops come from the current that one pixel draws from each line through zero-volt sources (less than 1e-17 A at every corner), sixteen times over, through each pseudo-resistor's current-voltage curve measured on the bias cell, because an operating point resolves a gigaohm node only to its current tolerance times a gigaohm. The vgf buffer and powerup16 benches hold one pixel whose current into every shared line is counted sixteen times, which is the load of sixteen identical pixels moving together. The sixteen-pixel transient at tt (`make array-transient`, doc/array_transient.md, commit 11592ba) puts 40000 e- into one pixel and moves the worst of the other fifteen by 0.071 % (28.8 e-). The sixteen-pixel power-up record at tt (`make array-powerup`, doc/array_powerup.md, commit 11592ba), with all sixteen pixels drawn out, settles every output 400 us after the ramp. Both records ran the core, shaper and buffer extracted and the bias and filter from their schematics. The first such power-up (commit f0f6979) showed every CSA off for more than 2 ms while the sink gate line charged, which the filter's power-up switches now prevent.
 
-The output follows a ripple on vdd by 0.17 to 0.19 V/V against 0.1 V/V, and this row stands on the pending list. Near 530 kHz most of it comes from the shaper op-amps' output devices, PMOS common-source stages whose sources sit on vdd. Below 300 kHz the CSA output follows vdd by about 0.04 V/V, and the pole-zero stage multiplies that by about ten. An indirectly compensated op-amp removed the op-amps' own share but raised the total to 0.183 V/V at tt (`signoff sim signoff/telcharge.toml ripple --corner tt` on branch psrr at d079921), because the two parts had partly cancelled, so it is kept aside until the CSA's share is mended. The figure shows the response at tt (`make ripple-plot`, commit 831338b of 2026-12-23).
+The output follows a ripple on vdd by 0.065 to 0.085 V/V over the corners, against 0.1 V/V, which misses the 0.03 V/V aim. Two changes brought it down from 0.175 V/V at tt: the shaper op-amps' indirect compensation (section 5.3, failure note 45) and 160 pF on the CSA tail-gate line with 80 pF on its cascode-gate line (failure note 48), because each pixel's own load on the tail line had made it lag vdd. The figure shows the response at tt, at the output, the CSA output and the pole-zero output (`make ripple-plot`, commit 11592ba of 2026-12-24). The output's peak sits near 530 kHz, and below 300 kHz the pole-zero stage multiplies the CSA's share by about ten.
 
 ![supply rejection at tt](ripple_tt.png)
 
@@ -166,12 +168,12 @@ The peaking time is selected by shorting segments of the Sallen-Key resistor cha
 
 | tp1 tp0 | code | peaking time | gain |
 |---|---|---|---|
-| 0 1 | 1 us | 1.12 us | 130.4 mV/fC |
-| 0 0 | 2 us | 1.93 us | 98.6 mV/fC |
-| 1 1 | fourth code | 4.84 us | 47.6 mV/fC |
-| 1 0 | 6 us | 6.01 us | 38.7 mV/fC |
+| 0 1 | 1 us | 1.11 us | 124.9 mV/fC |
+| 0 0 | 2 us | 1.93 us | 96.8 mV/fC |
+| 1 1 | fourth code | 4.81 us | 47.1 mV/fC |
+| 1 0 | 6 us | 6.02 us | 37.9 mV/fC |
 
-A full-scale pulse (40000 e-) at 1 nA in the 1 us code reads 0.7 % above the gain at 20000 e-. The figure shows the output in each code (`make curves`, doc/curves.md, commit d6dc652).
+A full-scale pulse (40000 e-) at 1 nA in the 1 us code reads 1.7 % above the gain at 20000 e-. The figure shows the output in each code (`make curves`, doc/curves.md, commit d6dc652).
 
 ![pulse in each code at tt](codes_tt.png)
 
@@ -183,21 +185,21 @@ The noise bench prints each device group's share of the ENC from the .noise summ
 
 | group | share |
 |---|---|
-| CSA input pair | 65.9 e- |
-| Mf and detector shot noise | 32.0 e- |
-| other CSA devices and the filter block | 32.8 e- |
-| pole-zero stage | 8.0 e- |
-| shaper and buffer | 7.4 e- |
-| bias | 8.8 e- |
-| total | 81.4 e- |
+| CSA input pair | 64.9 e- |
+| Mf and detector shot noise | 22.7 e- |
+| other CSA devices and the filter block | 39.6 e- |
+| pole-zero stage | 11.3 e- |
+| shaper and buffer | 9.7 e- |
+| bias | 5.0 e- |
+| total | 80.9 e- |
 
-The extracted input pair reads 66 e- against 75 e- on the schematic, because the pair is drawn as 50 single-finger devices whose bulk, well and gate resistances add far less noise in the kit's model than those of one 50-finger device.
+The extracted input pair reads 65 e- against 75 e- on the schematic, because the pair is drawn as 50 single-finger devices whose bulk, well and gate resistances add far less noise in the kit's model than those of one 50-finger device.
 
 ### 7.2 ENC model
 
 The model (telcharge/model.py) is ENC^2 = Ctot^2 (ad Fv/tau + af Ff) + ail il Fi tau. Fv, Ff and Fi are the series, 1/f and parallel shape factors of each code, computed from the channel's own simulated response from input current to output at 3 pF and 1 pA, and tau is that response's peaking time. One set of ad, af and ail is fitted per corner over all four codes at 1.5 and 10 pF and at 1 pA and 1 nA. Ctot is the detector plus the input's own capacitance, which is read from the input pair's share of the output noise at 0, 1.5 and 10 pF. The model bench runs at every corner in sign-off and compares the model with transistor .noise at points the fit never saw (3 pF at 1 pA and 50 pA in every code, and 3 pF in the 1, 2 and 5 us codes at the leakage where the model puts the optimum at the 2 us code). The transistors gave the 2 us code the lowest ENC at that leakage at every corner.
 
-The fitted coefficients at tt read as 3.71 nV/rtHz of white series noise, 1.0 uV/rtHz of 1/f series noise at 1 Hz and a parallel noise of 2.00 times 2qI, which is the detector's and Mf's shot noise. The model leaves out the noise of the pole-zero stage, the shaper and the buffer, which does not grow with the detector capacitance, so it reads low with no detector (10 % in the 2 us code at 50 pA, more in the long codes at low leakage).
+The fitted coefficients at tt read as 3.53 nV/rtHz of white series noise, 1.0 uV/rtHz of 1/f series noise at 1 Hz and a parallel noise of 2.00 times 2qI, which is the detector's and Mf's shot noise. The model leaves out the noise of the pole-zero stage, the shaper and the buffer, which does not grow with the detector capacitance, so it reads low with no detector (10 % in the 2 us code at 50 pA, more in the long codes at low leakage).
 
 The figures below come from `make model-record` (doc/model.md, commit 03a8a98), which runs the model bench at tt with more transistor points. ENC rises with detector capacitance as follows, in the 2 us code at 50 pA.
 
@@ -219,16 +221,16 @@ Sign-off plants two circuit faults in a copy of the project and requires the nam
 
 ## 10. Area and layout
 
-The bias and filter blocks serve a whole array of sixteen pixels, so a pixel holds the core, the shaper and the buffer. All three are drawn and signed off alone, each with its area as a goal. The drawn areas and the shaper and buffer rows come from `bash .ci/run` on commit 14d720e of 2026-12-23, and the core's area is unchanged on commit 18997cc. The bias and filter areas are estimates from `python3 tools/block_area.py`, which scales each block's device area by the ratio of drawn to device area that the core shows.
+The bias and filter blocks serve a whole array of sixteen pixels, so a pixel holds the core, the shaper and the buffer. All three are drawn and signed off alone, each with its area as a goal. The drawn areas and the shaper and buffer rows come from `bash .ci/run` on commit 4711c61 of 2026-12-24. The bias and filter areas are estimates from `python3 tools/block_area.py` (run on commit 4711c61), which scales each block's device area by the ratio of drawn to device area that the core shows.
 
 | block | area | goal | source |
 |---|---|---|---|
 | core (CSA and pole-zero stage) | 51,033 um2 | 33,000 um2, missed | drawn, signoff/core.toml |
-| shaper (two Sallen-Key sections with op-amps) | 22,153 um2 | 25,000 um2, met | drawn, signoff/shaper.toml |
+| shaper (two Sallen-Key sections with op-amps) | 21,218 um2 | 25,000 um2, met | drawn, signoff/shaper.toml |
 | buffer | 498 um2 | 1,500 um2, met | drawn, signoff/buffer.toml |
-| per pixel | 73,684 um2 | 62,500 um2 for a 250 um pitch | the three cells |
-| bias, one per array | 147,000 um2 | | estimated |
-| filter, one per array | 73,500 um2 | | estimated |
+| per pixel | 72,749 um2 | 62,500 um2 for a 250 um pitch | the three cells |
+| bias, one per array | 191,000 um2 | | estimated |
+| filter, one per array | 231,000 um2 | | estimated |
 
 The shaper places each section's resistor chains with their switches and decode beside them and the op-amp in a second column, with the sections' MIM capacitors over the lines and devices. Its row holds each section's low-frequency gain (0.98 to 1.02) and -3 dB frequency (190 to 355 kHz for the first, 360 to 665 kHz for the second) on the extracted cell. The buffer's row holds its gain into 5 pF (0.80 to 0.90). The shaper's planted slip, a missing via in one resistor chain, is caught by LVS.
 
@@ -263,5 +265,5 @@ The published channel (IDeF-X V1.0, section II and Fig. 1) is in a 0.35 um CMOS 
 | shaper | two Sallen-Key sections, eight peaking times | two Sallen-Key sections, four codes (1, 2, 4.8 and 6 us), a fourth segment in the first chain for the 6 us code | the specification asks for 1, 2 and 6 us, and tau0 is not switched, so the 6 us code needs a segment of its own |
 | output | buffer | NMOS source follower into 5 pF | drives the ADC input of the pixel chip |
 | bias | per channel | bias and filter blocks shared by an array, vref independent of the supply | area per pixel, and a baseline that does not follow the supply |
-| power | 2.26 mW per channel | 1.65 mW | the pixel chip's budget |
+| power | 2.26 mW per channel | 1.79 mW | the pixel chip's budget |
 | noise model | not published | ENC model fitted per corner to transistor .noise over every code (section 7.2) | the datasheet curves against capacitance and leakage come from it |
