@@ -337,8 +337,9 @@ sign-off of signoff/telcharge.toml in ``bash .ci/run`` on a clean clone of commi
      - The power-up bench steps up to 1 us and the undershoot bench up to
        100 ns, with the same figures.
      - the CPU time that ``bash .ci/run`` prints: 254.8 CPU-minutes and
-       37.2 minutes on 8 cores on a clean clone of commit 4711c61, so the
-       aim is not met. The largest users are the model bench (about 10
+       37.2 minutes on 8 cores on a clean clone of commit 4711c61, and
+       269.3 CPU-minutes and 39.9 minutes on b1b2df2 with the same figures,
+       so the aim is not met. The largest users are the model bench (about 10
        minutes a corner, run again for its planted fault), the power-up at
        a 10 ms ramp (about 5 minutes a corner), and the undershoot and
        linearity benches. KLU halved most transient benches (failure note

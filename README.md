@@ -18,7 +18,7 @@ The channel is hand-written SPICE on the kit's own devices. A pixel holds three 
 
 ## Results
 
-The table below gives every row of the specification at 2 us peaking and 3 pF, and the rows that the project adds. The figures come from the sign-off of signoff/telcharge.toml in `bash .ci/run` on a clean clone of commit 4711c61 of 2026-12-24 (SIGNOFF PASS), read from the run's values table and the model bench's log, at the corners tt (3.3 V, 27 C), ss_cold (3.0 V, 0 C), ss_hot (3.0 V, 70 C) and ff_hot (3.6 V, 70 C), with the core, shaper and buffer extracted from their layouts and the bias and filter blocks from their schematics. Later commits change documents and move one block of bench lines into a shared include, which gave the same vgf buffer margin at tt. Items still open are listed with their reasons in signoff/pending.
+The table below gives every row of the specification at 2 us peaking and 3 pF, and the rows that the project adds. The figures come from the sign-off of signoff/telcharge.toml in `bash .ci/run` on a clean clone of commit 4711c61 of 2026-12-24 (SIGNOFF PASS), read from the run's values table and the model bench's log, at the corners tt (3.3 V, 27 C), ss_cold (3.0 V, 0 C), ss_hot (3.0 V, 70 C) and ff_hot (3.6 V, 70 C), with the core, shaper and buffer extracted from their layouts and the bias and filter blocks from their schematics. The same command on a clean clone of the next design commit, 48f38d7 (documents committed on it as b1b2df2), which moves one block of bench lines into a shared include, gave the same figures and SIGNOFF PASS in 39.9 minutes and 269.3 CPU-minutes. Items still open are listed with their reasons in signoff/pending.
 
 | row | limit | tt | all corners | status |
 |---|---|---|---|---|
