@@ -462,8 +462,12 @@ def phase_margin(frequency, loop_gain, what="loop"):
     phase = np.degrees(np.unwrap(np.angle(loop_gain)))
     if magnitude[0] <= 1:
         raise MeasureError(f"{what}: |T| = {magnitude[0]:.4g} at {frequency[0]:.4g} Hz, already below 1")
-    if phase[0] > 120:
-        raise MeasureError(f"{what}: T starts at {phase[0]:.4g} deg, positive feedback or a reversed probe")
+    # A negative-feedback loop starts between 0 and -180 degrees (one pole
+    # below the sweep puts it near -90), so a start above 0 is a loop of the
+    # wrong sign or a reversed probe.
+    if phase[0] > 0:
+        raise MeasureError(f"{what}: T starts at {phase[0]:.4g} deg, above 0, so the loop has the wrong sign "
+                           f"or the probe is reversed")
     if magnitude[-1] >= 1:
         raise MeasureError(f"{what}: |T| never falls through 1 for good up to {frequency[-1]:.4g} Hz")
 
@@ -493,6 +497,9 @@ def phase_margin(frequency, loop_gain, what="loop"):
             bad = ends[1] if turns[1] != 0 else ends[0]
             raise MeasureError(f"{what}: the phase reaches {bad:.4g} deg near {frequency[k]:.4g} Hz while |T| is "
                                f"above 1, so the loop is unstable or only conditionally stable")
+    worst = float(max(margins))
+    if worst > 180:
+        raise MeasureError(f"{what}: T crosses unity at {worst - 180:.4g} deg, above 0, so the loop has the wrong sign")
     return float(min(margins))
 
 

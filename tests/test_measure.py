@@ -995,3 +995,44 @@ def test_phase_margin_refuses_garbled_sweeps():
     frequency, loop = pole_loop(1000, (100,), np.logspace(0, 4, 81))
     with pytest.raises(measure.MeasureError, match="for good"):
         measure.phase_margin(frequency, loop)
+
+
+# ---- loops of the wrong sign ----------------------------------------------------
+CASES = Path(__file__).parent / "cases"
+
+
+def recorded_loop(tmp_path, name):
+    """The recorded sweep without its comment header, read as a loop file."""
+    lines = (CASES / name).read_text().splitlines()
+    path = tmp_path / name
+    path.write_text("\n".join(line for line in lines if not line.startswith("*")) + "\n")
+    return measure.read_loop(path)
+
+
+def test_phase_margin_recorded_csa_loop(tmp_path):
+    frequency, loop = recorded_loop(tmp_path, "loop_csa_tt.txt")
+    assert measure.phase_margin(frequency, loop, "csa") == pytest.approx(86.68, abs=0.01)
+
+
+def test_phase_margin_refuses_reversed_csa_loop(tmp_path):
+    # the sweep starts near -90 degrees, so its negation starts near +90 and
+    # crosses unity near +87 degrees, which once read as a 267 degree margin
+    frequency, loop = recorded_loop(tmp_path, "loop_csa_tt.txt")
+    with pytest.raises(measure.MeasureError, match="wrong sign"):
+        measure.phase_margin(frequency, -loop, "csa")
+
+
+def test_phase_margin_refuses_reversed_synthetic_loop():
+    frequency, loop = pole_loop(1000, (3, 1e7), np.logspace(1, 9, 801))
+    assert measure.phase_margin(frequency, loop) == pytest.approx(90.0, abs=0.5)
+    with pytest.raises(measure.MeasureError, match="wrong sign"):
+        measure.phase_margin(frequency, -loop)
+
+
+def test_phase_margin_refuses_crossover_above_zero():
+    # starts at -10 degrees, as a loop of the right sign does, but has turned
+    # to +30 degrees by the time |T| falls through 1
+    frequency, loop = pole_loop(1000, (1e5,))
+    loop = np.abs(loop) * np.exp(1j * np.radians(-10)) * smooth_turn(frequency, 1e5, 1e7, 40)
+    with pytest.raises(measure.MeasureError, match="wrong sign"):
+        measure.phase_margin(frequency, loop)
