@@ -1,9 +1,10 @@
-* instep16.inc : fifteen more pixels in step with pixel Xp0
-* Xp0's shared-line pins are named with a trailing p (vbpp for vbp, tp1p for
-* tp1). Each zero-volt source reads Xp0's current from a shared line and the
-* F source beside it draws fifteen times that current more, so every line
-* carries sixteen pixels' current. Sixteen identical pixels with the same
-* input move together, so this is the array's load on the lines.
+* ------------------------------------------------------------------------------
+* instep16.inc : fifteen more pixels in step with Xp0
+* ------------------------------------------------------------------------------
+* Sixteen identical pixels with the same input move together, so every shared
+* line carries sixteen times the current that Xp0 draws from it. Each zero-volt
+* source reads that current and the F source beside it draws fifteen times as
+* much again. The bench names Xp0's line pins with a trailing p (vbpp for vbp).
 Vstp1   tp1    tp1p    0
 Fstp1   tp1    0       Vstp1   15
 Vstp0   tp0    tp0p    0

@@ -9,8 +9,7 @@
 * ------------------------------------------------------------------------------
 * Each input device is split in two along its length. Cc returns to c1, the
 * joint of the x-side halves, so the output device's gate stays free to follow
-* vdd. A Miller capacitor on x held that gate to the output and passed about
-* 0.12 V/V of supply ripple from 400 kHz up.
+* vdd.
 XMT  tail  vbn  vss   vss  sg13_hv_nmos  w=4u   l=2u    ng=2  $ 2 units, 10 uA
 XM1A c1    inp  tail  vss  sg13_hv_nmos  w=10u  l=1u    ng=2  $ 8x weaker than the upper half, sends Cc's current up
 XM1B x     inp  c1    vss  sg13_hv_nmos  w=40u  l=0.5u  ng=8  $ weak inversion, low impedance at c1
@@ -20,8 +19,7 @@ XM3  dia   dia  vdd   vdd  sg13_hv_pmos  w=24u  l=2u    ng=4  $ low Vsg, input r
 XM4  x     dia  vdd   vdd  sg13_hv_pmos  w=24u  l=2u    ng=4
 
 * The upper halves carry 10 uA more than the lower ones, which lowers the
-* impedance at c1. Without it the loop gain in place levelled off about 10 dB
-* below unity above the crossover, and the gain margin was 9 dB at tt.
+* impedance at c1 and keeps the loop gain falling above the crossover.
 XMC1 c1    vbn  vss   vss  sg13_hv_nmos  w=4u   l=2u    ng=2  $ 2 units, 10 uA
 XMC2 c2    vbn  vss   vss  sg13_hv_nmos  w=4u   l=2u    ng=2  $ balances XMC1
 
@@ -34,6 +32,6 @@ XM6  out   vbn  vss   vss  sg13_hv_nmos  w=6u   l=2u    ng=3  $ 3 units, 15 uA
 * ------------------------------------------------------------------------------
 * compensation
 * ------------------------------------------------------------------------------
-XCC  c1    out  cap_cmim                 w=30.5u  l=30.5u     $ 1.4 pF, crossover in place 8.9 MHz at tt as before
+XCC  c1    out  cap_cmim                 w=30.5u  l=30.5u     $ 1.4 pF, crossover in place 8.9 MHz at tt
 
 .ends opamp

@@ -137,7 +137,7 @@ The first sixteen-pixel power-up record (`make array-powerup` at tt on commit f0
 The power-up bench compared each output with its operating point, which for sixteen pixels needs 0.1 pS from every node to ground. That shunt put the two-pixel scratch copy's operating point 30 mV below the settled output, against a 6.6 mV band, so no output could be called settled. The array record now takes each output's level at the event as its target, requires that it held for 100 us, and prints the distance from the shunted operating point. The lone channel's rows, which need no shunt, keep the operating point.
 
 ## 45. Indirect compensation of the shaper op-amps raised the supply figure
-The supply rejection row blamed the shaper op-amps' PMOS output devices, whose gates the Miller capacitor held to the output. Indirect compensation (split-length input devices, Cc returned to the x-side joint, 10 uA sinks on the joints) cut the shaper and buffer's own response to vdd from 0.127 to 0.039 V/V at tt, but the whole channel rose from 0.175 to 0.183 V/V (0.183, 0.191, 0.201 and 0.186 V/V at the four corners, `signoff sim signoff/telcharge.toml ripple` on branch psrr at d079921). Cause: below 300 kHz the CSA output follows vdd by about 0.04 V/V and the pole-zero stage multiplies that by about ten, and the old op-amps' ripple had partly cancelled it. The change waited on branch psrr until the CSA's share was mended (note 48), and is now merged. The Miller fault's slip (Cc to vss) leaves that op-amp outright unstable, which the margin measurement refuses, so the branch plants Cc's first-stage end on the tail instead.
+The supply rejection row blamed the shaper op-amps' PMOS output devices, whose gates the Miller capacitor held to the output. Indirect compensation (split-length input devices, Cc returned to the x-side joint, 10 uA sinks on the joints) cut the shaper and buffer's own response to vdd from 0.127 to 0.039 V/V at tt, but the whole channel rose from 0.175 to 0.183 V/V (0.183, 0.191, 0.201 and 0.186 V/V at the four corners, `signoff sim signoff/telcharge.toml ripple` on branch psrr at d079921). Cause: below 300 kHz the CSA output follows vdd by about 0.04 V/V and the pole-zero stage multiplies that by about ten, and the old op-amps' ripple had partly cancelled it. The change waited on branch psrr until the CSA's share was mended (note 48), and is now merged. The Miller fault's slip (Cc to vss) leaves that op-amp outright unstable, which the margin measurement refuses, so the branch plants Cc's first-stage end on the tail instead. Without the 10 uA sinks on the joints the loop gain in place levelled off about 10 dB below unity above the crossover, and the gain margin was 9 dB at tt. The Miller capacitor on x had passed about 0.12 V/V of supply ripple from 400 kHz up.
 
 ## 46. Sparse's solution at 1 nA
 At 1 nA of leakage the pulse bench took three times as long as at 50 pA (196 against 69 s at tt), with 9.3 Newton iterations a time point against 3.3 (ngspice's `rusage all`). The step count rose only from 1594 to 1984, and a plain current source in place of the leakage model was as slow, so the circuit's state, not the model, defeated ngspice's default Sparse solver. Its answers drifted with it: the lone Cinj copy, which no other part touches, read 10.586 fC per volt at 1 nA against 10.525 at 50 pA, and the linearity bench read 10.673. KLU solves the same decks in 3 to 4 iterations a point, gives the lone Cinj copy 10.511 to 10.525 fC in every bench, and moves the other figures at tt by less than 1 % except the 1 nA gain (99.14 to 99.72 mV/fC, which the Cinj reading explains) and sub-femtoampere line currents. KLU cannot take a nodeset on a net that only rppd segments touch, so tools/nodeset.py leaves those nets out of every nodeset; the transient, dc and ac benches use KLU, the noise bench keeps Sparse, whose .noise KLU breaks, and the stability bench keeps Sparse, because with KLU the unbonded pixel's operating point failed at ss_cold and at ss, 3.0 V, 0 C with best-case passives, where gmin stepping with Sparse succeeds. Scratch runs of every bench at tt (`signoff sim signoff/telcharge.toml BENCH --corner tt`, each on one core, eight at a time) took 1.9 to 6.3 times less time than the CI run of 255910a.
