@@ -1,4 +1,4 @@
-modes bench: peaking time and gain in each code, full scale at 1 nA in the 1 us code
+modes bench: peaking time and gain in each code, full scale against 20000 e- at 1 nA in the 1 us code
 .param il=50p tp1v=0 tp0v=0 vstep=0.305
 .include fixture.inc
 .include $ROOT/build/nodeset.inc
@@ -64,5 +64,14 @@ let out = v(out)
 let qa = v(inj)
 let qb = v(in)
 wrdata wave_01fs.txt out qa qb
+
+* ---- 1 us code, 20000 e- at 1 nA
+alterparam vstep=0.305
+reset
+tran 10n 40u 0 20n
+let out = v(out)
+let qa = v(inj)
+let qb = v(in)
+wrdata wave_01n.txt out qa qb
 .endc
 .end

@@ -693,19 +693,19 @@ MODE_CODES = {"00": "2us", "01": "1us", "10": "6us", "11": "5us"}
 
 def bench_modes(folder, arguments):
     """Peaking time and gain of each peaking-time code at 20000 e-, and the gain
-    of a full-scale pulse at 1 nA in the 1 us code against its 20000 e- gain."""
+    of a full-scale pulse in the 1 us code against that of 20000 e-, both at 1 nA."""
     values = read_values(folder / "values.txt")
     cinj, t_edge, edge = (need(values, name) for name in ("cinj", "t_edge", "edge"))
     polarity = polarity_of(values)
     figures = {}
-    for code, label in [*MODE_CODES.items(), ("01fs", "1us_fullscale")]:
+    for code, label in [*MODE_CODES.items(), ("01n", "1us_1na"), ("01fs", "1us_fullscale")]:
         wave = read_wave(folder / f"wave_{code}.txt", ["out", "qa", "qb"])
         t = wave["time"]
         charge = abs(injected_charge(t, wave["qa"], wave["qb"], cinj, t_edge, edge))
         amplitude, t_peak, _ = shaped_pulse(t, wave["out"], t_edge, polarity, t[-1], f"code {code}")
         figures[f"peaking_{label}_us"] = (t_peak - t_edge - edge / 2) * 1e6
         figures[f"gain_{label}_mv_fc"] = amplitude * 1e3 / (charge * 1e15)
-    figures["fullscale_1us_error_pct"] = 100 * (figures["gain_1us_fullscale_mv_fc"] / figures["gain_1us_mv_fc"] - 1)
+    figures["fullscale_1us_error_pct"] = 100 * (figures["gain_1us_fullscale_mv_fc"] / figures["gain_1us_1na_mv_fc"] - 1)
     return figures
 
 

@@ -358,7 +358,7 @@ def write_modes(folder, peaking, gains, electrons):
     """One wave file per code, each a CR-RC^4 pulse with the given peaking time and gain."""
     t_edge = 10e-6
     t = time_grid(40e-6, corners=[t_edge])
-    for code in ("00", "01", "10", "11", "01fs"):
+    for code in ("00", "01", "10", "11", "01n", "01fs"):
         qa, qb = injection(t, [t_edge], [electrons[code]])
         amplitude = gains[code] * 1e-3 / 1e-15 * electrons[code] * E
         s = amplitude * crrc4(t, t_edge + EDGE / 2, peaking[code] / 4)
@@ -371,9 +371,9 @@ def write_wave_named(folder, name, t, signals):
     (folder / "wave.txt").rename(folder / name)
 
 
-MODES_PEAKING = {"00": 2.0e-6, "01": 1.0e-6, "10": 6.0e-6, "11": 5.0e-6, "01fs": 1.1e-6}
-MODES_GAIN = {"00": 100.0, "01": 130.0, "10": 45.0, "11": 50.0, "01fs": 143.0}
-MODES_CHARGE = {"00": 20000, "01": 20000, "10": 20000, "11": 20000, "01fs": 40000}
+MODES_PEAKING = {"00": 2.0e-6, "01": 1.0e-6, "10": 6.0e-6, "11": 5.0e-6, "01n": 1.05e-6, "01fs": 1.1e-6}
+MODES_GAIN = {"00": 100.0, "01": 130.0, "10": 45.0, "11": 50.0, "01n": 110.0, "01fs": 121.0}
+MODES_CHARGE = {"00": 20000, "01": 20000, "10": 20000, "11": 20000, "01n": 20000, "01fs": 40000}
 
 
 def test_modes_figures(tmp_path, run):
@@ -386,11 +386,13 @@ def test_modes_figures(tmp_path, run):
     assert figures["peaking_5us_us"] == pytest.approx(5.0, rel=0.01)
     assert figures["gain_6us_mv_fc"] == pytest.approx(45.0, rel=1e-3)
     assert figures["gain_1us_mv_fc"] == pytest.approx(130.0, rel=1e-3)
+    assert figures["gain_1us_1na_mv_fc"] == pytest.approx(110.0, rel=1e-3)
+    # against the 20000 e- gain at the same leakage, not the 50 pA one
     assert figures["fullscale_1us_error_pct"] == pytest.approx(10.0, rel=1e-2)
 
 
 def test_modes_full_scale_below_line(tmp_path, run):
-    gains = dict(MODES_GAIN, **{"01fs": 117.0})
+    gains = dict(MODES_GAIN, **{"01fs": 99.0})
     write_modes(tmp_path, MODES_PEAKING, gains, MODES_CHARGE)
     code, figures, err = run("modes")
     assert code == 0, err
