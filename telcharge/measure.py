@@ -596,20 +596,27 @@ def read_noise_summary(path):
     if total is None or total <= 0:
         raise MeasureError(f"{path}: no onoise_total")
 
+    # A name is a device when another name extends it by "_" and more; a
+    # source belongs to the longest device name that it extends so.
     names = {name for name, _ in lines}
-    device_names = {name for name in names if any(other.startswith(name + "_") for other in names)}
+    device_names = {prefix for name in names for prefix in _underscore_prefixes(name) if prefix in names}
     if not device_names:
         raise MeasureError(f"{path}: no per-device noise lines")
     devices = {}
     for name, value in lines:
         if name in device_names:
             continue
-        owners = [device for device in device_names if name.startswith(device + "_")]
+        owners = [prefix for prefix in _underscore_prefixes(name) if prefix in device_names]
         if not owners:
             raise MeasureError(f"{path}: noise source {name!r} belongs to no device")
         owner = max(owners, key=len)
         devices[owner] = devices.get(owner, 0.0) + value * value
     return total, devices
+
+
+def _underscore_prefixes(name):
+    """Every part of name that stops just before one of its underscores."""
+    return [name[:index] for index, letter in enumerate(name) if letter == "_" and index > 0]
 
 
 def core_netlist(folder):

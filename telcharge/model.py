@@ -220,8 +220,9 @@ class Point:
     parts: bool = False
 
 
-def deck(points, header, netlist, root, title):
-    """ngspice deck that runs .noise and .ac at each point, and Cinj's value."""
+def deck(points, header, netlist, root, title, first=0, cinj=True):
+    """ngspice deck that runs .noise and .ac at each point, numbered from first,
+    and Cinj's value if asked."""
     lines = [title,
              f'.include "{header}"',
              f'.include "{netlist}"',
@@ -234,7 +235,7 @@ def deck(points, header, netlist, root, title):
              "set num_threads=1",
              "set wr_singlescale",
              "set wr_vecnames"]
-    for index, point in enumerate(points):
+    for index, point in enumerate(points, first):
         tp1, tp0 = CODES[point.code]
         lines += ["",
                   f"* point {index}: {point.code}, {point.cdet_pf:g} pF, {point.il_pa:g} pA",
@@ -250,15 +251,15 @@ def deck(points, header, netlist, root, title):
         lines += ["ac dec 20 1 100meg",
                   f"wrdata ac_{index}.txt v(out) v(inj) v(in)",
                   "destroy all"]
-    lines += ["",
-              "* Cinj alone",
-              "alter @vinj[acmag] = 0",
-              "alter @vcref[acmag] = 1",
-              "ac lin 1 10k 10k",
-              "let cinj = mag(i(vcref))/(2*pi*real(frequency))",
-              "print cinj > cinj.txt",
-              ".endc",
-              ".end"]
+    if cinj:
+        lines += ["",
+                  "* Cinj alone",
+                  "alter @vinj[acmag] = 0",
+                  "alter @vcref[acmag] = 1",
+                  "ac lin 1 10k 10k",
+                  "let cinj = mag(i(vcref))/(2*pi*real(frequency))",
+                  "print cinj > cinj.txt"]
+    lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -267,19 +268,39 @@ def deck(points, header, netlist, root, title):
 FAILED_RUN = ("error", "aborted", "timestep too small", "transient op started")
 
 
+# The points run in up to this many ngspice processes at once, one thread each,
+# which cuts the bench's time on a corner by about that factor.
+PROCESSES = 3
+
+
 def simulate(points, folder, name):
-    """Run the points in one ngspice process in folder; a failed run raises."""
+    """Run the points in up to PROCESSES ngspice processes in folder, each a
+    contiguous share of the points; a failed run raises."""
     header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
     if not header or not netlist:
         raise ModelError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
     root = Path.cwd()
-    (folder / f"{name}.sp").write_text(deck(points, header, netlist, root, f"model bench: {name}"))
-    with open(folder / f"{name}.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    text = (folder / f"{name}.log").read_text(errors="replace")
-    failed = [line.strip() for line in text.splitlines() if any(word in line.lower() for word in FAILED_RUN)]
-    if done.returncode != 0 or failed:
-        raise ModelError(f"{name}.log: ngspice failed: {failed[0] if failed else f'exit code {done.returncode}'}")
+    count = min(PROCESSES, len(points))
+    bounds = [round(len(points) * share / count) for share in range(count + 1)]
+    runs = []
+    for share in range(count):
+        part = f"{name}_{share}" if count > 1 else name
+        first, stop = bounds[share], bounds[share + 1]
+        (folder / f"{part}.sp").write_text(deck(points[first:stop], header, netlist, root, f"model bench: {part}",
+                                                first, cinj=share == 0))
+        log = open(folder / f"{part}.log", "w")
+        runs.append((part, log, subprocess.Popen(["ngspice", "-b", f"{part}.sp"], cwd=folder, stdout=log,
+                                                 stderr=subprocess.STDOUT)))
+    failures = []
+    for part, log, process in runs:
+        code = process.wait()
+        log.close()
+        text = (folder / f"{part}.log").read_text(errors="replace")
+        failed = [line.strip() for line in text.splitlines() if any(word in line.lower() for word in FAILED_RUN)]
+        if code != 0 or failed:
+            failures.append(f"{part}.log: ngspice failed: {failed[0] if failed else f'exit code {code}'}")
+    if failures:
+        raise ModelError("; ".join(failures))
 
 
 def read_ac(path):
@@ -463,7 +484,7 @@ def bench_record(folder):
     # failed. So is one whose pulse has lost half its height, where the channel
     # has left its working range and its ENC means nothing.
     extra, failed = [], []
-    for index, point in enumerate(points):
+    for index, point in enumerate(points, first):
         try:
             result, = run_points([point], folder, f"record_{index}", drawn)
         except MeasureError as error:

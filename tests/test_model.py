@@ -230,3 +230,11 @@ def test_deck_sets_each_code_pins():
     pins = [(block.split("tp1v=")[1][0], block.split("tp0v=")[1][0]) for block in blocks]
     assert pins == [("0", "1"), ("0", "0"), ("1", "1"), ("1", "0")]
     assert text.count("noise v(out) vinj") == 4
+
+
+def test_deck_share_numbers_from_first_and_leaves_cinj_to_the_first_share():
+    points = [model.Point(code, 3, 50) for code in ("1us", "2us")]
+    text = model.deck(points, "header.spice", "cells.spice", "/root", "model bench: test", first=5, cinj=False)
+    assert "noise_5.txt" in text and "ac_6.txt" in text and "noise_0.txt" not in text
+    assert "cinj.txt" not in text
+    assert "cinj.txt" in model.deck(points, "header.spice", "cells.spice", "/root", "model bench: test")
