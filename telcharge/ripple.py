@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# ripple.py : supply rejection of the lone channel
+# ripple.py : supply rejection of the channel
 # ------------------------------------------------------------------------------
 import sys
 
