@@ -91,12 +91,17 @@ isolation: build
 	printf 'include = "signoff/telcharge.toml"\n\n[[bench]]\nname = "isolation"\ndeck = "benches/isolation.sp"\n' > build/isolation/isolation.toml
 	signoff sim build/isolation/isolation.toml isolation --corner tt,ss_cold,ss_hot,ff_hot --out build/isolation/run
 
-# ---- supply rejection at tt, with a plot --------------------------------------
-# signoff sim exits non-zero while the row is missed, so its status is ignored;
-# the plot script fails by itself when the run left no sweep.
+# ---- supply rejection at tt in the three codes, with a plot ---------------------
+# One run holds every code that the supply-rejection rows name. signoff sim exits
+# non-zero while a row is missed, so its status is ignored; the plot script fails
+# by itself when a code left no sweep.
+RIPPLE_RUN = build/ripple/spec/ripple
 ripple-plot: build
-	-signoff sim signoff/telcharge.toml ripple --corner tt --out build/ripple
-	$(PYTHON) tools/plot_ripple.py build/ripple/spec/ripple/tt/ripple.txt doc/ripple_tt.png
+	-signoff sim signoff/telcharge.toml ripple --corner tt -j 2 --out build/ripple
+	$(PYTHON) tools/plot_ripple.py doc/ripple_tt.png \
+	    "1 us=$(RIPPLE_RUN)/tt_tp0v_1_tp1v_0/ripple.txt" \
+	    "2 us=$(RIPPLE_RUN)/tt/ripple.txt" \
+	    "6 us=$(RIPPLE_RUN)/tt_tp0v_0_tp1v_1/ripple.txt"
 
 clean:
 	rm -rf build

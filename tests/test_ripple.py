@@ -177,3 +177,43 @@ def test_arguments_refused(tmp_path, run):
     code, _, err = run("extra")
     assert code == 2
     assert "usage" in err
+
+
+# ------------------------------------------------------------------------------
+# Plot of the three codes
+# ------------------------------------------------------------------------------
+def plot_main():
+    sys.path.insert(0, str(ROOT / "tools"))
+    import plot_ripple
+    return plot_ripple.main
+
+
+def write_code(folder, name, out, centre):
+    code_folder = folder / name
+    code_folder.mkdir()
+    frequency = sweep()
+    write_sweep(code_folder, frequency, channel(frequency, out=out, out_centre=centre))
+    return code_folder / "ripple.txt"
+
+
+def test_plot_peaks_of_each_code(tmp_path, capsys):
+    fast = write_code(tmp_path, "fast", 0.16, 800e3)
+    slow = write_code(tmp_path, "slow", 0.04, 50e3)
+    png = tmp_path / "ripple.png"
+    assert plot_main()([str(png), f"1 us={fast}", f"6 us={slow}"]) == 0
+    printed = [line.split() for line in capsys.readouterr().out.splitlines()]
+    assert [words[:2] for words in printed] == [["1", "us:"], ["6", "us:"]]
+    assert float(printed[0][2]) == pytest.approx(0.16, rel=3e-3)
+    assert float(printed[0][5]) == pytest.approx(800, rel=0.03)
+    assert float(printed[1][2]) == pytest.approx(0.04, rel=3e-3)
+    assert float(printed[1][5]) == pytest.approx(50, rel=0.03)
+    assert png.stat().st_size > 1000
+
+
+def test_plot_refuses_a_missing_sweep_or_label(tmp_path, capsys):
+    fast = write_code(tmp_path, "fast", 0.16, 800e3)
+    png = tmp_path / "ripple.png"
+    assert plot_main()([str(png), f"1 us={fast}", f"6 us={tmp_path / 'none.txt'}"]) == 1
+    assert plot_main()([str(png), str(fast)]) == 1
+    assert plot_main()([str(png)]) == 2
+    assert not png.exists()
