@@ -158,7 +158,7 @@ An imaging chip puts sixteen pixels on one bias cell and one filter block, so th
 
 The drops come from the current that one pixel draws from each line through zero-volt sources (less than 1e-17 A at every corner), sixteen times over, through each pseudo-resistor's current-voltage curve measured on the bias cell, because an operating point resolves a gigaohm node only to its current tolerance times a gigaohm. The vgf buffer and powerup16 benches hold one pixel whose current into every shared line is counted sixteen times, which is the load of sixteen identical pixels moving together. The sixteen-pixel transient at tt (`make array-transient`, doc/array_transient.md, commit 11592ba) puts 40000 e- into one pixel and moves the worst of the other fifteen by 0.071 % (28.8 e-). The sixteen-pixel power-up record at tt (`make array-powerup`, doc/array_powerup.md, commit 11592ba), with all sixteen pixels drawn out, settles every output 400 us after the ramp. Both records ran the core, shaper and buffer extracted and the bias and filter from their schematics. The first such power-up (commit f0f6979) showed every CSA off for more than 2 ms while the sink gate line charged, which the filter's power-up switches now prevent.
 
-The output follows a ripple on vdd by 0.065 to 0.085 V/V over the corners, against 0.1 V/V, which misses the 0.03 V/V aim. Two changes brought it down from 0.175 V/V at tt: the shaper op-amps' indirect compensation (section 5.3, failure note 45) and 160 pF on the CSA tail-gate line with 80 pF on its cascode-gate line (failure note 48), because each pixel's own load on the tail line had made it lag vdd. The figure shows the response at tt, at the output, the CSA output and the pole-zero output (`make ripple-plot`, commit 11592ba of 2026-12-24). The output's peak sits near 530 kHz, and below 300 kHz the pole-zero stage multiplies the CSA's share by about ten.
+The ripple bench runs sixteen pixels in step on one bias cell and filter block, since a ripple on vdd moves every pixel alike. In the 2 us code the output follows vdd by 0.079, 0.083, 0.083 and 0.097 V/V at tt, ss_cold, ss_hot and ff_hot, against 0.1 V/V, and at tt by 0.165 V/V in the 1 us code, which misses the row, and 0.045 V/V in the 6 us code (`signoff sim signoff/telcharge.toml ripple`, commit 62a4ea4). Two changes brought the lone channel down from 0.175 V/V at tt: the shaper op-amps' indirect compensation (section 5.3, failure note 45) and 160 pF on the CSA tail-gate line with 80 pF on its cascode-gate line (failure note 48). The pole-zero stage adds little of its own (at most 0.009 V/V at its output). It multiplies the CSA output's share by seven to eleven between 100 kHz and 1 MHz, and the CSA output follows vdd by 0.028 V/V at 1 MHz even with every shared line ideal, which leaves the 1 us code at 0.124 V/V (failure notes 50 and 51). The figure shows the output's response in the three codes at tt (`make ripple-plot`).
 
 ![supply rejection at tt](ripple_tt.png)
 

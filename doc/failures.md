@@ -150,3 +150,20 @@ Below 300 kHz the lone channel followed vdd through the CSA tail. Each pixel han
 
 ## 49. KLU at ss_cold in the array benches
 The first CI run after the move to KLU (`bash .ci/run` on a clean clone of 7be1467) lost four array rows at ss_cold. The two-pixel crosstalk and overload benches' operating point failed in gmin and source stepping and ended in a transient one, which the measurements refuse. The lines bench's vref current-voltage curve fell between neighbouring points below 10 pA, which its measurement refuses. The vgf buffer bench with sixteen drawn-out pixels spent 29 minutes in true gmin stepping at ss_cold, and its operating point failed too; its 0.1 pS shunt from every node had already been needed at the other corners. Fix: the crosstalk and overload benches take 10 fS from every node to ground, as the simultaneous bench does, which gave 0.1016 % and 158.3 e- at ss_cold against 0.1007 % and 157.2 e- with Sparse and no shunt, in a third of the time. The lines bench goes back to Sparse, whose curve at ss_cold rises at every point. The vgf buffer bench now holds one pixel whose current into every shared line is counted sixteen times, as the powerup16 bench does, which in the small signal is the sixteen pixels' load. With the old bench's options it gave 77.092 deg at tt against 77.089 with sixteen pixels; without the shunt, which moved the bias levels, it gives 78.6 deg, solves with Sparse at every corner and takes about a minute. (Scratch runs of `signoff sim signoff/telcharge.toml BENCH --corner CORNER` on 11592ba.)
+
+## 50. The pole-zero output's supply share came from the CSA
+With sixteen pixels in step the ripple row gives 0.079, 0.083, 0.083 and 0.097 V/V at tt, ss_cold, ss_hot and ff_hot in the 2 us code, 0.1015 V/V at ff, 3.0 V, 0 C with best-case passives, 0.165 V/V at 794 kHz in the 1 us code and 0.045 V/V in the 6 us code at tt (`signoff sim signoff/telcharge.toml ripple` on 62a4ea4, the last corner from a scratch copy of the limits with that corner added). The pole-zero output follows vdd by up to 0.378 V/V at tt. A scratch deck added a probe pixel beside the array whose every line pin was driven from a copy of the line, each copy either following its line or held at its operating point through 1 Gohm into 1 uF, so each line's share could be read alone at tt; the shares summed to the full response at every frequency. The pole-zero amplifier's own share (its output less the CSA output times the stage's gain for an injected charge, 7.5 at 100 kHz and 9.5 at 1 MHz) is at most 0.009 V/V, so nearly all of the pole-zero output is the CSA output times that gain. At 100 kHz the CSA output takes 0.052 V/V from vdd and the tail-gate line together (vbpf lags vdd by 0.65 %, from sixteen pixels' ground load against its 160 pF) and 0.042 V/V in opposite phase from vref, which carries 0.0007 V/V. With every supply-side line (vbp, vcp, vbpf) an exact copy of vdd and every ground-side line quiet, the CSA output still follows vdd by 0.007 V/V at 100 kHz and 0.028 V/V at 1 MHz, and the channel's output by 0.063 V/V at 501 kHz in the 2 us code and 0.124 V/V at 891 kHz in the 1 us code at tt (0.074 and 0.076 V/V in the 2 us code at ff_hot and at ff, 3.0 V, 0 C). That share lies inside the drawn CSA, so no line or filter outside the core can bring the 1 us code under 0.1 V/V, and the 0.03 V/V aim is out of reach in every code.
+
+## 51. Larger line capacitors that moved the supply response the wrong way
+Because the vbpf lag and vref's ripple cancel in part below 300 kHz, sizing one without the other made the response worse. The tries, each in the filter block or the bias cell's vref decoupling at tt (`signoff sim signoff/telcharge.toml ripple`, scratch edits not kept):
+
+| change | 2 us | 1 us | 6 us |
+|---|---|---|---|
+| none | 0.079 | 0.165 | 0.045 |
+| vbpf 640 pF | 0.078 | 0.153 | 0.039 |
+| vbpf 640 pF, vcnf 320 pF, vsnf 80 pF | 0.080 | 0.156 | 0.040 |
+| the same and vref 124 pF | 0.068 | 0.138 | 0.047 |
+| vbpf 640 pF, vsnf 80 pF, vref 124 pF | 0.082 | 0.138 | 0.055 |
+| vbpf 320 pF, vsnf 80 pF, vref 124 pF | 0.125 | 0.153 | 0.071 |
+
+The third row gave 0.068, 0.067 and 0.099 V/V at ss_cold, ss_hot and ff_hot, so it cost about 250,000 um2 of MOS capacitor per array for a worse worst corner. The fourth gave 0.074, 0.081 and 0.080 V/V at ss_cold, ss_hot and ff_hot, but the doubled vref capacitor doubled vref's settling behind its 170 kohm bypass, and the start-up row with a 1 us ramp rose from 73 to 142 us at tt and from 96 to 186 us at ss_cold (`signoff sim signoff/telcharge.toml startup --corner tt,ss_cold`). None was kept. A larger vref capacitor can only follow a faster vref start-up.
