@@ -34,28 +34,41 @@ Cadc1  out1 0    5p
 * ---- injection --------------------------------------------------------------
 * 150000 e- into the first pixel at 1.1 us, then 40000 e- into the second at
 * 11.1 us, which gives the second pixel's own gain once the shared lines are
-* back.
+* back. The first step is set in .control from this corner's Cinj, because a
+* fixed step gave 133000 e- at ff_hot and up to 163000 e- at the slow corners.
 Vinj0  src0 0    pwl(0 0 1.1u 0 1.12u -2.2875)
 Rinj0  src0 inj0 50
 Vinj1  src1 0    pwl(0 0 11.1u 0 11.12u -0.61)
 Rinj1  src1 inj1 50
 
 * ---- lone copy of Cinj, for its value at this corner -------------------------
-Vcref  crefs 0   pwl(0 0 100n 0 120n 1)
+Vcref  crefs 0   pwl(0 0 100n 0 120n 1) ac 1
 Rcref  crefs cref 50
 XCref  cref 0    cap_cmim w={cinj_side} l={cinj_side}
 
 .control
 set num_threads=1
-save v(out1) v(inj0) v(in0) v(inj1) v(in1) i(vcref) v(vgf) v(vrefpz)
-tran 5n 14.1u 0 50n
-meas tran qref integ i(vcref) from=50n to=1u
-let cinj = abs(qref)
+
+* ---- Cinj at this corner, and the overload step from it ---------------------
+* Cinj is read in ac, because the transient's integral of i(vcref) follows
+* the time steps of the whole circuit (failure note 50).
+ac lin 1 100k 100k
+let cinj = abs(imag(i(vcref))) / (2 * pi * 100k)
+let overload_step = 150000 * 1.602176634e-19 / cinj
+let shape = 0 * vector(6)
+let shape[2] = 1.1u
+let shape[4] = 1.12u
+let shape[5] = -overload_step
+alter @vinj0[pwl] = shape
 let t_overload = 1.1u
 let t_gain = 11.1u
 let edge = 20n
 let polarity = -1
-print cinj t_overload t_gain edge polarity > values.txt
+print cinj overload_step t_overload t_gain edge polarity > values.txt
+
+* ---- overload, then the idle pixel's own test pulse --------------------------
+save v(out1) v(inj0) v(in0) v(inj1) v(in1) v(vgf) v(vrefpz)
+tran 5n 14.1u 0 50n
 let idle = v(out1)
 let overload_a = v(inj0)
 let overload_b = v(in0)

@@ -9,6 +9,8 @@ from telcharge.measure import (ELECTRON, MeasureError, injected_charge, need, po
                                read_wave, refined_peak, command_line, window_mean)
 
 QUIET_SPAN = 1e-6
+OVERLOAD_ELECTRONS = 150000
+OVERLOAD_TOLERANCE = 0.01
 
 
 def quiet_level(t, v, t_edge, what):
@@ -39,7 +41,9 @@ def bench_overload(folder):
     baseline between the overload of its neighbour and its own test pulse, in
     input electrons.
 
-    The overloaded pixel clips, so its pulse gives no gain. The idle pixel's
+    The charge through the overloaded pixel's Cinj must be OVERLOAD_ELECTRONS
+    within OVERLOAD_TOLERANCE. The overloaded pixel clips, so its pulse gives
+    no gain. The idle pixel's
     own gain is taken instead from a 40000 e- pulse into it once the shared
     lines are back: its peak above its level over the QUIET_SPAN before its
     edge, against the charge through its own Cinj."""
@@ -52,7 +56,10 @@ def bench_overload(folder):
     wave = read_wave(folder / "wave.txt", ["idle", "overload_a", "overload_b", "gain_a", "gain_b"])
     t, idle = wave["time"], wave["idle"]
 
-    overload = abs(injected_charge(t, wave["overload_a"], wave["overload_b"], cinj, t_overload, edge))
+    overload = polarity * injected_charge(t, wave["overload_a"], wave["overload_b"], cinj, t_overload, edge)
+    if abs(overload / ELECTRON / OVERLOAD_ELECTRONS - 1) > OVERLOAD_TOLERANCE:
+        raise MeasureError(f"overload: {overload / ELECTRON:.6g} e- went through Cinj, not {OVERLOAD_ELECTRONS} e- "
+                           f"of the bench's polarity within {100 * OVERLOAD_TOLERANCE:g} %")
     test = abs(injected_charge(t, wave["gain_a"], wave["gain_b"], cinj, t_gain, edge))
 
     # own gain

@@ -43,14 +43,15 @@ def bump(t, centre, width=0.3e-6):
     return np.exp(-0.5 * ((t - centre) / width) ** 2)
 
 
-def write_overload(folder, first, second, test_electrons=40000, gain=GAIN, sign=1, t_gain=T_GAIN):
+def write_overload(folder, first, second, test_electrons=40000, gain=GAIN, sign=1, t_gain=T_GAIN,
+                   overload_electrons=150000):
     """The idle output with two bumps of the given heights (V) after the
     overload, then its own test pulse."""
     t = time_grid()
     amplitude = gain * 1e-3 / 1e-15 * test_electrons * E
     idle = (1.45 + first * bump(t, T_OVERLOAD + 1.3e-6) + second * bump(t, T_OVERLOAD + 3e-6)
             - sign * amplitude * crrc4(t, T_GAIN + EDGE / 2, 0.5e-6))
-    overload_a, overload_b = step(t, T_OVERLOAD, 150000)
+    overload_a, overload_b = step(t, T_OVERLOAD, overload_electrons)
     gain_a, gain_b = step(t, T_GAIN, test_electrons)
     write_wave(folder, t, {"idle": idle, "overload_a": overload_a, "overload_b": overload_b,
                            "gain_a": gain_a, "gain_b": gain_b})
@@ -96,6 +97,22 @@ def test_electrons_follow_the_idle_pixels_own_gain(tmp_path, run):
     assert code == 0, err
     assert figures["idle_gain_mv_fc"] == pytest.approx(50.0, rel=1e-3)
     assert figures["overload_e"] == pytest.approx(2e-3 / (50.0 * 1e-3 / 1e-15) / E, rel=0.01)
+
+
+@pytest.mark.parametrize("electrons", [148800, 151200])
+def test_overload_charge_within_tolerance(tmp_path, run, electrons):
+    write_overload(tmp_path, 3e-3, -1e-3, overload_electrons=electrons)
+    code, figures, err = run("overload")
+    assert code == 0, err
+    assert figures["overload_charge_e"] == pytest.approx(electrons, rel=1e-3)
+
+
+@pytest.mark.parametrize("electrons", [133000, 160000, 75000, 300000, -150000])
+def test_overload_charge_off_target_fails(tmp_path, run, electrons):
+    write_overload(tmp_path, 3e-3, -1e-3, overload_electrons=electrons)
+    code, _, err = run("overload")
+    assert code == 1
+    assert "went through Cinj" in err
 
 
 def test_missing_idle_output_fails(tmp_path, run):
