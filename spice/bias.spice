@@ -230,22 +230,38 @@ XFs    mfgate   core     vss      vss      sg13_hv_nmos w=0.5u l=50u  ng=1  $ ab
 XFhi   mfgate   core     mid10    vss      sg13_hv_nmos w=0.5u l=10u  ng=1  $ about 10 nA
 XFhs   mid10    hold     vss      vss      sg13_hv_nmos w=1u   l=1u   ng=1
 
-* buffer
-XBt1   mid11    vbp      vdd      vdd      sg13_hv_pmos w=6u   l=2u   ng=1
-XBt2   tail     vbp      mid11    vdd      sg13_hv_pmos w=6u   l=2u   ng=1
-XBi1   mirror   mfgate   tail     tail     sg13_hv_pmos w=10u  l=2u   ng=2  $ 46 dB, 86 to 90 deg margin from 0.5 to 20 pF
-XBi2   vgf      vgffb    tail     tail     sg13_hv_pmos w=10u  l=2u   ng=2
-XBm1   mirror   mirror   vss      vss      sg13_hv_nmos w=2u   l=2u   ng=1
-XBm2   vgf      mirror   vss      vss      sg13_hv_nmos w=2u   l=2u   ng=1
+* buffer, 20 uA
+* The tail has eight times the branch current, so that the larger line still
+* follows the replica at start-up (failure note 51).
+XBt1   mid11    vbp      vdd      vdd      sg13_hv_pmos w=48u  l=2u   ng=8
+XBt2   tail     vbp      mid11    vdd      sg13_hv_pmos w=48u  l=2u   ng=8
+XBi1   mirror   mfgate   tail     tail     sg13_hv_pmos w=40u  l=2u   ng=8
+XBi2   vgf      vgffb    tail     tail     sg13_hv_pmos w=40u  l=2u   ng=8
+XBm1   mirror   mirror   vss      vss      sg13_hv_nmos w=16u  l=2u   ng=8
+XBm2   vgf      mirror   vss      vss      sg13_hv_nmos w=16u  l=2u   ng=8
 
-* 21 pF to vss. A hit pixel's reset and pole-zero gates push their charge
-* onto vgf faster than the buffer's tail current can take it back, and every
-* idle pixel follows the line.
+* ------------------------------------------------------------------------------
+* vgf line capacitance, about 140 pF to vss
+* ------------------------------------------------------------------------------
+* A hit pixel's reset and pole-zero gates push their charge onto vgf faster
+* than the buffer can take it back, and every idle pixel follows the line. At
+* 1 nA each idle pixel's Mf has about twenty times the transconductance that
+* it has at 50 pA, so the line itself must hold the kick small.
+* The nmos gates sit in strong inversion at vgf's 1.18 V (4.1 to 4.4 fF/um2
+* over the corners). Their 28,800 um2 of gate, about 68,000 um2 with the block
+* estimate's wiring factor, cost each of sixteen pixels about 4,300 um2. The
+* 21 pF of MIM go over them.
 XCgf1  vgf      vss      cap_cmim w=48u l=48u
 XCgf2  vgf      vss      cap_cmim w=48u l=48u
 XCgf3  vgf      vss      cap_cmim w=48u l=48u
 XCgf4  vgf      vss      cap_cmim w=48u l=48u
 XCgf5  vgf      vss      cap_cmim w=48u l=48u
 XCgf6  vgf      vss      cap_cmim w=48u l=48u
+XCgm1  vss      vgf      vss      vss      sg13_hv_nmos w=1200u l=4u ng=120
+XCgm2  vss      vgf      vss      vss      sg13_hv_nmos w=1200u l=4u ng=120
+XCgm3  vss      vgf      vss      vss      sg13_hv_nmos w=1200u l=4u ng=120
+XCgm4  vss      vgf      vss      vss      sg13_hv_nmos w=1200u l=4u ng=120
+XCgm5  vss      vgf      vss      vss      sg13_hv_nmos w=1200u l=4u ng=120
+XCgm6  vss      vgf      vss      vss      sg13_hv_nmos w=1200u l=4u ng=120
 
 .ends bias_loops
