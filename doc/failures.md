@@ -150,3 +150,26 @@ Below 300 kHz the lone channel followed vdd through the CSA tail. Each pixel han
 
 ## 49. KLU at ss_cold in the array benches
 The first CI run after the move to KLU (`bash .ci/run` on a clean clone of 7be1467) lost four array rows at ss_cold. The two-pixel crosstalk and overload benches' operating point failed in gmin and source stepping and ended in a transient one, which the measurements refuse. The lines bench's vref current-voltage curve fell between neighbouring points below 10 pA, which its measurement refuses. The vgf buffer bench with sixteen drawn-out pixels spent 29 minutes in true gmin stepping at ss_cold, and its operating point failed too; its 0.1 pS shunt from every node had already been needed at the other corners. Fix: the crosstalk and overload benches take 10 fS from every node to ground, as the simultaneous bench does, which gave 0.1016 % and 158.3 e- at ss_cold against 0.1007 % and 157.2 e- with Sparse and no shunt, in a third of the time. The lines bench goes back to Sparse, whose curve at ss_cold rises at every point. The vgf buffer bench now holds one pixel whose current into every shared line is counted sixteen times, as the powerup16 bench does, which in the small signal is the sixteen pixels' load. With the old bench's options it gave 77.092 deg at tt against 77.089 with sixteen pixels; without the shunt, which moved the bias levels, it gives 78.6 deg, solves with Sparse at every corner and takes about a minute. (Scratch runs of `signoff sim signoff/telcharge.toml BENCH --corner CORNER` on 11592ba.)
+
+## 50. Cinj read from a transient integral
+The overload bench took Cinj from the integral of the lone Cinj copy's current in the main transient, and with a fixed 2.2875 V step it injected 133,000 e- at ff_hot and about 160,000 e- at the slow corners. With the step set from that Cinj, the integral read 1.036e-14 F at tt in one scratch run and 1.055e-14 F in another whose only change was in the bias cell, because the 20 ns current pulse through the copy is integrated on whatever time steps the rest of the circuit takes. The bench now reads Cinj from a one-point ac analysis of the copy (1.0556e-14 F at tt), sets the overload step to 150000 q/Cinj with `alter` before the transient, and the measurement refuses a run whose charge through Cinj is more than 1 % from 150000 e-. The runs of note 51's design read back 150,010 to 150,040 e- at every corner and both leakages (`signoff sim signoff/telcharge.toml overload --corner tt,ss_cold,ss_hot,ff_hot`).
+
+## 51. Event rows at 1 nA
+The crosstalk, overload and three-of-four benches had only run at 50 pA. At 1 nA and tt they gave 0.355 %, 431 e- and 0.754 % on 56c6348 (`signoff sim signoff/telcharge.toml BENCH --corner tt --at il=1n`), against limits of 0.5 %, 400 e- and 0.5 %. A hit pixel's 9 pF of reset and pole-zero gates follow its CSA output and kick the shared vgf by 44 mV (three hits) or 74 mV (overload), and at 1 nA each idle pixel's Mf has about twenty times the transconductance that it has at 50 pA. The attempts below were run on scratch copies of the design with the same command at 1 nA. Overload figures before note 50's fix carry the fixed step.
+
+| attempt | three of four | overload | start-up, 1 us ramp at ss_cold and tt | result |
+|---|---|---|---|---|
+| vgf buffer tail 2.5 to 10 uA, no capacitor | 0.699 % (tt) | 395 e- (tt) | not run | three of four over its limit |
+| 60 pF of nmos gate on vgf | 0.331 % (tt) | 180 e- (tt) | not run | aims missed |
+| 60 pF and the 10 uA tail | 0.319 % (tt) | 147 e- (tt) | not run | aims missed |
+| 120 pF, 2.5 uA tail | 0.226 % (tt) | 100 e- (tt) | 95.8 and 75.6 us (vgf last) | start-up at tt 2.3 us slower |
+| 120 pF, 10 uA tail | 0.230 (tt), 0.216 (ss_cold), 0.254 % (ff_hot) | 88 e- (tt) | 95.95 and 72.84 us | 1 ms ramp slower by 1.9 and 2.0 us (vgf) |
+| 180 pF, 10 uA tail | 0.248 % (ff_hot) | not run | not run | little gained for 50 % more area |
+| 120 pF, 15 uA tail | not run | not run | 96.11 and 73.13 us | vref 0.04 us later at ss_cold |
+| 120 pF, 20 uA tail (kept) | 0.226 (tt), 0.215 (ss_cold), 0.202 (ss_hot), 0.252 % (ff_hot) | 72, 117, 80 and 81 e- | 96.09 and 73.40 us | see below |
+
+On the kept design the crosstalk row reads 0.058 to 0.085 % over the four corners and both leakages, the overload row 72 to 117 e- and the three-of-four row 0.178 to 0.252 %, the last at ff_hot and 1 nA (`signoff sim signoff/telcharge.toml BENCH --corner tt,ss_cold,ss_hot,ff_hot`).
+
+The buffer's current alone does little, because the kick rises in about 0.3 us, faster than the buffer's loop, and what matters is its height. The line's capacitance sets that height. With the 2.5 uA tail the larger line made vgf the last bias line to settle at tt (75.6 against 73.3 us after a 1 us ramp), and with a 10 uA tail vgf still settled 1.9 us later at ss_cold after a 1 ms ramp (47.6 against 45.7 us). With 20 uA it settles in 45.3 and 37.7 us after the 1 ms ramp at ss_cold and tt, against 45.7 and 37.9 us before (`signoff sim signoff/telcharge.toml startup --corner ss_cold,tt`). The tail's larger gates load vbp, so the bias units settle about 0.5 us later and vref moved from 96.07 to 96.09 us at ss_cold and from 73.31 to 73.40 us at tt, within the 0.1 us that note 42 found for the start and the tolerance.
+
+About 0.24 % of the three-of-four figure at ff_hot is not carried by vgf: an ideal 10 nF on vgf left 0.240 % at 1 nA. In that run vbn moved by 1.6 mV, vcn by 1.3 mV, vcp by 1.2 mV and vbp by 0.6 mV. 20 pF more nmos gate on vbn took the 10 uA-tail design from 0.254 to 0.220 % at ff_hot and 1 nA, and was not kept, because that line was not part of this repair.
