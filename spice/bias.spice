@@ -33,7 +33,7 @@ XRbm   degen    vss      vss      rppd     w=0.5u l=48u  b=0     $ about 24 kohm
 * ------------------------------------------------------------------------------
 * start-up
 * ------------------------------------------------------------------------------
-XSpu   dead     vss      vdd      vdd      sg13_hv_pmos w=0.5u l=200u ng=1  $ 0.23 uA at tt
+XSpu   dead     vss      vdd      vdd      sg13_hv_pmos w=0.5u l=20u  ng=1  $ a tenth of its first length, so the injection lasts longer
 XSpd   dead     vbn      vss      vss      sg13_hv_nmos w=2u   l=2u   ng=1
 XSinj  vdd      dead     core     vss      sg13_hv_nmos w=1u   l=1u   ng=1
 XSinc  vdd      dead     vcn      vss      sg13_hv_nmos w=1u   l=1u   ng=1  $ the cascode's gate comes from the core it cascodes
@@ -69,18 +69,22 @@ XN5b   mid8     vbn      vss      vss      sg13_hv_nmos w=2u   l=2u   ng=1
 * ------------------------------------------------------------------------------
 * vref source
 * ------------------------------------------------------------------------------
-* Two unit currents through a VGS multiplier and matched rppd. The ratio
+* Eight unit currents through a VGS multiplier and matched rppd. The ratio
 * I R is PTAT and the multiplied VGS falls with temperature, so vraw sits near
 * 1.5 V from 0 to 70 C, whatever the supply. mfsrc stays I Ra above it.
-XVa1   mid14    vbp      vdd      vdd      sg13_hv_pmos w=6u   l=2u   ng=1
-XVb1   mfsrc    vbp      mid14    vdd      sg13_hv_pmos w=6u   l=2u   ng=1
-XVa2   mid15    vbp      vdd      vdd      sg13_hv_pmos w=6u   l=2u   ng=1
-XVb2   mfsrc    vbp      mid15    vdd      sg13_hv_pmos w=6u   l=2u   ng=1
-XRa    mfsrc    vraw     vss      rppd     w=0.5u l=80u  b=0     $ 0.2 V, the Mf replica's lift above vref
-XRp    vraw     foot     vss      rppd     w=0.5u l=145u b=0     $ PTAT part
-XRm1   foot     mgate    vss      rppd     w=0.5u l=380u b=0     $ VGS x 1.8
-XRm2   mgate    vss      vss      rppd     w=0.5u l=470u b=0
-XMv    foot     mgate    vss      vss      sg13_hv_nmos w=20u  l=1u   ng=1  $ weak inversion, -0.9 mV/K
+* The source runs at four times the current of its first version, with rppd
+* four times as wide, because it charges vref and sixteen pixels' vrefpz
+* filters through the bypasses at power-up. At 80 kohm it kept vref and vgf
+* 80 us late with sixteen pixels.
+XVa1   mid14    vbp      vdd      vdd      sg13_hv_pmos w=24u  l=2u   ng=4
+XVb1   mfsrc    vbp      mid14    vdd      sg13_hv_pmos w=24u  l=2u   ng=4
+XVa2   mid15    vbp      vdd      vdd      sg13_hv_pmos w=24u  l=2u   ng=4
+XVb2   mfsrc    vbp      mid15    vdd      sg13_hv_pmos w=24u  l=2u   ng=4
+XRa    mfsrc    vraw     vss      rppd     w=2u   l=80u  b=0     $ 0.2 V, the Mf replica's lift above vref
+XRp    vraw     foot     vss      rppd     w=2u   l=145u b=0     $ PTAT part
+XRm1   foot     mgate    vss      rppd     w=2u   l=380u b=0     $ VGS x 1.8
+XRm2   mgate    vss      vss      rppd     w=2u   l=470u b=0
+XMv    foot     mgate    vss      vss      sg13_hv_nmos w=80u  l=1u   ng=4  $ weak inversion, -0.9 mV/K
 
 * ------------------------------------------------------------------------------
 * vref filter
@@ -237,6 +241,14 @@ XBi1   mirror   mfgate   tail     tail     sg13_hv_pmos w=10u  l=2u   ng=2  $ 46
 XBi2   vgf      vgffb    tail     tail     sg13_hv_pmos w=10u  l=2u   ng=2
 XBm1   mirror   mirror   vss      vss      sg13_hv_nmos w=2u   l=2u   ng=1
 XBm2   vgf      mirror   vss      vss      sg13_hv_nmos w=2u   l=2u   ng=1
+
+* Seven more tail units while the vref bypass holds (open low). Each pixel's
+* CSA output swings the rail once its tail comes on, and its 9 pF of reset and
+* pole-zero gates put that swing on vgf. The boost fades as open climbs, 1 to
+* 2 ms after the start, so the steady-state loop is the one above.
+XBs    boost    open     vdd      vdd      sg13_hv_pmos w=4u   l=0.5u ng=1
+XBt3   mid16    vbp      boost    boost    sg13_hv_pmos w=42u  l=2u   ng=7
+XBt4   tail     vbp      mid16    boost    sg13_hv_pmos w=42u  l=2u   ng=7
 
 * 21 pF to vss. A hit pixel's reset and pole-zero gates push their charge
 * onto vgf faster than the buffer's tail current can take it back, and every
