@@ -59,6 +59,16 @@ XSb    vbpf  pon   pb    vdd   sg13_hv_pmos w=1u    l=0.5u
 XSu    pon   vbp   vdd   vdd   sg13_hv_pmos w=0.5u  l=33u
 XCo    pon   vss   cap_cmim w=52u l=52u                                     $ 4 pF
 
+* ---- bypass held while the supply rises ----------------------------------------------
+* On a 1 ms ramp the bias cell runs early, so pon charged and the bypass let go
+* before the ramp ended. The rest of the ramp lifted vbpf by 0.3 V through XCbp,
+* and sixteen pixels' CSAs came on 420 us after the ramp and kicked vref and vgf.
+* The displacement current of XCr, sixteen times over, holds pon low while vdd
+* rises.
+XCr    vdd   rampf cap_cmim w=36u l=36u                                     $ 1.9 pF
+XRdf   rampf rampf vss   vss   sg13_hv_nmos w=1u    l=2u
+XRmf   pon   rampf vss   vss   sg13_hv_nmos w=16u   l=2u   ng=4
+
 * ---- sink and cascode bypass at power-up --------------------------------------------
 * Sixteen pixels' sink gates add about 80 pF (by gate area) to vsnf, which was
 * still charging through its filter 2 ms after the ramp, with every CSA off.
