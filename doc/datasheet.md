@@ -93,7 +93,7 @@ The op-amp's output device is a PMOS common source, so its gate must follow vdd 
 
 ### 5.4 Bias
 
-A constant-gm reference with start-up sets a 5 uA unit current and the cascode gates. vref comes from two unit currents through matched rppd and an NMOS VGS multiplier, so it does not follow the supply, and sits at 1.42 to 1.54 V over the corners. It is filtered by a MOS pseudo-resistor of about 1.2 Gohm at tt (0.7 to 1.5 Gohm over the corners) and 62 pF. The pole-zero amplifiers take their reference from a line of their own, vrefpz, with a pseudo-resistor of about 5.5 Gohm and 6.9 pF. A bypass held by the start-up circuit shorts both filters through rppd (170 kohm on vref) until vdd clears the Mf replica by about 0.8 V, and a timer keeps it closed for 1 to 2 ms after that, so slow supply ramps cannot release vref early. vgf comes from ten replicas of Mf through a five-transistor buffer, and each pixel's reset and pole-zero gates reach it through an isolation PMOS of their own.
+A constant-gm reference with start-up sets a 5 uA unit current and the cascode gates. vref comes from eight unit currents through matched rppd and an NMOS VGS multiplier, so it does not follow the supply, and sits at 1.42 to 1.54 V over the corners. It is filtered by a MOS pseudo-resistor of about 1.2 Gohm at tt (0.7 to 1.5 Gohm over the corners) and 62 pF. The pole-zero amplifiers take their reference from a line of their own, vrefpz, with a pseudo-resistor of about 5.5 Gohm and 6.9 pF. A bypass held by the start-up circuit shorts both filters through rppd (170 kohm on vref) until vdd clears the Mf replica by about 0.8 V, and a timer keeps it closed for 1 to 2 ms after that, so slow supply ramps cannot release vref early. vgf comes from ten replicas of Mf through a five-transistor buffer, and each pixel's reset and pole-zero gates reach it through an isolation PMOS of their own. While the vref bypass is closed the buffer's tail carries eight units instead of one, because every pixel's CSA output swings the rail as its tail comes on and its gates carry that swing onto vgf.
 
 Each bias line is decoupled to the rail that its devices sit on, so a ripple on the supply leaves their gate-source voltages alone. The table gives the capacitor on each line in the bias cell and the filter block.
 
@@ -114,7 +114,7 @@ The CSA output moves about 9 V/V with the input tail's gate-source voltage, so v
 
 The isolation PMOS measures 41.2, 54.1, 42.5 and 33.2 kohm at tt, ss_cold, ss_hot and ff_hot at the vgf level (`make isolation`, commit 68c084a of 2026-12-23).
 
-The table gives the start-up and power-up figures at tt and the worst corner. Start-up is the bias cell's currents, vref and vgf within 2 % of their operating point after the ramp. Power-up is the whole channel from a 0 V supply with no nodeset, the output within 1 % of full scale of its operating point. Section 4 gives the gain of a 20000 e- event 2 ms after the ramp.
+The table gives the start-up and power-up figures at tt and the worst corner. Start-up is the bias cell's currents, vref and vgf within 2 % of their operating point after the ramp, with sixteen pixels in step on the lines. Power-up is the whole channel from a 0 V supply with no nodeset, the output within 1 % of full scale of its operating point. Section 4 gives the gain of a 20000 e- event 2 ms after the ramp.
 
 | ramp | start-up, tt | start-up, worst | power-up settling, tt | power-up settling, worst |
 |---|---|---|---|---|
