@@ -161,4 +161,4 @@ With sixteen pixels in step the bias cell took 207.1 us to settle after a 1 us r
 To bring the CSA tails on sooner, the tail-gate and sink references in the filter block were given seven more units each while pon was low, each extra diode through its own switch. After a 1 us ramp at tt the start-up figure went from 127.8 to 311.9 us (tail gate only) and 343.6 us (both). The switches' drops moved the references by about 0.1 V while boosted, so every CSA started a second time when the bypass let go, about 300 us after the ramp. The change was not kept.
 
 ## 53. The tail-gate bypass lets go during a 1 ms ramp
-With sixteen pixels in step the bias cell settles 593 us after a 1 ms ramp at tt, and 617 us on the bias cell before note 51. pon charges from vbp during the ramp and opens the tail-gate bypass before the ramp ends, so the rest of the ramp lifts vbpf by about 0.3 V through its 160 pF to vdd. vbpf then returns through 4 Mohm, and the CSA tails come on 420 us after the ramp, when every CSA output swings the rail and kicks vref by 150 mV and vgf by 0.5 V. Fix: a ramp detector in the filter block, 1.9 pF from vdd into a diode-connected nmos whose sixteen-fold mirror pulls pon down, holds the bypass while vdd rises, so no port had to be added. In a scratch copy of the in-step bench at tt the 1 ms ramp then settled in 40.1 us (vgf last), and the 1 us ramp moved from 129.2 to 128.9 us.
+With sixteen pixels in step the bias cell settles 593 us after a 1 ms ramp at tt, and 617 us on the bias cell before note 51. pon charges from vbp during the ramp and opens the tail-gate bypass before the ramp ends, so the rest of the ramp lifts vbpf by about 0.3 V through its 160 pF to vdd. vbpf then returns through 4 Mohm, and the CSA tails come on 420 us after the ramp, when every CSA output swings the rail and kicks vref by 150 mV and vgf by 0.5 V. Fix: a ramp detector in the filter block, 1.9 pF from vdd into a diode-connected nmos whose sixteen-fold mirror pulls pon down, holds the bypass while vdd rises, so no port had to be added. In a scratch copy of the in-step bench at tt the 1 ms ramp then settled in 40.1 us (vgf last), and the 1 us ramp moved from 129.2 to 128.9 us. The bench then gave 128.9 and 40.1 us at tt and 153.7 and 47.6 us at ss_cold for the 1 us and 1 ms ramps (`signoff sim signoff/telcharge.toml startup --corner tt,ss_cold --at ramp=1u,1m`), so the 1 us ramp still misses the row.
