@@ -152,7 +152,7 @@ Below 300 kHz the lone channel followed vdd through the CSA tail. Each pixel han
 The first CI run after the move to KLU (`bash .ci/run` on a clean clone of 7be1467) lost four array rows at ss_cold. The two-pixel crosstalk and overload benches' operating point failed in gmin and source stepping and ended in a transient one, which the measurements refuse. The lines bench's vref current-voltage curve fell between neighbouring points below 10 pA, which its measurement refuses. The vgf buffer bench with sixteen drawn-out pixels spent 29 minutes in true gmin stepping at ss_cold, and its operating point failed too; its 0.1 pS shunt from every node had already been needed at the other corners. Fix: the crosstalk and overload benches take 10 fS from every node to ground, as the simultaneous bench does, which gave 0.1016 % and 158.3 e- at ss_cold against 0.1007 % and 157.2 e- with Sparse and no shunt, in a third of the time. The lines bench goes back to Sparse, whose curve at ss_cold rises at every point. The vgf buffer bench now holds one pixel whose current into every shared line is counted sixteen times, as the powerup16 bench does, which in the small signal is the sixteen pixels' load. With the old bench's options it gave 77.092 deg at tt against 77.089 with sixteen pixels; without the shunt, which moved the bias levels, it gives 78.6 deg, solves with Sparse at every corner and takes about a minute. (Scratch runs of `signoff sim signoff/telcharge.toml BENCH --corner CORNER` on 11592ba.)
 
 ## 50. Lumped array loads on the start-up bench
-The start-up bench first loaded the bias cell with sixteen times each pixel's gate devices (m=16) and its local vbp and vrefpz filters (rppd with m=16, MIM of sixteen times the area). After a 1 us ramp at tt it gave 219.7 us (vref last) on the bias cell as it stood, against 207.1 us (vgf last) for one extracted pixel whose line currents are counted sixteen times, and the two disagreed by 40 us or more in each signal. Cause: every pixel's CSA output swings to the rail once its tail comes on, about 100 us after the ramp, and its 9 pF of reset and pole-zero gates and its input pair carry that swing onto vgf and vref. No lumped gate reproduces it. The lumped copy also drifted vref by 110 mV after a 10 ms ramp, through the gate of the lumped CSA reference device held at vdd. Fix: the startup bench runs one pixel with fifteen more in step (benches/instep16.inc). It costs about 11 CPU-minutes a corner at tt (67, 91, 218 and 281 s for the four ramps).
+The start-up bench first loaded the bias cell with sixteen times each pixel's gate devices (m=16) and its local vbp and vrefpz filters (rppd with m=16, MIM of sixteen times the area). After a 1 us ramp at tt it gave 219.7 us (vref last) on the bias cell as it stood, against 207.1 us (vgf last) for one extracted pixel whose line currents are counted sixteen times, and the two disagreed by 40 us or more in each signal. Cause: every pixel's CSA output swings to the rail once its tail comes on, about 100 us after the ramp, and its 9 pF of reset and pole-zero gates and its input pair carry that swing onto vgf and vref. No lumped gate reproduces it. The lumped copy also drifted vref by 110 mV after a 10 ms ramp, through the gate of the lumped CSA reference device held at vdd, and stopped on a time step too small 32 ms into the 100 ms ramp. Fix: the startup bench runs one pixel with fifteen more in step (benches/instep16.inc). It costs about 11 CPU-minutes a corner at tt (67, 91, 218 and 281 s for the four ramps).
 
 ## 51. Bias start-up with sixteen pixels
 With sixteen pixels in step the bias cell took 207.1 us to settle after a 1 us ramp at tt (units 174 to 180 us, vref 187 us, vgf 207 us). Three causes ran in series. The start-up injection stopped when the units carried about a sixth of their current, and the constant-gm loop then crept up with 100 pF more on vbp. vraw, the vref source, charged vref and the sixteen local vrefpz filters (80 pF behind 62.5 kohm and the 245 kohm bypass) through about 80 kohm, so vref and, through mfsrc and the replicas, vgf followed with a 50 us tail. The pixels' CSA outputs then kicked vgf to 2.8 V, which the 5 uA vgf buffer took 50 us to bring back. Scratch runs at tt, each on top of the one before: seven more vgf buffer tail units gave 185.8 us, the start-up pull-up a tenth as long (XSpu) 166.3 us, and the vref source at four times its current with rppd four times as wide 127.8 us. In spice/bias.spice the first two are kept and the buffer's extra tail units are switched in only while open is low, which gives 129.2 us at tt (unit_n last, vref 114.4 us, vgf 129.0 us; `signoff sim signoff/telcharge.toml startup --corner tt`). The remaining time is the pixels' own CSA start, which follows the filter block's tail-gate line.
