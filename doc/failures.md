@@ -190,3 +190,15 @@ On the kept design the crosstalk row reads 0.058 to 0.085 % over the four corner
 The buffer's current alone does little, because the kick rises in about 0.3 us, faster than the buffer's loop, and what matters is its height. The line's capacitance sets that height. With the 2.5 uA tail the larger line made vgf the last bias line to settle at tt (75.6 against 73.3 us after a 1 us ramp), and with a 10 uA tail vgf still settled 1.9 us later at ss_cold after a 1 ms ramp (47.6 against 45.7 us). With 20 uA it settles in 45.3 and 37.7 us after the 1 ms ramp at ss_cold and tt, against 45.7 and 37.9 us before (`signoff sim signoff/telcharge.toml startup --corner ss_cold,tt`). The tail's larger gates load vbp, so the bias units settle about 0.5 us later and vref moved from 96.07 to 96.09 us at ss_cold and from 73.31 to 73.40 us at tt, within the 0.1 us that note 42 found for the start and the tolerance.
 
 About 0.24 % of the three-of-four figure at ff_hot is not carried by vgf: an ideal 10 nF on vgf left 0.240 % at 1 nA. In that run vbn moved by 1.6 mV, vcn by 1.3 mV, vcp by 1.2 mV and vbp by 0.6 mV. 20 pF more nmos gate on vbn took the 10 uA-tail design from 0.254 to 0.220 % at ff_hot and 1 nA, and was not kept, because that line was not part of this repair.
+
+## 54. Lumped array loads on the start-up bench
+The start-up bench first loaded the bias cell with sixteen times each pixel's gate devices (m=16) and its local vbp and vrefpz filters (rppd with m=16, MIM of sixteen times the area). After a 1 us ramp at tt it gave 219.7 us (vref last) on the bias cell as it stood, against 207.1 us (vgf last) for one extracted pixel whose line currents are counted sixteen times, and the two disagreed by 40 us or more in each signal. Cause: every pixel's CSA output swings to the rail once its tail comes on, about 100 us after the ramp, and its 9 pF of reset and pole-zero gates and its input pair carry that swing onto vgf and vref. No lumped gate reproduces it. The lumped copy also drifted vref by 110 mV after a 10 ms ramp, through the gate of the lumped CSA reference device held at vdd, and stopped on a time step too small 32 ms into the 100 ms ramp. Fix: the startup bench runs one pixel with fifteen more in step (benches/instep16.inc). It costs about 11 CPU-minutes a corner at tt (67, 91, 218 and 281 s for the four ramps).
+
+## 55. Bias start-up with sixteen pixels
+With sixteen pixels in step the bias cell took 207.1 us to settle after a 1 us ramp at tt (units 174 to 180 us, vref 187 us, vgf 207 us). Three causes ran in series. The start-up injection stopped when the units carried about a sixth of their current, and the constant-gm loop then crept up with 100 pF more on vbp. vraw, the vref source, charged vref and the sixteen local vrefpz filters (80 pF behind 62.5 kohm and the 245 kohm bypass) through about 80 kohm, so vref and, through mfsrc and the replicas, vgf followed with a 50 us tail. The pixels' CSA outputs then kicked vgf to 2.8 V, which the 5 uA vgf buffer took 50 us to bring back. Scratch runs at tt, each on top of the one before: seven more vgf buffer tail units gave 185.8 us, the start-up pull-up a tenth as long (XSpu) 166.3 us, and the vref source at four times its current with rppd four times as wide 127.8 us. In spice/bias.spice the first two are kept and the buffer's extra tail units are switched in only while open is low, which gives 129.2 us at tt (unit_n last, vref 114.4 us, vgf 129.0 us; `signoff sim signoff/telcharge.toml startup --corner tt`). The remaining time is the pixels' own CSA start, which follows the filter block's tail-gate line. When this was merged with the vgf line repair of note 53, whose buffer tail carries eight units at all times, the switched units were left out.
+
+## 56. Filter references boosted at power-up
+To bring the CSA tails on sooner, the tail-gate and sink references in the filter block were given seven more units each while pon was low, each extra diode through its own switch. After a 1 us ramp at tt the start-up figure went from 127.8 to 311.9 us (tail gate only) and 343.6 us (both). The switches' drops moved the references by about 0.1 V while boosted, so every CSA started a second time when the bypass let go, about 300 us after the ramp. The change was not kept.
+
+## 57. The tail-gate bypass lets go during a 1 ms ramp
+With sixteen pixels in step the bias cell settles 593 us after a 1 ms ramp at tt, and 617 us on the bias cell before note 55. pon charges from vbp during the ramp and opens the tail-gate bypass before the ramp ends, so the rest of the ramp lifts vbpf by about 0.3 V through its 160 pF to vdd. vbpf then returns through 4 Mohm, and the CSA tails come on 420 us after the ramp, when every CSA output swings the rail and kicks vref by 150 mV and vgf by 0.5 V. Fix: a ramp detector in the filter block, 1.9 pF from vdd into a diode-connected nmos whose sixteen-fold mirror pulls pon down, holds the bypass while vdd rises, so no port had to be added. In a scratch copy of the in-step bench at tt the 1 ms ramp then settled in 40.1 us (vgf last), and the 1 us ramp moved from 129.2 to 128.9 us. The bench then gave 128.9 and 40.1 us at tt and 153.7 and 47.6 us at ss_cold for the 1 us and 1 ms ramps (`signoff sim signoff/telcharge.toml startup --corner tt,ss_cold --at ramp=1u,1m`), so the 1 us ramp still misses the row.
