@@ -31,13 +31,8 @@ XRcs   cs    vss   vss   rppd  w=0.5u l=212u                           $ 110 koh
 * ---- tail gate, 4 Mohm and 160 pF -------------------------------------------------
 * The CSA output moves about 9 V/V with the tail's gate-source voltage, so vbpf
 * must follow vdd closely. The resistors sit over an n-well tied to vdd, so their
-* body capacitance follows the supply too; on the substrate the chain lost 1.4 %.
-* 1 Mohm with 80 pF gained 0.01 V/V of supply rejection and doubled the crosstalk
-* between pixels, so the chain stays at 4 Mohm.
-* Each pixel hangs about 70 fF of tail overlap and core wiring from vbpf to
-* ground, which divides against XCbp. At 20 pF the line lagged vdd by 3.6 mV/V
-* and the CSA output followed vdd by 0.03 V/V below 300 kHz. At 160 pF the lag
-* is 0.5 mV/V. Every further pixel on the line adds its own 70 fF.
+* body capacitance follows the supply too. Each pixel hangs about 70 fF of tail
+* overlap and core wiring from vbpf to ground, which divides against XCbp.
 XRbp1  pb    bp1   vdd  rppd w=0.5u l=960u
 XRbp2  bp1   bp2   vdd  rppd w=0.5u l=960u
 XRbp3  bp2   bp3   vdd  rppd w=0.5u l=960u
@@ -49,30 +44,26 @@ XRbp8  bp7   vbpf  vdd  rppd w=0.5u l=960u
 XCbp   vdd   vbpf  vdd   vdd   sg13_hv_pmos w=12800u l=4u ng=1280  $ short fingers, no channel resistance in band
 
 * ---- tail-gate bypass at power-up ---------------------------------------------------
-* The supply ramp leaves vbpf at vdd, which holds every CSA tail off for several
-* filter time constants and kept the output low for 250 us. The bypass ties vbpf to
-* pb until the bias cell runs, and opens once its current has charged pon.
-* pb can pull vbpf down with no more than its 5 uA sink. With 1 pF on pon the
-* bypass let go while vbpf was still 0.12 V above pb, and the output took 1.1 ms
-* to settle at ss_cold, so pon now charges 4 pF.
+* The supply ramp leaves vbpf at vdd, which would hold every CSA tail off for
+* several filter time constants. The bypass ties vbpf to pb until the bias cell
+* runs, and opens once its current has charged pon. pb pulls vbpf down with no
+* more than its 5 uA sink, so pon charges 4 pF to give it time.
 XSb    vbpf  pon   pb    vdd   sg13_hv_pmos w=1u    l=0.5u
 XSu    pon   vbp   vdd   vdd   sg13_hv_pmos w=0.5u  l=33u
 XCo    pon   vss   cap_cmim w=52u l=52u                                     $ 4 pF
 
 * ---- bypass held while the supply rises ----------------------------------------------
-* On a 1 ms ramp the bias cell runs early, so pon charged and the bypass let go
-* before the ramp ended. The rest of the ramp lifted vbpf by 0.3 V through XCbp,
-* and sixteen pixels' CSAs came on 420 us after the ramp and kicked vref and vgf.
-* The displacement current of XCr, sixteen times over, holds pon low while vdd
-* rises.
+* On a slow ramp the bias cell runs early, and a bypass that let go before the
+* ramp ended would leave the rest of the ramp on vbpf through XCbp. The
+* displacement current of XCr, sixteen times over, holds pon low while vdd rises.
 XCr    vdd   rampf cap_cmim w=36u l=36u                                     $ 1.9 pF
 XRdf   rampf rampf vss   vss   sg13_hv_nmos w=1u    l=2u
 XRmf   pon   rampf vss   vss   sg13_hv_nmos w=16u   l=2u   ng=4
 
 * ---- sink and cascode bypass at power-up --------------------------------------------
-* Sixteen pixels' sink gates add about 80 pF (by gate area) to vsnf, which was
-* still charging through its filter 2 ms after the ramp, with every CSA off.
-* NMOS switches, on while pon is low, tie both lines to their references.
+* Sixteen pixels' sink gates add about 80 pF (by gate area) to vsnf, far too much
+* to charge through its filter in time. NMOS switches, on while pon is low, tie
+* both lines to their references.
 XSip   ponb  pon   vdd   vdd   sg13_hv_pmos w=0.5u  l=2u
 XSin   ponb  pon   vss   vss   sg13_hv_nmos w=0.5u  l=2u
 XSs    vsnf  ponb  nb    vss   sg13_hv_nmos w=2u    l=0.5u
@@ -80,8 +71,8 @@ XSc    vcnf  ponb  vcn   vss   sg13_hv_nmos w=2u    l=0.5u
 
 * ---- NMOS cascode gate, 4 Mohm and 80 pF -----------------------------------------
 * In each pixel vcnf sees the mirror node d2 and vcp, which both follow vdd,
-* through the cascodes' overlap and the core's wiring. At 20 pF that left
-* 3.6 mV/V of ripple on the line at 10 kHz, at 80 pF 0.9 mV/V.
+* through the cascodes' overlap and the core's wiring, so the line is sized for
+* 0.9 mV/V of ripple at 10 kHz.
 XRcn1  vcn   cn1   vss  rppd w=0.5u l=960u
 XRcn2  cn1   cn2   vss  rppd w=0.5u l=960u
 XRcn3  cn2   cn3   vss  rppd w=0.5u l=960u

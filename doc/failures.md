@@ -146,7 +146,7 @@ At 1 nA of leakage the pulse bench took three times as long as at 50 pA (196 aga
 The sixteen-pixel power-up record on the design of note 43 had not finished after more than 3 hours. A scratch run with a 300 us wait, which took 54 minutes, showed why. From 105 us after the ramp every pixel's pole-zero output swung between the rails in step, in a relaxation cycle of about 20 us, vgf swung between 0.85 and 1.75 V, and ngspice never took a long step. Sixteen identical pixels with the same input move together, so one pixel whose shared-line currents are counted sixteen times gave the same waveforms (vgf equal to four digits at 50, 100 and 200 us) in 3 minutes. Counting one line at a time only once stopped the cycle only for vbp. The pole-zero amplifier's output source has its gate on vbp and its drain swings the whole supply, so sixteen pixels' gate-drain charge moved vbp, and vbp sets the bias cell's vgf replica and vref currents. A vgf buffer with four and with ten times its current still oscillated. Fix: each pixel takes vbp through its own 1 Mohm and 5 pF to vdd, as it takes vrefpz. Sixteen pixels then settle 358 us after the ramp at tt, and the neighbour rows improved at tt: crosstalk from 0.083 to 0.034 %, three of four hit from 0.186 to 0.105 %, overload from 135 to 98 e- (`signoff sim signoff/telcharge.toml BENCH --corner tt` before and after). The sixteen-pixel transient moved the other way, from 0.051 to 0.066 % of the hit pulse (`make array-transient` on 6545bbe and f93e900), still far inside the 0.5 % that the two-pixel row allows. The powerup16 bench now runs this sixteen-pixel power-up at every corner, and on the design without the local filter it gives 1592 us at tt, where the cycle stopped once the vref bypass let go.
 
 ## 48. The tail-gate line's own load set the CSA's supply response
-Below 300 kHz the lone channel followed vdd through the CSA tail. Each pixel hangs about 70 fF of tail overlap and core wiring from vbpf to ground, against the filter's 20 pF to vdd, so vbpf lagged vdd by 3.6 mV/V at 100 kHz. With the tail units' own output conductance (gds/gm 1.6e-3 at ss_hot) the tail current followed vdd, the tail node moved by about 1 mV/V, and the input device's 1 pF of gate capacitance put that on the input, about 21 times over at the CSA output (0.029 V/V) and ten times more at the pole-zero output. A scratch deck holding each pixel's vbpf at an ideal copy of vdd cut the CSA's share from 0.029 to 0.009 V/V at 100 kHz, and holding any other line moved it by 0.002 V/V or less. Fix: 160 pF on vbpf and 80 pF on vcnf in the filter block, with 4 pF on its power-up node, because with the larger line the bypass let go early and the output took 1.1 ms to settle at ss_cold. Together with the op-amps of note 45 the row read 0.064, 0.070, 0.084 and 0.075 V/V at the four corners (`signoff sim signoff/telcharge.toml ripple` on cc456ac, before the local vbp filter of note 47), and both changes are merged. Degenerating or cascoding the tail, tried on scratch copies of the extracted core, lost at ss_hot for lack of headroom at 3.0 V. The larger vbpf capacitor raised the two-pixel crosstalk at tt from 0.083 to 0.106 %, because the vbpf kick had partly cancelled the other paths between pixels, and the op-amps draw about 40 uA more per pixel.
+Below 300 kHz the lone channel followed vdd through the CSA tail. Each pixel hangs about 70 fF of tail overlap and core wiring from vbpf to ground, against the filter's 20 pF to vdd, so vbpf lagged vdd by 3.6 mV/V at 100 kHz. With the tail units' own output conductance (gds/gm 1.6e-3 at ss_hot) the tail current followed vdd, the tail node moved by about 1 mV/V, and the input device's 1 pF of gate capacitance put that on the input, about 21 times over at the CSA output (0.029 V/V) and ten times more at the pole-zero output. A scratch deck holding each pixel's vbpf at an ideal copy of vdd cut the CSA's share from 0.029 to 0.009 V/V at 100 kHz, and holding any other line moved it by 0.002 V/V or less. vcnf, which sees the mirror node d2 and vcp through the cascodes' overlap, carried 3.6 mV/V of ripple at 10 kHz with 20 pF and 0.9 mV/V with 80 pF. Fix: 160 pF on vbpf and 80 pF on vcnf in the filter block, with 4 pF on its power-up node, because with the larger line the bypass let go early and the output took 1.1 ms to settle at ss_cold. Together with the op-amps of note 45 the row read 0.064, 0.070, 0.084 and 0.075 V/V at the four corners (`signoff sim signoff/telcharge.toml ripple` on cc456ac, before the local vbp filter of note 47), and both changes are merged. Degenerating or cascoding the tail, tried on scratch copies of the extracted core, lost at ss_hot for lack of headroom at 3.0 V. The larger vbpf capacitor raised the two-pixel crosstalk at tt from 0.083 to 0.106 %, because the vbpf kick had partly cancelled the other paths between pixels, and the op-amps draw about 40 uA more per pixel.
 
 ## 49. KLU at ss_cold in the array benches
 The first CI run after the move to KLU (`bash .ci/run` on a clean clone of 7be1467) lost four array rows at ss_cold. The two-pixel crosstalk and overload benches' operating point failed in gmin and source stepping and ended in a transient one, which the measurements refuse. The lines bench's vref current-voltage curve fell between neighbouring points below 10 pA, which its measurement refuses. The vgf buffer bench with sixteen drawn-out pixels spent 29 minutes in true gmin stepping at ss_cold, and its operating point failed too; its 0.1 pS shunt from every node had already been needed at the other corners. Fix: the crosstalk and overload benches take 10 fS from every node to ground, as the simultaneous bench does, which gave 0.1016 % and 158.3 e- at ss_cold against 0.1007 % and 157.2 e- with Sparse and no shunt, in a third of the time. The lines bench goes back to Sparse, whose curve at ss_cold rises at every point. The vgf buffer bench now holds one pixel whose current into every shared line is counted sixteen times, as the powerup16 bench does, which in the small signal is the sixteen pixels' load. With the old bench's options it gave 77.092 deg at tt against 77.089 with sixteen pixels; without the shunt, which moved the bias levels, it gives 78.6 deg, solves with Sparse at every corner and takes about a minute. (Scratch runs of `signoff sim signoff/telcharge.toml BENCH --corner CORNER` on 11592ba.)
