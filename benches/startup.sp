@@ -37,6 +37,13 @@ Vup    dup  0    1.5
 XUp    dup  vbp  vdp  vdp  sg13_hv_pmos w=6u l=2u
 
 Vramp  rampend 0 {ramp}
+
+* ---- time steps of 1 us at most once the ramp is over ----------------------
+* Each edge of this pulse is a breakpoint, so the settling after the ramp is
+* resolved as finely for a 100 ms ramp as for a 1 us one, while the ramp
+* itself may take steps of a 2000th of its length.
+Vstep  steps 0   pulse(0 1 {ramp} 1u 1u 0 2u)
+Rstep  steps 0   1meg
 Vfinal final 0 {vdd}
 
 .control
@@ -53,8 +60,8 @@ let op_vref = v(vref)
 let op_vgf = v(vgf)
 let op_vrefpz = v(vrefpz)
 let stop = t_ramp_end + 1m
-* The step limit follows the ramp, so a 100 ms ramp stays near 20000 steps.
-let limit = t_ramp_end / 20000
+* The step limit follows the ramp, so a 100 ms ramp stays near 2000 steps.
+let limit = t_ramp_end / 2000
 if limit < 1u
   let limit = 1u
 end

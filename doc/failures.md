@@ -202,3 +202,6 @@ To bring the CSA tails on sooner, the tail-gate and sink references in the filte
 
 ## 57. The tail-gate bypass lets go during a 1 ms ramp
 With sixteen pixels in step the bias cell settles 593 us after a 1 ms ramp at tt, and 617 us on the bias cell before note 55. pon charges from vbp during the ramp and opens the tail-gate bypass before the ramp ends, so the rest of the ramp lifts vbpf by about 0.3 V through its 160 pF to vdd. vbpf then returns through 4 Mohm, and the CSA tails come on 420 us after the ramp, when every CSA output swings the rail and kicks vref by 150 mV and vgf by 0.5 V. Fix: a ramp detector in the filter block, 1.9 pF from vdd into a diode-connected nmos whose sixteen-fold mirror pulls pon down, holds the bypass while vdd rises, so no port had to be added. In a scratch copy of the in-step bench at tt the 1 ms ramp then settled in 40.1 us (vgf last), and the 1 us ramp moved from 129.2 to 128.9 us. The bench then gave 128.9 and 40.1 us at tt and 153.7 and 47.6 us at ss_cold for the 1 us and 1 ms ramps (`signoff sim signoff/telcharge.toml startup --corner tt,ss_cold --at ramp=1u,1m`), so the 1 us ramp still misses the row.
+
+## 58. The 100 ms ramp stopped on a time step too small
+On the merged design the start-up bench, with steps of at most a 20000th of the ramp, stopped 41 ms into the 100 ms ramp at tt on a time step too small, and took 218 and 281 s for the 10 ms and 100 ms ramps (`signoff sim signoff/telcharge.toml startup --corner tt,ss_cold,ss_hot,ff_hot`). The limit during the ramp is now a 2000th of its length, and a pulse source whose edges are breakpoints keeps the steps at 1 us or less from the end of the ramp on, so the settling is resolved as before. Every ramp then ran at every corner, the 1 us and 1 ms ramps gave the same figures to four digits (135.96 us at ss_cold, 40.066 us at tt after 1 ms), and the two slow ramps read 0 us at every corner, with the sixteen runs taking 33 CPU-minutes against 48.
