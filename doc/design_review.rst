@@ -346,3 +346,107 @@ sign-off of signoff/telcharge.toml in ``bash .ci/run`` on a clean clone of commi
        46), and the vgf buffer bench fell from about 45 CPU-minutes to one,
        while the lines bench, back on Sparse, rose from 5 to 17 (failure
        note 49; times from the run folders' file dates).
+
+Review of the quiet lines
+=========================
+
+With the quiet-lines rows met, the array was read at the rest of its range:
+the top of the leakage range, the other peaking-time codes, and sixteen
+pixels on the lines at power-up and under ripple. Each array row's bench
+turned out narrower than the case that its row names. The findings follow.
+The covering runs are the sign-off of signoff/telcharge.toml in
+``bash .ci/run`` on a clean clone of commit 3f5d863 of 2026-12-24.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - R16
+     - The crosstalk, overload and three-of-four rows ran at 50 pA alone.
+       At 1 nA three of four read 0.754 % at tt and the overload 431 e-
+       (573 e- at ss_cold), because each idle pixel's Mf has about twenty
+       times the transconductance and follows vgf's kick that much more.
+     - serious
+     - About 120 pF of nmos gate on vgf beside its 21 pF of MIM, and the
+       vgf buffer's tail at eight units (20 uA), so the line holds the
+       kick small and still follows its replica at start-up (failure note
+       53). The overload bench injects 150000 e- from each corner's own
+       Cinj, read by an ac analysis, and refuses a run whose charge is more
+       than 1 % off (note 52).
+     - crosstalk, overload and simultaneous rows at 50 pA and 1 nA, every
+       corner: met at every corner and both leakages, crosstalk 0.059 to 0.086 %, overload 69 to 114 e- and three of four 0.177 to 0.255 %.
+   * - R17
+     - The start-up row loaded the bias cell with one channel's gates and
+       no local filters. With sixteen pixels it took 207 us at tt.
+     - serious
+     - The start-up bench runs one pixel with fifteen more in step, since
+       lumped gate loads missed the pixels' own CSA start (note 54). The
+       start-up injection holds longer, the vref source runs at four times
+       its current, and a ramp detector in the filter block holds the
+       tail-gate bypass while vdd rises (notes 55 and 57).
+     - startup and startup_slow rows, 1 us, 1 ms, 10 ms and 100 ms ramps,
+       every corner: 112.7, 136.0, 134.9 and 94.6 us after a 1 us ramp at tt, ss_cold, ss_hot and ff_hot, at most 47.6 us after a 1 ms ramp and 0 us after the 10 ms and 100 ms ramps. The 1 us ramp misses 100 us at three
+       corners, and the row stands on the pending list.
+   * - R18
+     - The supply-rejection row ran a lone channel in the 2 us code. Sixteen
+       pixels give 0.079 to 0.097 V/V, and the 1 us code 0.165 V/V at tt.
+     - serious
+     - The ripple bench runs sixteen pixels in step. Reading each line's
+       share on a probe pixel showed that the pole-zero amplifier adds at
+       most 0.009 V/V of its own, and that with every shared line ideal
+       the drawn CSA output still follows vdd by 0.028 V/V at 1 MHz, which
+       leaves the 1 us code at 0.124 V/V (note 50). Larger line
+       capacitors moved the worst corner the wrong way or slowed the
+       start-up (note 51), so none was kept.
+     - supply_rejection row (2 us code, every corner), supply_rejection_1us
+       and supply_rejection_6us rows (tt): 0.080 to 0.098 V/V in the 2 us code, 0.166 V/V in the 1 us code and 0.045 V/V in the 6 us code. The 1 us row stands on
+       the pending list until the CSA core is redrawn.
+   * - R19
+     - A loop of the wrong sign passed: the CSA loop negated reads a
+       266.7 degree margin.
+     - serious
+     - A loop whose phase starts above 0 degrees, or crosses unity above
+       0 degrees, is refused as of the wrong sign.
+     - tests/test_measure.py (the CSA loop recorded from the sign-off's
+       stability run at tt on 56c6348 in tests/cases/loop_csa_tt.txt, as
+       recorded and negated; 1e3/((1+s/(2 pi 3 Hz))(1+s/(2 pi 10 MHz)))
+       from 10 Hz, as is and negated; a loop that turns above 0 degrees
+       by its crossover).
+   * - minor
+     - The overload bench's fixed step gave 133,000 to 163,000 e-.
+     - minor
+     - Fixed with R16.
+     - overload row, every corner.
+   * - minor
+     - The 1 us code's full-scale error compared full scale at 1 nA with
+       20000 e- at 50 pA.
+     - minor
+     - The modes bench runs 20000 e- at 1 nA in the 1 us code as the
+       reference.
+     - modes bench at tt: full scale reads 0.75 % above 20000 e-, both
+       at 1 nA.
+   * - minor
+     - The two local 1 Mohm filters do not fit the 3,000 um2 of lines, and
+       the shared blocks have no budget line.
+     - minor
+     - The README's area table gives the local filters at the core's
+       resistor pitch and each pixel's share of the bias and filter
+       blocks (``python3 tools/block_area.py``).
+     - none; the pixel is over its pitch and the core's compaction is
+       pending.
+   * - minor
+     - README and datasheet did not say which case each array row runs.
+     - minor
+     - Both say it for each row.
+     - none
+   * - minor
+     - benches/instep16.inc had no banner, and spice/filter.spice and
+       spice/opamp.spice carried design history in device comments.
+     - minor
+     - Banner added; the history moved to the failure notes.
+     - none

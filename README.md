@@ -18,65 +18,72 @@ The channel is hand-written SPICE on the kit's own devices. A pixel holds three 
 
 ## Results
 
-The table below gives every row of the specification at 2 us peaking and 3 pF, and the rows that the project adds. The figures come from the sign-off of signoff/telcharge.toml in `bash .ci/run` on a clean clone of commit 4711c61 of 2026-12-24 (SIGNOFF PASS), read from the run's values table and the model bench's log, at the corners tt (3.3 V, 27 C), ss_cold (3.0 V, 0 C), ss_hot (3.0 V, 70 C) and ff_hot (3.6 V, 70 C), with the core, shaper and buffer extracted from their layouts and the bias and filter blocks from their schematics. The same command on a clean clone of the next design commit, 48f38d7 (documents committed on it as b1b2df2), which moves one block of bench lines into a shared include, gave the same figures and SIGNOFF PASS in 39.9 minutes and 269.3 CPU-minutes. Items still open are listed with their reasons in signoff/pending.
+The table below gives every row of the specification at 2 us peaking and 3 pF, and the rows that the project adds. The figures come from the sign-off of signoff/telcharge.toml in `bash .ci/run` on a clean clone of commit 3f5d863 of 2026-12-24, read from the run's values table, at the corners tt (3.3 V, 27 C), ss_cold (3.0 V, 0 C), ss_hot (3.0 V, 70 C) and ff_hot (3.6 V, 70 C), with the core, shaper and buffer extracted from their layouts and the bias and filter blocks from their schematics. Every row was met there but the two on the pending list (signoff/pending). That run's planted faults did not apply to the merged netlists, so it ended in SIGNOFF FAIL; the faults were rewritten in the next commit and caught by `signoff run signoff/telcharge.toml --only faults` (section Array gives the time).
 
 | row | limit | tt | all corners | status |
 |---|---|---|---|---|
-| ENC at 50 pA | at most 150 e- rms | 80.9 | 77.8 to 86.5 (ff_hot) | met |
-| charge gain | 80 to 120 mV/fC | 96.8 | 86.8 (ss_hot) to 107.0 | met |
-| charge gain at 1 nA (own row) | 80 to 120 mV/fC | 98.6 | 88.4 (ss_hot) to 109.3 | met |
-| integral nonlinearity, 0 to 40000 e-, 50 pA and 1 nA | at most 1 % | 0.12 (1 nA) | 0.12 (tt, 1 nA) | met |
-| undershoot, 50 pA to 1 nA | at most 2 % | 0.003 | 0.013 (ff_hot, 1 nA) | met |
-| undershoot, 20 mismatch samples at 200 pA and 1 nA | at most 2 % | 0.12 | tt only | met |
-| peaking time | 1.5 to 2.5 us | 1.93 | 1.59 (ff_hot) to 2.32 | met |
-| power | at most 3.0 mW | 1.79 | tt only | met |
+| ENC at 50 pA | at most 150 e- rms | 81.3 | 77.8 to 86.5 (ff_hot) | met |
+| charge gain | 80 to 120 mV/fC | 97.0 | 87.0 (ss_hot) to 107.3 | met |
+| charge gain at 1 nA (own row) | 80 to 120 mV/fC | 99.3 | 88.2 (ss_hot) to 109.7 | met |
+| integral nonlinearity, 0 to 40000 e-, 50 pA and 1 nA | at most 1 % | 0.25 (1 nA) | 0.25 (tt, 1 nA) | met |
+| undershoot, 50 pA to 1 nA | at most 2 % | 0.002 | 0.006 (ss_cold, 200 pA) | met |
+| undershoot, 20 mismatch samples at 200 pA and 1 nA | at most 2 % | 0.27 | tt only | met |
+| peaking time | 1.5 to 2.5 us | 1.93 | 1.60 (ff_hot) to 2.32 | met |
+| power | at most 3.0 mW | 1.90 | tt only | met |
 | channel function, typical and every corner | 4 events | 4 | 4 | met |
 | peaking time, 1 us and 6 us settings | 0.75 to 1.25, 4.5 to 7.5 us | 1.11, 6.02 | tt only | met |
-| CSA, pole-zero and Sallen-Key phase margins | at least 60 deg | 86.7, 88.0, 87.4 | 86.3, 87.6 (ss_cold), 85.5 (ff_hot) | met |
+| CSA, pole-zero and Sallen-Key phase margins | at least 60 deg | 86.8, 88.0, 87.4 | 86.4, 87.6 (ss_cold), 85.5 (ff_hot) | met |
 | CSA phase margin, unbonded pixel (own row) | at least 60 deg | 72.5 | 70.7 (ss_cold) | met |
-| bias start-up, 1 us and 1 ms ramps | at most 100 us | 73.3 | 96.1 (ss_cold) | met |
-| bias start-up, 10 ms and 100 ms ramps (own row) | at most 100 us | 0 | 0 | met |
-| channel power-up from 0 V, output settling (own row) | at most 1000 us | 178 | 226 (ss_cold) | met |
-| gain after power-up (own row) | 80 to 120 mV/fC | 96.7 | 87.7 to 106.8 | met |
+| bias start-up with sixteen pixels, 1 us and 1 ms ramps | at most 100 us | 112.7 | 136.0 (ss_cold), 94.6 at ff_hot | missed, pending |
+| bias start-up with sixteen pixels, 10 ms and 100 ms ramps (own row) | at most 100 us | 0 | 0 | met |
+| channel power-up from 0 V, output settling (own row) | at most 1000 us | 117 | 149 (ss_cold) | met |
+| gain after power-up (own row) | 80 to 120 mV/fC | 96.8 | 88.0 to 107.0 | met |
 | idle output against supply (own row) | at most 2 e- per mV | 0.69 | tt only | met |
-| ENC model against transistor .noise | at most 10 % | 4.8 | 7.2 (ss_hot) | met |
-| ENC at tt, stretch | at most 100 e- rms | 80.9 | | met (stretch row) |
-| undershoot at 1 nA, stretch | at most 0.5 % | 0.0005 | | met (stretch row) |
+| ENC model against transistor .noise | at most 10 % | 4.6 | 6.9 (ss_hot) | met |
+| ENC at tt, stretch | at most 100 e- rms | 81.3 | | met (stretch row) |
+| undershoot at 1 nA, stretch | at most 0.5 % | 0.0009 | | met (stretch row) |
 
 ### Array
 
-An imaging chip puts sixteen pixels on one bias cell and one filter block, so the shared lines must carry no pixel's signal and no supply ripple. The rows below come from the same run (37.2 minutes and 254.8 CPU-minutes on 8 cores). The crosstalk, overload and simultaneous benches hit pixels on one bias and filter and print the idle pixel's largest excursion from its own baseline. The lines bench finds vref's and vrefpz's drops with sixteen pixels from one pixel's line current and each pseudo-resistor's measured current-voltage curve, and the idle output's shift that they cause. The vgf buffer bench opens the buffer's loop in the bias cell with one extracted pixel whose current into every shared line is counted sixteen times, and the powerup16 bench powers the same array up from 0 V with a 1 us ramp.
+An imaging chip puts sixteen pixels on one bias cell and one filter block, so the shared lines must carry no pixel's signal and no supply ripple. The table gives the case that each row's bench runs. Two and four pixels share one bias cell and filter block in the event benches, which print the idle pixel's largest excursion from its own baseline. Sixteen pixels in step are one extracted pixel whose current into every shared line is counted sixteen times (benches/instep16.inc), which is the array's load when every pixel sees the same input, as under supply ripple, at power-up and in the small signal. The lines bench finds vref's and vrefpz's drops with sixteen pixels from one pixel's line current and each pseudo-resistor's measured current-voltage curve. Every figure comes from the same run, in the 2 us code unless the case names another.
 
-| row (own rows) | limit | tt | ss_cold | ss_hot | ff_hot | status |
-|---|---|---|---|---|---|---|
-| crosstalk, 40000 e- into one of two pixels | at most 0.5 % | 0.125 | 0.102 | 0.113 | 0.149 | met |
-| overload, 150000 e- into one of two pixels | at most 400 e- | 184 | 158 | 190 | 210 | met |
-| three of four pixels hit by 40000 e- | at most 0.5 % | 0.296 | 0.251 | 0.265 | 0.323 | met |
-| vref drop, sixteen pixels, 50 pA and 1 nA | at most 1 mV | 0.00006 | 0.00007 | 0.00002 | 0.00005 | met |
-| vrefpz drop, sixteen pixels, 50 pA and 1 nA | at most 1 mV | 0.044 | 0.057 | 0.028 | 0.032 | met |
-| idle output shift from both drops | at most 2 mV | 0.062 | 0.080 | 0.039 | 0.045 | met |
-| vgf buffer phase margin, sixteen pixels | at least 60 deg | 78.6 | 78.1 | 80.1 | 79.5 | met |
-| sixteen pixels' power-up, output settling | at most 1000 us | 391 | 484 | 448 | 303 | met |
-| sixteen pixels' gain after power-up | 80 to 120 mV/fC | 96.0 | 87.6 | 87.0 | 105.8 | met |
-| output against ripple on vdd, 1 kHz to 1 MHz | at most 0.1 V/V | 0.065 | 0.071 | 0.085 | 0.075 | met |
+| row (own rows) | case | limit | tt | ss_cold | ss_hot | ff_hot | status |
+|---|---|---|---|---|---|---|---|
+| crosstalk, 40000 e- into one pixel | two pixels, 50 pA | at most 0.5 % | 0.071 | 0.061 | 0.059 | 0.083 | met |
+| | two pixels, 1 nA | | 0.077 | 0.080 | 0.070 | 0.086 | met |
+| overload, 150000 e- into one pixel | two pixels, 50 pA | at most 400 e- | 81 | 73 | 77 | 97 | met |
+| | two pixels, 1 nA | | 69 | 114 | 81 | 81 | met |
+| three pixels hit by 40000 e- at once | four pixels, 50 pA | at most 0.5 % | 0.219 | 0.187 | 0.177 | 0.245 | met |
+| | four pixels, 1 nA | | 0.228 | 0.214 | 0.204 | 0.255 | met |
+| vref drop | sixteen pixels, 50 pA and 1 nA | at most 1 mV | 0.00007 | 0.00009 | 0.00004 | 0.00004 | met |
+| vrefpz drop | sixteen pixels, 50 pA and 1 nA | at most 1 mV | 0.051 | 0.053 | 0.027 | 0.033 | met |
+| idle output shift from both drops | sixteen pixels, 50 pA and 1 nA | at most 2 mV | 0.072 | 0.075 | 0.038 | 0.047 | met |
+| vgf buffer phase margin | sixteen pixels in step, 50 pA | at least 60 deg | 83.4 | 84.0 | 83.6 | 83.0 | met |
+| power-up, output settling after a 1 us ramp | sixteen pixels in step, 50 pA | at most 1000 us | 322 | 289 | 225 | 452 | met |
+| gain 2 ms after power-up | sixteen pixels in step, 50 pA | 80 to 120 mV/fC | 96.4 | 88.0 | 87.4 | 106.3 | met |
+| output against ripple on vdd, 1 kHz to 1 MHz | sixteen pixels in step, 50 pA | at most 0.1 V/V | 0.080 | 0.084 | 0.084 | 0.098 | met |
+| the same, 1 us code | sixteen pixels in step, 50 pA | at most 0.1 V/V | 0.166 | | | | missed, pending |
+| the same, 6 us code | sixteen pixels in step, 50 pA | at most 0.1 V/V | 0.045 | | | | met |
 
-The supply rejection is met at every corner, after the shaper op-amps' indirect compensation and larger capacitors on the CSA tail and cascode gate lines (failure notes 45 and 48); it misses the 0.03 V/V aim. The overload figure meets its 240 e- aim at every corner. The three-of-four figure meets its limit but misses its 0.25 % aim at every corner. At tt it rose from 0.105 % (failure note 47) to 0.296 % when the supply-rejection changes were merged (failure notes 45 and 48), and the crosstalk from 0.083 to 0.125 %; the larger tail-line capacitor alone raised the crosstalk to 0.106 % (failure note 48). The sixteen-pixel records at tt on commit 11592ba are doc/array_transient.md (`make array-transient`: the worst of fifteen idle pixels moves by 0.071 % of the hit pulse) and doc/array_powerup.md (`make array-powerup`: every output settles 400 us after the ramp), both with the core, shaper and buffer extracted and the bias and filter from their schematics. `make crossings` on the same commit met every row at every crossing (doc/crossings.md), the unbonded pixel at ss, 3.0 V, 0 C with best-case passives included.
+The event rows meet their aims (0.25 %, 240 e-) except three of four at ff_hot (0.245 % at 50 pA, 0.255 % at 1 nA). About 120 pF of nmos gate on vgf and an eight-unit vgf buffer tail hold the line against a hit pixel's gates (failure note 53). The start-up row with sixteen pixels misses 100 us after a 1 us ramp at tt, ss_cold and ss_hot, because every pixel's CSA comes on about 90 us after the ramp and kicks vgf and vref (failure notes 55 to 57). The 1 us code's supply rejection misses because the drawn CSA output follows vdd by 0.028 V/V at 1 MHz even with every shared line ideal, which the pole-zero stage multiplies by about ten (failure notes 50 and 51). Both rows stand on the pending list with their attempts. The sixteen-pixel records at tt on commit 11592ba are doc/array_transient.md and doc/array_powerup.md, and `make crossings` on the same commit is doc/crossings.md. These predate the vgf and start-up repairs and were not run again.
+
+The whole `bash .ci/run` on 3f5d863 took 34.2 minutes and 177.0 CPU-minutes on 8 cores, without the planted faults, which did not apply. The faults alone then took FAULTTIME. That misses the aims of about 30 minutes and 180 CPU-minutes. The start-up bench with sixteen pixels in step (about 33 CPU-minutes at four corners and four ramps) and the event rows at 1 nA are the new load, and the core's own sign-off spent 706 s on its ss_hot step run.
 
 ### Area
 
-Each drawn cell's area comes from its own configuration, as `bash .ci/run` on commit 4711c61 of 2026-12-24 signed it off. The bias and filter blocks are estimated by `python3 tools/block_area.py` (run on commit 4711c61), which scales each block's device area by the ratio that the drawn core shows, and serve a whole array of sixteen pixels.
+Each drawn cell's area comes from its own configuration in the same run. The bias and filter blocks are estimated by `python3 tools/block_area.py` (run on commit 3f5d863), which scales each block's device area by the ratio that the drawn core shows, and gives each pixel's share of an array of sixteen and the pixel's local filters with their rppd at the core's 1 um resistor pitch.
 
 | block | area | goal | source |
 |---|---|---|---|
 | core (CSA and pole-zero stage) | 51,033 um2 | 33,000 um2, missed | drawn, signoff/core.toml |
 | shaper (two Sallen-Key sections with op-amps) | 21,218 um2 | 25,000 um2, met | drawn, signoff/shaper.toml |
 | buffer | 498 um2 | 1,500 um2, met | drawn, signoff/buffer.toml |
-| pixel, the three cells | 72,749 um2 | 62,500 um2 for a 250 um pitch, with 3,000 um2 of lines | sum |
-| local vrefpz and vbp filters, per pixel | 1,938 um2 of rppd and 6,658 um2 of MIM | inside the 3,000 um2 of lines, with the MIM over devices | devices only |
-| bias, one per array | 191,000 um2 | | estimated |
-| filter, one per array | 231,000 um2 | | estimated; 160 pF and 80 pF of MOS capacitor on the tail and cascode gate lines |
+| local vrefpz and vbp filters, per pixel | 3,876 um2 of rppd at the resistor pitch and 6,659 um2 of MIM | inside the 3,000 um2 of lines, with the MIM over devices, missed | devices only |
+| pixel, the three cells and the local filters' rppd | 76,625 um2 | 62,500 um2 for a 250 um pitch | sum |
+| bias, one per array | 264,000 um2 (16,500 um2 a pixel) | | estimated, with 120 pF of nmos gate on vgf |
+| filter, one per array | 235,000 um2 (14,700 um2 a pixel) | | estimated, with 160 pF and 80 pF of MOS capacitor on the tail and cascode gate lines |
 
-The pixel is 10,249 um2 over its pitch before the lines between the cells, all of it in the core, which has not been compacted yet (signoff/pending). The pictures of the three cells are doc/core_layout.png, doc/shaper_layout.png and doc/buffer_layout.png.
+The pixel is 14,125 um2 over its pitch, most of it in the core, which has not been compacted yet (signoff/pending), and each pixel's share of the shared blocks, 31,200 um2, has no budget line yet. The pictures of the three cells are doc/core_layout.png, doc/shaper_layout.png and doc/buffer_layout.png.
 
 ## Use
 

@@ -38,38 +38,38 @@ Every figure is specified at 3 pF. The ENC model covers 0 to 10 pF (section 7.2)
 
 ## 4. Electrical characteristics
 
-The table gives every row of the specification and the project's own rows at 2 us peaking, 3 pF and 50 pA unless the row says otherwise, at the four corners. The source is the extracted core, shaper and buffer with the bias and filter blocks from their schematics, except where it says model. The figures come from the sign-off of signoff/telcharge.toml in `bash .ci/run` on commit 4711c61 of 2026-12-24, the model's fitted figures from the model bench's log in the same run.
+The table gives every row of the specification and the project's own rows at 2 us peaking, 3 pF and 50 pA unless the row says otherwise, at the four corners. The source is the extracted core, shaper and buffer with the bias and filter blocks from their schematics, except where it says model. The figures come from the sign-off of signoff/telcharge.toml in `bash .ci/run` on a clean clone of commit 3f5d863 of 2026-12-24, the model's fitted figures from the model bench's log in the same run. The start-up row with a 1 us ramp misses at three corners and stands on the pending list (section 5.4).
 
 | figure | limit | tt | ss_cold | ss_hot | ff_hot | unit |
 |---|---|---|---|---|---|---|
-| ENC | at most 150 | 80.9 | 77.8 | 86.4 | 86.5 | e- rms |
+| ENC | at most 150 | 81.3 | 77.8 | 86.3 | 86.5 | e- rms |
 | ENC, model | | 81.4 | 78.2 | 86.2 | 87.5 | e- rms |
-| model error against .noise | at most 10 | 4.8 | 6.1 | 7.2 | 3.8 | % |
-| charge gain | 80 to 120 | 96.8 | 88.1 | 86.8 | 107.0 | mV/fC |
-| charge gain at 1 nA | 80 to 120 | 98.6 | 89.8 | 88.4 | 109.3 | mV/fC |
-| peaking time | 1.5 to 2.5 | 1.93 | 2.30 | 2.32 | 1.59 | us |
-| INL, 0 to 40000 e-, 50 pA | at most 1 | 0.05 | 0.01 | 0.08 | 0.08 | % of full scale |
-| INL, 0 to 40000 e-, 1 nA | at most 1 | 0.12 | 0.11 | 0.02 | 0.06 | % of full scale |
-| undershoot after 40000 e-, 50 pA to 1 nA | at most 2 | 0.003 | 0.002 | 0.003 | 0.013 | % of peak |
-| undershoot, 20 mismatch samples, 200 pA and 1 nA | at most 2 | 0.12 | | | | % of peak |
-| power | at most 3 | 1.79 | | | | mW |
+| model error against .noise | at most 10 | 4.6 | 5.9 | 6.9 | 3.6 | % |
+| charge gain | 80 to 120 | 97.0 | 88.2 | 87.0 | 107.3 | mV/fC |
+| charge gain at 1 nA | 80 to 120 | 99.3 | 90.5 | 88.2 | 109.7 | mV/fC |
+| peaking time | 1.5 to 2.5 | 1.93 | 2.30 | 2.32 | 1.60 | us |
+| INL, 0 to 40000 e-, 50 pA | at most 1 | 0.07 | 0.14 | 0.02 | 0.01 | % of full scale |
+| INL, 0 to 40000 e-, 1 nA | at most 1 | 0.25 | 0.22 | 0.08 | 0.20 | % of full scale |
+| undershoot after 40000 e-, 50 pA to 1 nA | at most 2 | 0.002 | 0.006 | 0.005 | 0.005 | % of peak |
+| undershoot, 20 mismatch samples, 200 pA and 1 nA | at most 2 | 0.27 | | | | % of peak |
+| power | at most 3 | 1.90 | | | | mW |
 | four events at 1 nA within 2 % of the line through 20000 e- | 4 | 4 | 4 | 4 | 4 | events |
 | peaking time, 1 us code | 0.75 to 1.25 | 1.11 | | | | us |
 | peaking time, 6 us code | 4.5 to 7.5 | 6.02 | | | | us |
-| CSA phase margin | at least 60 | 86.7 | 86.3 | 86.4 | 87.3 | deg |
-| CSA phase margin, unbonded pixel | at least 60 | 72.5 | 70.7 | 71.2 | 75.9 | deg |
+| CSA phase margin | at least 60 | 86.8 | 86.4 | 86.5 | 87.5 | deg |
+| CSA phase margin, unbonded pixel | at least 60 | 72.5 | 70.7 | 71.2 | 75.6 | deg |
 | pole-zero amplifier phase margin | at least 60 | 88.0 | 87.6 | 87.7 | 88.4 | deg |
 | Sallen-Key op-amp phase margin, worse of two | at least 60 | 87.4 | 88.7 | 88.0 | 85.5 | deg |
-| bias start-up, 1 us ramp | at most 100 | 73.3 | 96.1 | 88.2 | 57.1 | us |
-| bias start-up, 1 ms ramp | at most 100 | 37.9 | 45.7 | 42.4 | 30.1 | us |
-| bias start-up, 10 ms and 100 ms ramps | at most 100 | 0 | 0 | 0 | 0 | us |
-| power-up from 0 V, output settling, 1 us ramp | at most 1000 | 178 | 226 | 213 | 138 | us |
-| gain 2 ms after power-up, 1 us and 10 ms ramps | 80 to 120 | 96.7, 96.8 | 88.2, 88.3 | 87.7, 87.8 | 106.6, 106.8 | mV/fC |
+| bias start-up with sixteen pixels, 1 us ramp (pending) | at most 100 | 112.7 | 136.0 | 134.9 | 94.6 | us |
+| bias start-up with sixteen pixels, 1 ms ramp | at most 100 | 40.1 | 47.6 | 44.2 | 32.5 | us |
+| bias start-up with sixteen pixels, 10 ms and 100 ms ramps | at most 100 | 0 | 0 | 0 | 0 | us |
+| power-up from 0 V, output settling, 1 us ramp | at most 1000 | 117 | 149 | 148 | 80 | us |
+| gain 2 ms after power-up, 1 us and 10 ms ramps | 80 to 120 | 96.8, 97.0 | 88.4, 88.5 | 88.0, 88.0 | 106.8, 107.0 | mV/fC |
 | idle output against supply | at most 2 | 0.69 | | | | e- per mV |
 | input's own capacitance, model | | 0.76 | 0.74 | 0.74 | 0.81 | pF |
 | white series noise, model | | 3.53 | 3.56 | 3.98 | 3.55 | nV/rtHz |
 | parallel noise, model | | 2.00 | 1.99 | 2.00 | 2.00 | x 2qI |
-| optimum peaking at 50 pA, model | | 3.9 | 3.9 | 4.4 | 4.0 | us |
+| optimum peaking at 50 pA, model | | 4.0 | 3.9 | 4.4 | 4.1 | us |
 
 Power-up settling with a 10 ms ramp is 0 at every corner, because the output has settled by the end of the ramp. The ENC stretch row (at most 100 e- at tt) and the undershoot stretch row (at most 0.5 % at 1 nA) are met.
 
@@ -108,7 +108,7 @@ Each bias line is decoupled to the rail that its devices sit on, so a ripple on 
 | vsnf | CSA sinks, through 4 Mohm | 20 pF NMOS | vss |
 | vref | CSA input pair | 62 pF MIM | vss |
 | vrefpz | pole-zero amplifier inputs | 6.9 pF MIM, and 5 pF behind 1 Mohm in each pixel | vss |
-| vgf | reset and pole-zero gates, through 41 kohm in each pixel | 21 pF MIM | vss |
+| vgf | reset and pole-zero gates, through 41 kohm in each pixel | 21 pF MIM and 120 pF NMOS | vss |
 
 The CSA output moves about 9 V/V with the input tail's gate-source voltage, so vbpf must follow vdd closely. Its filter's resistors lie over an n-well tied to vdd, and at power-up a PMOS switch ties vbpf to its reference until the bias cell runs, because otherwise the ramp leaves vbpf at vdd and the CSA tails off for several filter time constants. NMOS switches tie vsnf and vcnf to their references over the same time. Sixteen pixels' sink gates add about 80 pF (by gate area) to vsnf, and without its switch the sixteen-pixel power-up left every CSA off for more than 2 ms (`make array-powerup` at tt on commit f0f6979 of 2026-12-24).
 
@@ -118,12 +118,12 @@ The table gives the start-up and power-up figures at tt and the worst corner. St
 
 | ramp | start-up, tt | start-up, worst | power-up settling, tt | power-up settling, worst |
 |---|---|---|---|---|
-| 1 us | 73.3 us | 96.1 us (ss_cold) | 178 us | 226 us (ss_cold) |
-| 1 ms | 37.9 us | 45.7 us (ss_cold) | | |
+| 1 us | 112.7 us | 136.0 us (ss_cold), missed | 117 us | 149 us (ss_cold) |
+| 1 ms | 40.1 us | 47.6 us (ss_cold) | | |
 | 10 ms | 0 | 0 | 0 | 0 |
 | 100 ms | 0 | 0 | | |
 
-The figure shows the bias cell's unit currents, vref and vgf at tt for the 1 us and 1 ms ramps (`make curves`, doc/curves.md, commit d6dc652). The currents are cut at twice their operating point.
+With sixteen pixels in step the 1 us ramp misses 100 us at tt, ss_cold and ss_hot. Every pixel's CSA comes on about 90 us after the ramp, when its output swings the rail and kicks vgf and vref through the pixels' gates (failure notes 55 to 57), and the row stands on the pending list. The figure shows the bias cell's unit currents, vref and vgf at tt for the 1 us and 1 ms ramps with one channel's loads, on the design before the array's start-up repairs (`make curves`, doc/curves.md, commit d6dc652). The currents are cut at twice their operating point.
 
 ![bias start-up at tt](startup_tt.png)
 
@@ -141,39 +141,44 @@ The reset transistor carries the signal's charge as well as the leakage, so the 
 
 ### 5.6 Array
 
-An imaging chip puts sixteen pixels on one bias cell and one filter block, so the shared lines must carry no pixel's signal and no supply ripple. Each pixel's pole-zero amplifier reaches vrefpz through 1 Mohm of rppd and 5 pF of MIM of its own, because an overloaded amplifier kicks its reference and every other pixel's pole-zero stage multiplies that kick by about 11. Its output source reaches vbp through another 1 Mohm and 5 pF of its own, to vdd, because its drain swings the whole supply in an overload and sixteen pixels' gate-drain charge on the shared vbp held the array in a 20 us relaxation oscillation after power-up (failure note 47). Each pixel's reset and pole-zero gates reach vgf through the isolation PMOS, and the line carries 21 pF, so the gates of a hit pixel, which follow its CSA output, move the line little. The table gives the array rows of the sign-off (section 1) at each corner.
+An imaging chip puts sixteen pixels on one bias cell and one filter block, so the shared lines must carry no pixel's signal and no supply ripple. Each pixel's pole-zero amplifier reaches vrefpz through 1 Mohm of rppd and 5 pF of MIM of its own, because an overloaded amplifier kicks its reference and every other pixel's pole-zero stage multiplies that kick by about 11. Its output source reaches vbp through another 1 Mohm and 5 pF of its own, to vdd, because its drain swings the whole supply in an overload and sixteen pixels' gate-drain charge on the shared vbp held the array in a 20 us relaxation oscillation after power-up (failure note 47). Each pixel's reset and pole-zero gates reach vgf through the isolation PMOS, and the line carries 21 pF of MIM and about 120 pF of NMOS gate, because the gates of a hit pixel follow its CSA output and at 1 nA each idle pixel's reset follows the line about twenty times more than at 50 pA (failure note 53). The table gives the array rows of the sign-off at each corner, with the case that each bench runs: two or four pixels on one bias cell and filter block, or sixteen pixels in step (one pixel whose current into every shared line is counted sixteen times), in the 2 us code unless stated.
 
 | figure | limit | tt | ss_cold | ss_hot | ff_hot | unit |
 |---|---|---|---|---|---|---|
-| idle pixel of two, 40000 e- into the other | at most 0.5 | 0.125 | 0.102 | 0.113 | 0.149 | % of the hit pulse |
-| idle pixel of two, 150000 e- into the other | at most 400 | 184 | 158 | 190 | 210 | e- |
-| idle pixel of four, three hit by 40000 e- at once | at most 0.5 | 0.296 | 0.251 | 0.265 | 0.323 | % of one hit pulse |
-| vref drop with sixteen pixels, 50 pA and 1 nA | at most 1 | 0.00006 | 0.00007 | 0.00002 | 0.00005 | mV |
-| vrefpz drop with sixteen pixels, 50 pA and 1 nA | at most 1 | 0.044 | 0.057 | 0.028 | 0.032 | mV |
-| idle output shift from both drops | at most 2 | 0.062 | 0.080 | 0.039 | 0.045 | mV |
-| vgf buffer phase margin, sixteen pixels | at least 60 | 78.6 | 78.1 | 80.1 | 79.5 | deg |
-| sixteen pixels' power-up from 0 V, output settling, 1 us ramp | at most 1000 | 391 | 484 | 448 | 303 | us |
-| sixteen pixels' gain 2 ms after power-up | 80 to 120 | 96.0 | 87.6 | 87.0 | 105.8 | mV/fC |
-| output against ripple on vdd, 1 kHz to 1 MHz | at most 0.1 | 0.065 | 0.071 | 0.085 | 0.075 | V/V |
+| idle pixel of two, 40000 e- into the other, 50 pA | at most 0.5 | 0.071 | 0.061 | 0.059 | 0.083 | % of the hit pulse |
+| the same at 1 nA | at most 0.5 | 0.077 | 0.080 | 0.070 | 0.086 | % of the hit pulse |
+| idle pixel of two, 150000 e- into the other, 50 pA | at most 400 | 81 | 73 | 77 | 97 | e- |
+| the same at 1 nA | at most 400 | 69 | 114 | 81 | 81 | e- |
+| idle pixel of four, three hit by 40000 e- at once, 50 pA | at most 0.5 | 0.219 | 0.187 | 0.177 | 0.245 | % of one hit pulse |
+| the same at 1 nA | at most 0.5 | 0.228 | 0.214 | 0.204 | 0.255 | % of one hit pulse |
+| vref drop with sixteen pixels, 50 pA and 1 nA | at most 1 | 0.00007 | 0.00009 | 0.00004 | 0.00004 | mV |
+| vrefpz drop with sixteen pixels, 50 pA and 1 nA | at most 1 | 0.051 | 0.053 | 0.027 | 0.033 | mV |
+| idle output shift from both drops | at most 2 | 0.072 | 0.075 | 0.038 | 0.047 | mV |
+| vgf buffer phase margin, sixteen pixels in step | at least 60 | 83.4 | 84.0 | 83.6 | 83.0 | deg |
+| sixteen pixels' power-up from 0 V, output settling, 1 us ramp | at most 1000 | 322 | 289 | 225 | 452 | us |
+| sixteen pixels' gain 2 ms after power-up | 80 to 120 | 96.4 | 88.0 | 87.4 | 106.3 | mV/fC |
+| sixteen pixels in step, output against ripple on vdd, 1 kHz to 1 MHz | at most 0.1 | 0.080 | 0.084 | 0.084 | 0.098 | V/V |
+| the same in the 1 us code (pending) | at most 0.1 | 0.166 | | | | V/V |
+| the same in the 6 us code | at most 0.1 | 0.045 | | | | V/V |
 
 The drops come from the current that one pixel draws from each line through zero-volt sources (less than 1e-17 A at every corner), sixteen times over, through each pseudo-resistor's current-voltage curve measured on the bias cell, because an operating point resolves a gigaohm node only to its current tolerance times a gigaohm. The vgf buffer and powerup16 benches hold one pixel whose current into every shared line is counted sixteen times, which is the load of sixteen identical pixels moving together. The sixteen-pixel transient at tt (`make array-transient`, doc/array_transient.md, commit 11592ba) puts 40000 e- into one pixel and moves the worst of the other fifteen by 0.071 % (28.8 e-). The sixteen-pixel power-up record at tt (`make array-powerup`, doc/array_powerup.md, commit 11592ba), with all sixteen pixels drawn out, settles every output 400 us after the ramp. Both records ran the core, shaper and buffer extracted and the bias and filter from their schematics. The first such power-up (commit f0f6979) showed every CSA off for more than 2 ms while the sink gate line charged, which the filter's power-up switches now prevent.
 
-The ripple bench runs sixteen pixels in step on one bias cell and filter block, since a ripple on vdd moves every pixel alike. In the 2 us code the output follows vdd by 0.079, 0.083, 0.083 and 0.097 V/V at tt, ss_cold, ss_hot and ff_hot, against 0.1 V/V, and at tt by 0.165 V/V in the 1 us code, which misses the row, and 0.045 V/V in the 6 us code (`signoff sim signoff/telcharge.toml ripple`, commit 62a4ea4). Two changes brought the lone channel down from 0.175 V/V at tt: the shaper op-amps' indirect compensation (section 5.3, failure note 45) and 160 pF on the CSA tail-gate line with 80 pF on its cascode-gate line (failure note 48). The pole-zero stage adds little of its own (at most 0.009 V/V at its output). It multiplies the CSA output's share by seven to eleven between 100 kHz and 1 MHz, and the CSA output follows vdd by 0.028 V/V at 1 MHz even with every shared line ideal, which leaves the 1 us code at 0.124 V/V (failure notes 50 and 51). The figure shows the output's response in the three codes at tt (`make ripple-plot`).
+The ripple bench runs sixteen pixels in step on one bias cell and filter block, since a ripple on vdd moves every pixel alike. The table above gives its figures, and the 1 us code misses the row. Two changes brought the lone channel down from 0.175 V/V at tt: the shaper op-amps' indirect compensation (section 5.3, failure note 45) and 160 pF on the CSA tail-gate line with 80 pF on its cascode-gate line (failure note 48). The pole-zero stage adds little of its own (at most 0.009 V/V at its output). It multiplies the CSA output's share by seven to eleven between 100 kHz and 1 MHz, and the CSA output follows vdd by 0.028 V/V at 1 MHz even with every shared line ideal, which leaves the 1 us code at 0.124 V/V (failure notes 50 and 51). The figure shows the output's response in the three codes with sixteen pixels at tt (`make ripple-plot`, commit 3f5d863).
 
 ![supply rejection at tt](ripple_tt.png)
 
 ## 6. Peaking-time codes
 
-The peaking time is selected by shorting segments of the Sallen-Key resistor chains: Ra is always in, Rb is shorted for tp0 = 1, Rc and Rd are shorted for tp1 = 0, and Rd, in the first chain only, is shorted for tp0 = 1. The pole-zero time constant is not switched, so the gain changes with the code. The table gives the modes bench at tt with 20000 e- at 50 pA.
+The peaking time is selected by shorting segments of the Sallen-Key resistor chains: Ra is always in, Rb is shorted for tp0 = 1, Rc and Rd are shorted for tp1 = 0, and Rd, in the first chain only, is shorted for tp0 = 1. The pole-zero time constant is not switched, so the gain changes with the code. The table gives the modes bench at tt with 20000 e- at 50 pA, from the sign-off run of section 4.
 
 | tp1 tp0 | code | peaking time | gain |
 |---|---|---|---|
-| 0 1 | 1 us | 1.11 us | 124.9 mV/fC |
-| 0 0 | 2 us | 1.93 us | 96.8 mV/fC |
-| 1 1 | fourth code | 4.81 us | 47.1 mV/fC |
+| 0 1 | 1 us | 1.11 us | 125.0 mV/fC |
+| 0 0 | 2 us | 1.93 us | 97.0 mV/fC |
+| 1 1 | fourth code | 4.81 us | 47.2 mV/fC |
 | 1 0 | 6 us | 6.02 us | 37.9 mV/fC |
 
-A full-scale pulse (40000 e-) at 1 nA in the 1 us code reads 1.7 % above the gain at 20000 e-. The figure shows the output in each code (`make curves`, doc/curves.md, commit d6dc652).
+A full-scale pulse (40000 e-) in the 1 us code reads 0.75 % above the gain of 20000 e-, both at 1 nA (modes bench in the same run). The figure shows the output in each code (`make curves`, doc/curves.md, commit d6dc652).
 
 ![pulse in each code at tt](codes_tt.png)
 
@@ -229,8 +234,8 @@ The bias and filter blocks serve a whole array of sixteen pixels, so a pixel hol
 | shaper (two Sallen-Key sections with op-amps) | 21,218 um2 | 25,000 um2, met | drawn, signoff/shaper.toml |
 | buffer | 498 um2 | 1,500 um2, met | drawn, signoff/buffer.toml |
 | per pixel | 72,749 um2 | 62,500 um2 for a 250 um pitch | the three cells |
-| bias, one per array | 191,000 um2 | | estimated |
-| filter, one per array | 231,000 um2 | | estimated |
+| bias, one per array | 264,000 um2 (16,500 um2 a pixel of sixteen) | | estimated |
+| filter, one per array | 235,000 um2 (14,700 um2 a pixel of sixteen) | | estimated |
 
 The shaper places each section's resistor chains with their switches and decode beside them and the op-amp in a second column, with the sections' MIM capacitors over the lines and devices. Its row holds each section's low-frequency gain (0.98 to 1.02) and -3 dB frequency (190 to 355 kHz for the first, 360 to 665 kHz for the second) on the extracted cell. The buffer's row holds its gain into 5 pF (0.80 to 0.90). The shaper's planted slip, a missing via in one resistor chain, is caught by LVS.
 
