@@ -33,7 +33,7 @@ XRbm   degen    vss      vss      rppd     w=0.5u l=48u  b=0     $ about 24 kohm
 * ------------------------------------------------------------------------------
 * start-up
 * ------------------------------------------------------------------------------
-XSpu   dead     vss      vdd      vdd      sg13_hv_pmos w=0.5u l=20u  ng=1  $ a tenth of its first length, so the injection lasts longer
+XSpu   dead     vss      vdd      vdd      sg13_hv_pmos w=0.5u l=20u  ng=1  $ short, so the injection lasts until the units run
 XSpd   dead     vbn      vss      vss      sg13_hv_nmos w=2u   l=2u   ng=1
 XSinj  vdd      dead     core     vss      sg13_hv_nmos w=1u   l=1u   ng=1
 XSinc  vdd      dead     vcn      vss      sg13_hv_nmos w=1u   l=1u   ng=1  $ the cascode's gate comes from the core it cascodes
@@ -72,10 +72,10 @@ XN5b   mid8     vbn      vss      vss      sg13_hv_nmos w=2u   l=2u   ng=1
 * Eight unit currents through a VGS multiplier and matched rppd. The ratio
 * I R is PTAT and the multiplied VGS falls with temperature, so vraw sits near
 * 1.5 V from 0 to 70 C, whatever the supply. mfsrc stays I Ra above it.
-* The source runs at four times the current of its first version, with rppd
-* four times as wide, because it charges vref and sixteen pixels' vrefpz
-* filters through the bypasses at power-up. At 80 kohm it kept vref and vgf
-* 80 us late with sixteen pixels.
+* The units and the rppd are four abreast, because at power-up the source
+* charges vref and sixteen pixels' vrefpz filters through the bypasses, and
+* through 80 kohm it held vref and vgf back by about 80 us (failure note 55).
+* Its levels are those of one unit abreast.
 XVa1   mid14    vbp      vdd      vdd      sg13_hv_pmos w=24u  l=2u   ng=4
 XVb1   mfsrc    vbp      mid14    vdd      sg13_hv_pmos w=24u  l=2u   ng=4
 XVa2   mid15    vbp      vdd      vdd      sg13_hv_pmos w=24u  l=2u   ng=4
