@@ -18,7 +18,7 @@ The channel is hand-written SPICE on the kit's own devices. A pixel holds three 
 
 ## Results
 
-The table below gives every row of the specification at 2 us peaking and 3 pF, and the rows that the project adds. The figures come from the sign-off of signoff/telcharge.toml in `bash .ci/run` on a clean clone of commit 3f5d863 of 2026-12-24, read from the run's values table, at the corners tt (3.3 V, 27 C), ss_cold (3.0 V, 0 C), ss_hot (3.0 V, 70 C) and ff_hot (3.6 V, 70 C), with the core, shaper and buffer extracted from their layouts and the bias and filter blocks from their schematics. Every row was met there but the two on the pending list (signoff/pending). That run's planted faults did not apply to the merged netlists, so it ended in SIGNOFF FAIL; the faults were rewritten in the next commit and caught by `signoff run signoff/telcharge.toml --only faults` (section Array gives the time).
+The table below gives every row of the specification at 2 us peaking and 3 pF, and the rows that the project adds. The figures come from the sign-off of signoff/telcharge.toml in `bash .ci/run` on a clean clone of commit 3f5d863 of 2026-12-24, read from the run's values table, at the corners tt (3.3 V, 27 C), ss_cold (3.0 V, 0 C), ss_hot (3.0 V, 70 C) and ff_hot (3.6 V, 70 C), with the core, shaper and buffer extracted from their layouts and the bias and filter blocks from their schematics. Every row was met there but the two on the pending list (signoff/pending). That run's planted faults did not apply to the merged netlists, so it ended in SIGNOFF FAIL. The faults were rewritten in the next commit. On a patched copy of that commit, `signoff sim signoff/telcharge.toml model --corner tt,ss_cold` gave a model error of 40.2 and 40.8 % for mf_lift_short, against 10 %. The op-amp fault's patch applies again, but its sign-off run did not finish within this session.
 
 | row | limit | tt | all corners | status |
 |---|---|---|---|---|
@@ -67,7 +67,7 @@ An imaging chip puts sixteen pixels on one bias cell and one filter block, so th
 
 The event rows meet their aims (0.25 %, 240 e-) except three of four at ff_hot (0.245 % at 50 pA, 0.255 % at 1 nA). About 120 pF of nmos gate on vgf and an eight-unit vgf buffer tail hold the line against a hit pixel's gates (failure note 53). The start-up row with sixteen pixels misses 100 us after a 1 us ramp at tt, ss_cold and ss_hot, because every pixel's CSA comes on about 90 us after the ramp and kicks vgf and vref (failure notes 55 to 57). The 1 us code's supply rejection misses because the drawn CSA output follows vdd by 0.028 V/V at 1 MHz even with every shared line ideal, which the pole-zero stage multiplies by about ten (failure notes 50 and 51). Both rows stand on the pending list with their attempts. The sixteen-pixel records at tt on commit 11592ba are doc/array_transient.md and doc/array_powerup.md, and `make crossings` on the same commit is doc/crossings.md. These predate the vgf and start-up repairs and were not run again.
 
-The whole `bash .ci/run` on 3f5d863 took 34.2 minutes and 177.0 CPU-minutes on 8 cores, without the planted faults, which did not apply. The faults alone then took FAULTTIME. That misses the aims of about 30 minutes and 180 CPU-minutes. The start-up bench with sixteen pixels in step (about 33 CPU-minutes at four corners and four ramps) and the event rows at 1 nA are the new load, and the core's own sign-off spent 706 s on its ss_hot step run.
+The whole `bash .ci/run` on 3f5d863 took 34.2 minutes and 177.0 CPU-minutes on 8 cores, without the planted faults, which did not apply. The faults' own phase took about 6 minutes in the sign-off of 56c6348, so the whole run is near 40 minutes and 195 CPU-minutes. That misses the aims of about 30 minutes and 180 CPU-minutes. The start-up bench with sixteen pixels in step (about 33 CPU-minutes at four corners and four ramps) and the event rows at 1 nA are the new load, and the core's own sign-off spent 706 s on its ss_hot step run.
 
 ### Area
 
