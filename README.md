@@ -18,7 +18,7 @@ The channel is hand-written SPICE on the kit's own devices. A pixel holds three 
 
 ## Results
 
-The table below gives every row of the specification at 2 us peaking and 3 pF, and the rows that the project adds. The figures come from the sign-off of signoff/telcharge.toml in `bash .ci/run` on a clean clone of commit 3f5d863 of 2026-12-24, read from the run's values table, at the corners tt (3.3 V, 27 C), ss_cold (3.0 V, 0 C), ss_hot (3.0 V, 70 C) and ff_hot (3.6 V, 70 C), with the core, shaper and buffer extracted from their layouts and the bias and filter blocks from their schematics. Every row was met there but the two on the pending list (signoff/pending). That run's planted faults did not apply to the merged netlists, so it ended in SIGNOFF FAIL. The faults were rewritten in the next commit. On a patched copy of that commit, `signoff sim signoff/telcharge.toml model --corner tt,ss_cold` gave a model error of 40.2 and 40.8 % for mf_lift_short, against 10 %. The op-amp fault's patch applies again, but its sign-off run did not finish within this session.
+The table below gives every row of the specification at 2 us peaking and 3 pF, and the rows that the project adds. The figures come from the sign-off of signoff/telcharge.toml in `bash .ci/run` on a clean clone of commit 3f5d863 of 2026-12-24, read from the run's values table, at the corners tt (3.3 V, 27 C), ss_cold (3.0 V, 0 C), ss_hot (3.0 V, 70 C) and ff_hot (3.6 V, 70 C), with the core, shaper and buffer extracted from their layouts and the bias and filter blocks from their schematics. Every row was met there but the two on the pending list (signoff/pending). That run's planted faults did not apply to the merged netlists, so it ended in SIGNOFF FAIL. The faults were rewritten in the next commit. On a patched copy of that commit, `signoff sim signoff/telcharge.toml model --corner tt,ss_cold` gave a model error of 40.2 and 40.8 % for mf_lift_short, against 10 %. `signoff run signoff/telcharge.toml --only faults` on that commit caught both planted faults.
 
 | row | limit | tt | all corners | status |
 |---|---|---|---|---|
