@@ -34,8 +34,8 @@ Cadc1  out1 0    5p
 * ---- injection --------------------------------------------------------------
 * 150000 e- into the first pixel at 1.1 us, then 40000 e- into the second at
 * 11.1 us, which gives the second pixel's own gain once the shared lines are
-* back. The first step is set in .control from this corner's Cinj, because a
-* fixed step gave 133000 e- at ff_hot and up to 163000 e- at the slow corners.
+* back. The first step is set in .control from this corner's Cinj, so every
+* corner injects 150000 e-.
 Vinj0  src0 0    pwl(0 0 1.1u 0 1.12u -2.2875)
 Rinj0  src0 inj0 50
 Vinj1  src1 0    pwl(0 0 11.1u 0 11.12u -0.61)
