@@ -450,3 +450,9 @@ The covering runs are the sign-off of signoff/telcharge.toml in
      - minor
      - Banner added; the history moved to the failure notes.
      - none
+   * - minor
+     - At 50 pA the linearity benches' rising event train understates the
+       INL of single events.
+     - minor
+     - The datasheet names the train beside its INL figures and says so.
+     - none

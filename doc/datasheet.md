@@ -48,8 +48,8 @@ The table gives every row of the specification and the project's own rows at 2 u
 | charge gain | 80 to 120 | 97.0 | 88.2 | 87.0 | 107.3 | mV/fC |
 | charge gain at 1 nA | 80 to 120 | 99.3 | 90.5 | 88.2 | 109.7 | mV/fC |
 | peaking time | 1.5 to 2.5 | 1.93 | 2.30 | 2.32 | 1.60 | us |
-| INL, 0 to 40000 e-, 50 pA | at most 1 | 0.07 | 0.14 | 0.02 | 0.01 | % of full scale |
-| INL, 0 to 40000 e-, 1 nA | at most 1 | 0.25 | 0.22 | 0.08 | 0.20 | % of full scale |
+| INL, 0 to 40000 e-, 50 pA, nine charges in rising order, 20 us apart | at most 1 | 0.07 | 0.14 | 0.02 | 0.01 | % of full scale |
+| INL, 0 to 40000 e-, 1 nA, the same train | at most 1 | 0.25 | 0.22 | 0.08 | 0.20 | % of full scale |
 | undershoot after 40000 e-, 50 pA to 1 nA | at most 2 | 0.002 | 0.006 | 0.005 | 0.005 | % of peak |
 | undershoot, 20 mismatch samples, 200 pA and 1 nA | at most 2 | 0.27 | | | | % of peak |
 | power | at most 3 | 1.90 | | | | mW |
@@ -70,6 +70,8 @@ The table gives every row of the specification and the project's own rows at 2 u
 | white series noise, model | | 3.53 | 3.56 | 3.98 | 3.55 | nV/rtHz |
 | parallel noise, model | | 2.00 | 1.99 | 2.00 | 2.00 | x 2qI |
 | optimum peaking at 50 pA, model | | 4.0 | 3.9 | 4.4 | 4.1 | us |
+
+The INL rows come from the linearity bench, which injects 2000 to 40000 e- as nine charges in rising order, 20 us apart, and fits a line through zero. At 50 pA an event arriving within a few tens of microseconds of another reads slightly more gain, so this rising train understates the INL of single events.
 
 Power-up settling with a 10 ms ramp is 0 at every corner, because the output has settled by the end of the ramp. The ENC stretch row (at most 100 e- at tt) and the undershoot stretch row (at most 0.5 % at 1 nA) are met.
 
@@ -216,7 +218,7 @@ The optimum peaking time at 3 pF falls from 30 us at 1 pA to 2.8 us at 100 pA an
 
 ## 8. Linearity
 
-The linearity record (`make linearity-record`, doc/linearity.md, commit d6dc652) injects 40 charges from 1000 to 40000 e- at tt in the 2 us code on the extracted core. The fitted gain is 98.89 mV/fC with an INL of 0.10 % at 50 pA, and 100.5 mV/fC with 0.15 % at 1 nA. The nine-charge linearity bench of sign-off gives 0.08 % and 0.13 % at the same corner.
+The linearity record (`make linearity-record`, doc/linearity.md, commit d6dc652) injects 40 charges from 1000 to 40000 e- in rising order, 20 us apart, at tt in the 2 us code on the extracted core. The fitted gain is 98.89 mV/fC with an INL of 0.10 % at 50 pA, and 100.5 mV/fC with 0.15 % at 1 nA. The nine-charge linearity bench of sign-off gave 0.08 % and 0.13 % at the same corner in `signoff run signoff/telcharge.toml` on commit cc839b9 of 2026-12-23. Both are rising trains, so at 50 pA both understate the INL of single events (section 4).
 
 ![INL at tt](inl_tt.png)
 
