@@ -218,7 +218,7 @@ The optimum peaking time at 3 pF falls from 30 us at 1 pA to 2.8 us at 100 pA an
 
 ## 8. Linearity
 
-The linearity record (`make linearity-record`, doc/linearity.md, commit d6dc652) injects 40 charges from 1000 to 40000 e- in rising order, 20 us apart, at tt in the 2 us code on the extracted core. The fitted gain is 98.89 mV/fC with an INL of 0.10 % at 50 pA, and 100.5 mV/fC with 0.15 % at 1 nA. The nine-charge linearity bench of sign-off gave 0.08 % and 0.13 % at the same corner in `signoff run signoff/telcharge.toml` on commit cc839b9 of 2026-12-23. Both are rising trains, so at 50 pA both understate the INL of single events (section 4).
+The linearity record (`make linearity-record`, doc/linearity.md, commit d6dc652) injects 40 charges from 1000 to 40000 e- in rising order, 20 us apart, at tt in the 2 us code on the extracted core. The fitted gain is 98.89 mV/fC with an INL of 0.10 % at 50 pA, and 100.5 mV/fC with 0.15 % at 1 nA. The nine-charge linearity bench of sign-off gave 0.08 % and 0.13 % at the same corner in `signoff run signoff/telcharge.toml` on commit cc839b9 of 2026-12-23. The record's train rises too, so the caution of section 4 on the 50 pA figure holds for it as well; the record was not run with single events.
 
 ![INL at tt](inl_tt.png)
 
